@@ -1,0 +1,381 @@
+#!/usr/bin/env python3
+# Lane bench
+import argparse
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+from benches import measure, spice  # noqa: E402
+from benches.prbs import prbs  # noqa: E402
+
+UI = 62.5e-12
+CLOCK_PERIOD = 4 * UI
+CODE_STEP = 2 * UI / 64
+BIT_RATE = 1 / UI
+LANE_UI = 232
+SETTLE_BITS = 32
+EDGE = 20e-12
+TX_SWING = 0.8
+TX_COMMON = 1.0
+CLOCK_SWING = 0.3
+PAD_CAPACITANCE = 200e-15
+ESD_CAPACITANCE = 63e-15
+
+PARENTS = ["sampler_bank", "phase_decision", "rx_cml"]
+BEHAVIOURAL = [
+    "blatch", "bias", "rx_term", "ctle1", "ctle2", "clk_buf", "samp_master",
+    "samp_slave", "realign", "cml_div2", "cml_demux2", "cml2cmos", "cmos_dff",
+    "sampler_bank", "phase_decision",
+]
+
+
+def log(message):
+    print(f"lane: {message}", flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+class Corner:
+    """What signoff says about the corner, or the same read from the command line."""
+
+    def __init__(self, arguments):
+        self.name = os.environ.get("SIGNOFF_CORNER", arguments.corner)
+        self.header = os.environ.get("SIGNOFF_HEADER", arguments.header)
+        self.netlist = os.environ.get("SIGNOFF_NETLIST", arguments.netlist)
+        self.folder = os.environ.get("SIGNOFF_DIR", arguments.folder)
+        self.vcc = float(os.environ.get("SIGNOFF_VDD", arguments.vcc))
+        self.vdd = float(os.environ.get("SIGNOFF_VDD_LV", arguments.vdd))
+        for name in ("header", "folder"):
+            if not getattr(self, name):
+                raise SystemExit(f"lane: no {name}; run under signoff or give --{name}")
+        if not arguments.behavioural and not self.netlist:
+            raise SystemExit("lane: no netlist; run under signoff or give --netlist")
+        os.makedirs(self.folder, exist_ok=True)
+
+
+def includes(corner, behavioural):
+    """Model and block includes of every deck."""
+    lines = [f".include {corner.header}"]
+    if behavioural:
+        lines += [f".include {ROOT}/analog/behavioural/{name}.sp" for name in BEHAVIOURAL]
+        lines.append(f".include {ROOT}/analog/rx_cml.sp")
+    else:
+        lines.append(f".include {corner.netlist}")
+        lines += [f".include {ROOT}/analog/{name}.sp" for name in PARENTS]
+    return "\n".join(lines)
+
+
+def pwl(times, values):
+    points = " ".join(f"{t:.4e} {v:.5g}" for t, v in zip(times, values))
+    return f"PWL({points})"
+
+
+def transmitter_waveforms(bits, start):
+    """Single-ended open-circuit source voltages of the PRBS transmitter."""
+    times = [0.0]
+    levels = [0.0]
+    previous = 0.0
+    for index, bit in enumerate(bits):
+        level = 1.0 if bit else -1.0
+        edge = start + index * UI
+        if level != previous:
+            times += [edge - EDGE / 2, edge + EDGE / 2]
+            levels += [previous, level]
+        previous = level
+    times.append(start + len(bits) * UI + UI)
+    levels.append(previous)
+    # 800 mVppd into 100 ohm from 50 ohm a side needs twice that open circuit
+    half = TX_SWING / 2
+    positive = [TX_COMMON + half * level for level in levels]
+    negative = [TX_COMMON - half * level for level in levels]
+    return times, positive, negative
+
+
+def clock_sources(code, corner):
+    """Four 4 GHz pairs, pair k lagging pair 0 by k x 31.25 ps plus the rotator delay."""
+    lines = []
+    high = corner.vcc
+    low = corner.vcc - CLOCK_SWING
+    width = CLOCK_PERIOD / 2 - EDGE
+    for pair in range(4):
+        crossing = (CLOCK_PERIOD / 2 + pair * UI / 2 + code * CODE_STEP) % CLOCK_PERIOD
+        delay = crossing - EDGE / 2
+        if delay < 0:
+            delay += CLOCK_PERIOD
+        lines.append(
+            f"Vck{pair}p cs{pair}p 0 PULSE({low:.4f} {high:.4f} {delay:.5e} {EDGE:.1e} {EDGE:.1e} {width:.5e} {CLOCK_PERIOD:.5e})"
+        )
+        lines.append(
+            f"Vck{pair}n cs{pair}n 0 PULSE({high:.4f} {low:.4f} {delay:.5e} {EDGE:.1e} {EDGE:.1e} {width:.5e} {CLOCK_PERIOD:.5e})"
+        )
+        lines.append(f"Rck{pair}p cs{pair}p ck{pair}p 50")
+        lines.append(f"Rck{pair}n cs{pair}n ck{pair}n 50")
+    return "\n".join(lines)
+
+
+def first_crossing(code):
+    """Time of pair 0's first rising crossing at the clock source."""
+    return (CLOCK_PERIOD / 2 + code * CODE_STEP) % CLOCK_PERIOD
+
+
+def static_bits(name, value, width, vdd):
+    return [f"V{name}{bit} {name}{bit} 0 {vdd if (value >> bit) & 1 else 0}" for bit in range(width)]
+
+
+PROBES = {
+    "pad": "v(rxp) - v(rxn)",
+    "samp": "v(xdut.sp) - v(xdut.sn)",
+    "div": "v(xdut.hp) - v(xdut.hn)",
+    "call": "v(xdut.callp) - v(xdut.calln)",
+    "icc": "-i(vcc)",
+    "idd": "-i(vdd)",
+}
+for _k in range(4):
+    PROBES[f"d{_k}"] = f"v(xdut.d{_k}p) - v(xdut.d{_k}n)"
+    PROBES[f"e{_k}"] = f"v(xdut.e{_k}p) - v(xdut.e{_k}n)"
+for _k in range(5):
+    for _j in range(2):
+        PROBES[f"y{_k}{_j}"] = f"v(xdut.y{_k}{_j}p) - v(xdut.y{_k}{_j}n)"
+
+
+def lane_deck(corner, behavioural, code, boost, bits, start, stop, table):
+    times, positive, negative = transmitter_waveforms(bits, start)
+    trims = []
+    for sampler in range(4):
+        trims += [f"t{sampler}{bit}" for bit in range(5)]
+    lets = "\n".join(f"let {name} = {expression}" for name, expression in PROBES.items())
+    names = " ".join(PROBES)
+    return f"""* Sawrex lane, PRBS7 at 16 Gb/s, corner {corner.name}
+{includes(corner, behavioural)}
+{'' if behavioural else f'.include {ROOT}/channel/channel.sp'}
+
+* supplies
+Vcc vcc 0 {corner.vcc}
+Vdd vdd 0 {corner.vdd}
+Vtxs vtx 0 {corner.vcc}
+Iref 0 iref 100u
+
+* transmitter: zero differential at the operating point, pattern from one UI on
+Vtxp txsp 0 {pwl(times, positive)}
+Vtxn txsn 0 {pwl(times, negative)}
+Rtxp txsp txp 50
+Rtxn txsn txn 50
+Xtxep vtx txp 0 diodevdd_2kv
+Xtxsp vtx txp 0 diodevss_2kv
+Xtxen vtx txn 0 diodevdd_2kv
+Xtxsn vtx txn 0 diodevss_2kv
+Xtxcp txp 0 cparasitic c={PAD_CAPACITANCE - ESD_CAPACITANCE:.4g}
+Xtxcn txn 0 cparasitic c={PAD_CAPACITANCE - ESD_CAPACITANCE:.4g}
+
+* channel and board coupling
+Xchannel txp txn chp chn channel
+Cacp chp rxp 100n
+Cacn chn rxn 100n
+
+* clocks
+{clock_sources(code, corner)}
+
+* controls
+Vmute mute 0 0
+{chr(10).join(static_bits('b', boost, 3, corner.vdd))}
+{chr(10).join(f'V{name} {name} 0 0' for name in trims)}
+
+* receiver and its CMOS loads
+Xdut rxp rxn ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n iref mute b0 b1 b2
++ {' '.join(trims)}
++ o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 ckc vcc vdd 0 rx_cml
+{chr(10).join(f'Xload{k} o{k} ckc q{k} vdd 0 cmos_dff' for k in range(10))}
+
+.tran 0.5p {stop:.5e} 0 2p
+.control
+run
+{lets}
+linearize {names}
+set wr_singlescale
+set wr_vecnames
+wrdata {table} {names}
+.endc
+.end
+"""
+
+
+def rising_crossings(time, voltage, after=0.0):
+    """Times where a differential signal rises through zero."""
+    sign = voltage > 0
+    index = np.nonzero(~sign[:-1] & sign[1:])[0]
+    crossings = time[index] - voltage[index] * (time[index + 1] - time[index]) / (
+        voltage[index + 1] - voltage[index]
+    )
+    return crossings[crossings > after]
+
+
+def demux_bits(table, settle_time):
+    """Data at the CML 1:2 outputs, one 8-bit word a ÷2 cycle, in time order."""
+    time = table["time"]
+    edges = rising_crossings(time, table["div"], after=settle_time)
+    samples = edges + CLOCK_PERIOD
+    samples = samples[samples < time[-1]]
+    words = []
+    for when in samples:
+        earlier = [np.interp(when, time, table[f"y{k}0"]) > 0 for k in range(4)]
+        later = [np.interp(when, time, table[f"y{k}1"]) > 0 for k in range(4)]
+        words.append(earlier + later)
+    return np.array(words, dtype=np.int8).reshape(-1), edges
+
+
+def decide(votes, transitions, previous):
+    """The phase rule: up above the window, down below it, toggle with no transition, else hold."""
+    if votes > 0:
+        return 1
+    if votes < 0:
+        return 0
+    if transitions == 0:
+        return 1 - previous
+    return previous
+
+
+def rule_mismatches(table, code):
+    """Calls of the transistor phase decision against the rule applied to its own samples."""
+    time = table["time"]
+    first = first_crossing(code)
+    groups = []
+    group = 0
+    while True:
+        start = first + group * CLOCK_PERIOD
+        # each sampler output holds from its clock plus tcq; read it 150 ps after its clock
+        reads = {}
+        for k in range(4):
+            reads[f"d{k}"] = start + k * UI + 150e-12
+            reads[f"e{k}"] = start + k * UI + UI / 2 + 150e-12
+        reads["next"] = start + CLOCK_PERIOD + 150e-12
+        # the comparators clock on pair 3 one cycle later; the call holds for a cycle after it
+        call_time = start + 1.5 * UI + CLOCK_PERIOD + 150e-12
+        if call_time + CLOCK_PERIOD > time[-1]:
+            break
+        data = [int(np.interp(reads[f"d{k}"], time, table[f"d{k}"]) > 0) for k in range(4)]
+        data.append(int(np.interp(reads["next"], time, table["d0"]) > 0))
+        edges = [int(np.interp(reads[f"e{k}"], time, table[f"e{k}"]) > 0) for k in range(4)]
+        call = int(np.interp(call_time, time, table["call"]) > 0)
+        groups.append((data, edges, call))
+        group += 1
+    mismatches = 0
+    checked = 0
+    ups = 0
+    downs = 0
+    for index in range(1, len(groups)):
+        data, edges, call = groups[index]
+        previous = groups[index - 1][2]
+        votes = 0
+        transitions = 0
+        for k in range(4):
+            if data[k] != data[k + 1]:
+                transitions += 1
+                votes += 1 if edges[k] == data[k] else -1
+        expected = decide(votes, transitions, previous)
+        mismatches += int(expected != call)
+        checked += 1
+        ups += int(votes > 0)
+        downs += int(votes < 0)
+    return mismatches, checked, ups, downs
+
+
+def run_lane(corner, behavioural, code, boost):
+    bits = prbs(7, LANE_UI)
+    start = UI
+    stop = start + LANE_UI * UI
+    table_name = "lane.tsv"
+    deck = os.path.join(corner.folder, "lane.sp")
+    with open(deck, "w") as handle:
+        handle.write(lane_deck(corner, behavioural, code, boost, bits, start, stop, table_name))
+    log(f"running the lane deck at {corner.name}: {LANE_UI} UI, rotator code {code}, boost {boost}")
+    output = spice.run(deck, corner.folder, expect=[table_name])
+    table = spice.read_table(os.path.join(corner.folder, table_name), ["time"] + list(PROBES))
+    return bits, start, stop, table, output
+
+
+def analyse_lane(corner, bits, start, stop, table, code, settle_time):
+    time = table["time"]
+
+    # bits at the CML 1:2 outputs
+    received, _ = demux_bits(table, settle_time)
+    sent = np.concatenate([bits, bits])
+    errors, compared, offset = measure.compare_bits(received, sent, SETTLE_BITS)
+    log(f"{len(received)} bits read after {settle_time * 1e9:.2f} ns, alignment "
+        f"{'none' if offset is None else offset}, {errors} errors in {compared}")
+
+    # calls against the rule
+    mismatches, groups, ups, downs = rule_mismatches(table, code)
+    log(f"phase calls: {mismatches} differ from the rule in {groups} groups ({ups} up, {downs} down by votes)")
+
+    # eye at the sampler inputs
+    window = time >= settle_time
+    lag = measure.best_lag(time[window], table["samp"][window], bits, start, UI,
+                           np.arange(0, 64) * UI + UI / 2)
+    delays = np.arange(lag - UI, lag + UI, 0.25e-12)
+    height, width, delay = measure.eye_opening(
+        time[window], table["samp"][window], bits, start, UI, delays
+    )
+
+    # pads over one PRBS7 period at the end of the run
+    pad = measure.mean_over(time, table["pad"], stop - 127 * UI, stop)
+
+    # supplies over the compared window
+    powers = [
+        corner.vcc * measure.mean_over(time, table["icc"], settle_time, stop),
+        corner.vdd * measure.mean_over(time, table["idd"], settle_time, stop),
+    ]
+    energy = measure.energy_per_bit(powers, BIT_RATE)
+
+    return {
+        "errors": errors + mismatches,
+        "bits": compared,
+        "data_errors": errors,
+        "rule_errors": mismatches,
+        "groups": groups,
+        "eye_height_mv": height * 1e3,
+        "eye_width_ui": width,
+        "eye_delay_ps": delay * 1e12,
+        "pad_dc_mv": abs(pad) * 1e3,
+        "power_mw": sum(powers) * 1e3,
+        "energy_pj": energy,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Sawrex lane bench")
+    parser.add_argument("mode", choices=["model", "lane"])
+    parser.add_argument("--behavioural", action="store_true", help="behavioural block views")
+    parser.add_argument("--code", type=int, help="rotator code for a hand run")
+    parser.add_argument("--boost", type=int, help="boost code for a hand run")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--header")
+    parser.add_argument("--netlist")
+    parser.add_argument("--folder")
+    parser.add_argument("--vcc", default="2.5")
+    parser.add_argument("--vdd", default="1.2")
+    parser.add_argument("--settle", type=float, default=3.0e-9, help="settling start for a hand run")
+    arguments = parser.parse_args()
+    corner = Corner(arguments)
+
+    code = arguments.code if arguments.code is not None else 0
+    boost = arguments.boost if arguments.boost is not None else 4
+    if arguments.mode == "model":
+        return 0
+
+    bits, start, stop, table, output = run_lane(corner, arguments.behavioural, code, boost)
+    log(f"ngspice took {spice.cpu_seconds(output):.1f} CPU seconds")
+    results = analyse_lane(corner, bits, start, stop, table, code, arguments.settle)
+    for name, value in results.items():
+        figure(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
