@@ -12,6 +12,7 @@ if ROOT not in sys.path:
 
 from benches import measure, spice  # noqa: E402
 from benches.prbs import prbs  # noqa: E402
+from model import codes, pulse  # noqa: E402
 
 UI = 62.5e-12
 CLOCK_PERIOD = 4 * UI
@@ -348,6 +349,126 @@ def analyse_lane(corner, bits, start, stop, table, code, settle_time):
     }
 
 
+def ctle_deck(corner, behavioural, table_prefix):
+    """ac of the front end from a 100 ohm port at the pads to the sampler inputs, every boost."""
+    trims = " ".join(f"t{sampler}{bit}" for sampler in range(4) for bit in range(5))
+    return f"""* Sawrex front-end response, corner {corner.name}
+{includes(corner, behavioural)}
+.param code=0
+
+* supplies
+Vcc vcc 0 {corner.vcc}
+Vdd vdd 0 {corner.vdd}
+Iref 0 iref 100u
+
+* 100 ohm port, AC coupled as on the board; the incident wave is 1 V differential
+Vsp sp 0 dc 0 ac 1
+Vsn sn 0 dc 0 ac -1
+Rsp sp cp 50
+Rsn sn cn 50
+Ccp cp rxp 100n
+Ccn cn rxn 100n
+
+* controls
+Vmute mute 0 0
+Vb0 b0 0 {{{corner.vdd}*(code-2*floor(code/2))}}
+Vb1 b1 0 {{{corner.vdd}*(floor(code/2)-2*floor(code/4))}}
+Vb2 b2 0 {{{corner.vdd}*floor(code/4)}}
+Vtrim trim 0 0
+
+* sampler clocks held still through 50 ohm
+Vckh ckh 0 {corner.vcc}
+Vckl ckl 0 {corner.vcc - CLOCK_SWING}
+{chr(10).join(f'Rc{k}p ckh ck{k}p 50' + chr(10) + f'Rc{k}n ckl ck{k}n 50' for k in range(4))}
+
+* front end into the sampler bank
+Xbias iref vbh vgn vcm vcc 0 bias
+Xterm rxp rxn vcm mute vcc vdd 0 rx_term
+Xctle1 rxp rxn c1p c1n vbh vgn vcc vdd 0 ctle1
+Xctle2 c1p c1n dp dn b0 b1 b2 vbh vgn vcc vdd 0 ctle2
+Xbank dp dn ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n {' '.join(['trim'] * 20)}
++ d0p d0n d1p d1n d2p d2n d3p d3n e0p e0n e1p e1n e2p e2n e3p e3n vbh vgn vcc vdd 0 sampler_bank
+
+.control
+foreach c 0 1 2 3 4 5 6 7
+  alterparam code = $c
+  reset
+  ac dec 60 1e7 1e11
+  let hr = real(v(dp) - v(dn))
+  let hi = imag(v(dp) - v(dn))
+  set wr_singlescale
+  set wr_vecnames
+  wrdata {table_prefix}{{$c}}.tsv hr hi
+  destroy all
+end
+.endc
+.end
+"""
+
+
+def front_end_responses(corner, behavioural):
+    """Complex response of pads to sampler inputs for each boost code."""
+    deck = os.path.join(corner.folder, "front_end.sp")
+    with open(deck, "w") as handle:
+        handle.write(ctle_deck(corner, behavioural, "front_end_b"))
+    log(f"running the front-end ac at {corner.name}, boost codes 0 to 7")
+    tables = [f"front_end_b{code}.tsv" for code in range(8)]
+    spice.run(deck, corner.folder, expect=tables)
+    responses = []
+    for name in tables:
+        table = spice.read_table(os.path.join(corner.folder, name), ["frequency", "hr", "hi"])
+        responses.append((table["frequency"], table["hr"] + 1j * table["hi"]))
+    return responses
+
+
+def sampler_instant(corner):
+    """Clock-to-instant delay of one sampler, from the sampler block bench at this corner."""
+    source = os.path.join(ROOT, "benches", "sampler.sp")
+    with open(source) as handle:
+        body = handle.read().split("\n", 1)[1]
+    deck = os.path.join(corner.folder, "sampler_block.sp")
+    with open(deck, "w") as handle:
+        handle.write(f"* Sampler block bench at {corner.name}\n{includes(corner, False)}\n")
+        handle.write(body.replace("../analog/", f"{ROOT}/analog/"))
+    log(f"running the sampler block bench at {corner.name}")
+    output = spice.run(deck, corner.folder)
+    figures = spice.figures(output)
+    if "instant_ps" not in figures:
+        raise spice.SimulationError("the sampler bench printed no instant_ps")
+    return figures["instant_ps"] * 1e-12, figures
+
+
+def choose_codes(corner, behavioural):
+    """First model: boost and rotator codes from the channel and front-end responses."""
+    from channel.make_channel import sdd21
+
+    grid = pulse.frequency_grid(25e6, 100e9)
+    channel = np.empty(len(grid), dtype=complex)
+    channel[1:] = sdd21(grid[1:])
+    channel[0] = channel[1].real
+    receivers = [pulse.interpolate_response(f, h, grid) for f, h in front_end_responses(corner, behavioural)]
+    chosen, eyes = codes.best_boost(
+        grid, channel, receivers, UI, EDGE, TX_SWING / 2, 25.0, PAD_CAPACITANCE
+    )
+    for eye in eyes:
+        log(f"model eye at boost {eye.boost}: {eye.height * 1e3:.1f} mV, {eye.width:.3f} UI")
+    if behavioural:
+        instant = 20e-12
+    else:
+        instant, _ = sampler_instant(corner)
+    code = codes.rotator_code(chosen.delay, UI, instant, CLOCK_PERIOD / 2, CODE_STEP, UI)
+    log(f"model picks boost {chosen.boost} and rotator code {code} "
+        f"(eye delay {chosen.delay * 1e12:.1f} ps, sampler instant {instant * 1e12:.1f} ps)")
+    return chosen, code
+
+
+def relative_error(model, transistor):
+    """Model against transistors in percent of the transistor figure."""
+    if transistor <= 0:
+        return 100.0
+    return 100.0 * abs(model - transistor) / transistor
+
+
 def main():
     parser = argparse.ArgumentParser(description="Sawrex lane bench")
     parser.add_argument("mode", choices=["model", "lane"])
@@ -364,14 +485,24 @@ def main():
     arguments = parser.parse_args()
     corner = Corner(arguments)
 
-    code = arguments.code if arguments.code is not None else 0
-    boost = arguments.boost if arguments.boost is not None else 4
+    model_eye, code = choose_codes(corner, arguments.behavioural)
+    boost = model_eye.boost
+    if arguments.code is not None:
+        code = arguments.code
+    if arguments.boost is not None:
+        boost = arguments.boost
+    figure("boost", boost)
+    figure("rotator_code", code)
+    figure("model_height_mv", model_eye.height * 1e3)
+    figure("model_width_ui", model_eye.width)
     if arguments.mode == "model":
         return 0
 
     bits, start, stop, table, output = run_lane(corner, arguments.behavioural, code, boost)
     log(f"ngspice took {spice.cpu_seconds(output):.1f} CPU seconds")
     results = analyse_lane(corner, bits, start, stop, table, code, arguments.settle)
+    results["model_height_err_pct"] = relative_error(model_eye.height * 1e3, results["eye_height_mv"])
+    results["model_width_err_pct"] = relative_error(model_eye.width, results["eye_width_ui"])
     for name, value in results.items():
         figure(name, value)
     return 0

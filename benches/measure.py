@@ -44,7 +44,8 @@ def eye_opening(time, voltage, bits, first_bit, unit_interval, delays):
     Bit k is launched at first_bit + k * unit_interval and sampled at that time plus a
     delay taken from `delays` (an evenly spaced grid). At each delay the opening is the
     lowest sample of the ones less the highest sample of the zeros. Returns
-    (height, width in UI, delay of the widest opening), height in the waveform's units.
+    (height, width in UI, delay of the highest opening, the earliest of equal ones),
+    height in the waveform's units.
     """
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)

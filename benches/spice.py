@@ -74,3 +74,14 @@ def read_table(path, names):
     if missing:
         raise SimulationError(f"table {path} lacks {', '.join(missing)}")
     return {name: columns[name.lower()] for name in names}
+
+
+def figures(log):
+    """Every `name = number` line of a bench log."""
+    found = {}
+    for name, value in re.findall(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise SimulationError(f"figure {name} has no number: {value}") from None
+    return found

@@ -1,0 +1,53 @@
+# Sawrex receiver slice
+
+CORNER ?= tt
+PYTHON_BASE ?= python3.11
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/sawrex.toml
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all check lane demux channel channel-check tests signoff clean
+
+all: check
+
+# Python environment
+$(VENV)/ready: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# PRBS7 through the channel into the transistor receiver
+lane: $(VENV)/ready
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# CMOS 1:8 demux bench
+demux: $(VENV)/ready
+	signoff sim $(CONFIG) demux --corner $(CORNER)
+
+# channel netlist, its checks and its plot
+channel: $(VENV)/ready
+	$(PYTHON) channel/make_channel.py
+
+# own tests of the benches' measurement code and the channel
+tests: $(VENV)/ready
+	$(PYTHON) -m pytest -v tests
+
+# the committed channel netlist must be what its generator writes
+channel-check: channel
+	git diff --exit-code --stat channel/channel.sp
+
+check: tests channel-check
+
+# whole sign-off, every configuration
+signoff: $(VENV)/ready
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

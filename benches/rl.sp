@@ -1,0 +1,85 @@
+* Differential return loss testbench
+
+.param code=0 mute_on=0
+
+* Supply the blocks
+Vcc vcc 0 {vdd}
+Vdd vdd 0 {vdd_lv}
+Viref iref_supply 0 {vdd}
+Iref iref_supply iref 100u
+
+* Drive the pads from a 100 ohm port
+Vsp sp 0 dc 0 ac 0.5
+Vsn sn 0 dc 0 ac -0.5
+Rsp sp cp 50
+Rsn sn cn 50
+Ccp cp rxp 100n
+Ccn cn rxn 100n
+
+* Set MUTE and BOOST
+Vmute mute 0 {vdd_lv*mute_on}
+Vb0 b0 0 {vdd_lv*(code-2*floor(code/2))}
+Vb1 b1 0 {vdd_lv*(floor(code/2)-2*floor(code/4))}
+Vb2 b2 0 {vdd_lv*floor(code/4)}
+
+* Build the front end
+Xbias iref vbh vgn vcm vcc 0 bias
+Xterm rxp rxn vcm mute vcc vdd 0 rx_term
+Xctle1 rxp rxn c1p c1n vbh vgn vcc vdd 0 ctle1
+Xctle2 c1p c1n dp dn b0 b1 b2 vbh vgn vcc vdd 0 ctle2
+
+* Hold the sampler clocks in track
+Vckp ckp_supply 0 {vdd-1.1}
+Vckn ckn_supply 0 {vdd-0.85}
+Rckp ckp_supply ckp 50
+Rckn ckn_supply ckn 50
+Vtrim trim 0 0
+
+* Load ctle2 with eight sampler masters
+XS0 dp dn ckp ckn q0p q0n trim trim trim trim trim vbh vgn vcc vdd 0 samp_master
+XS1 dp dn ckp ckn q1p q1n trim trim trim trim trim vbh vgn vcc vdd 0 samp_master
+XS2 dp dn ckp ckn q2p q2n trim trim trim trim trim vbh vgn vcc vdd 0 samp_master
+XS3 dp dn ckp ckn q3p q3n trim trim trim trim trim vbh vgn vcc vdd 0 samp_master
+XS4 dp dn ckp ckn q4p q4n trim trim trim trim trim vbh vgn vcc vdd 0 samp_master
+XS5 dp dn ckp ckn q5p q5n trim trim trim trim trim vbh vgn vcc vdd 0 samp_master
+XS6 dp dn ckp ckn q6p q6n trim trim trim trim trim vbh vgn vcc vdd 0 samp_master
+XS7 dp dn ckp ckn q7p q7n trim trim trim trim trim vbh vgn vcc vdd 0 samp_master
+
+.control
+* Find the worst return loss at the lowest and highest BOOST code
+let worst = vector(2)
+foreach c 0 7
+  alterparam code = $c
+  reset
+  destroy all
+  echo "rl: ac from 50 MHz to 8 GHz at code $c"
+  ac dec 40 50e6 8e9
+  let last = length(frequency) - 1
+  if frequency[last] < 7.99e9
+    echo "rl: error: the sweep stops below 8 GHz"
+    quit 1
+  end
+  let zin = (v(rxp)-v(rxn))/(-i(vsp))
+  let loss = -db((zin-100)/(zin+100))
+  let code_worst = vecmin(loss)
+  let pad_ff = 1e15*imag(2/zin[last])/(2*pi*frequency[last])
+  echo "rl: code $c: worst $&code_worst dB, pad capacitance at 8 GHz $&pad_ff fF"
+  set worst_$c = "$&code_worst"
+end
+let worst[0] = $worst_0
+let worst[1] = $worst_7
+let rl_db = vecmin(worst)
+echo "rl_db = $&rl_db"
+
+* Measure the mute switch across the pads
+alterparam code = 0
+alterparam mute_on = 1
+reset
+destroy all
+echo "rl: ac with MUTE asserted"
+ac lin 1 1e6 1e6
+let zmute = real((v(rxp)-v(rxn))/(-i(vsp)))
+let rmute = 1/(1/zmute - 1/100)
+echo "rl: mute switch on-resistance: $&rmute ohm"
+.endc
+.end

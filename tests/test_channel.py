@@ -1,0 +1,217 @@
+"""Channel generator tests"""
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from channel import make_channel as channel
+
+NETLIST = Path(__file__).resolve().parent.parent / "channel" / "channel.sp"
+BAND = np.logspace(7, 10, 61)
+
+
+def decibels(value):
+    return 20 * math.log10(abs(value))
+
+
+def test_loss_at_8_ghz():
+    loss = decibels(channel.sdd21([8e9])[0])
+    print(f"checking SDD21 at 8 GHz: {loss:.3f} dB against -15.0 +- 0.1 dB")
+    assert abs(loss + 15.0) <= 0.1
+
+
+def test_delay_near_2_ns():
+    delay = channel.group_delay()
+    print(f"checking the delay at 1 GHz: {delay * 1e9:.3f} ns, within 1.8 to 2.3 ns")
+    assert 1.8e-9 <= delay <= 2.3e-9
+
+
+def test_network_is_differential_only():
+    network = channel.channel_network(BAND)
+    network.se2gmm(p=2)
+    conversion = np.abs(network.s[:, 0, 2]).max()
+    print(f"checking mode conversion of the symmetric pair: {conversion:.1e}")
+    assert conversion < 1e-9
+    print("checking SDD21 of the four-port against the odd mode alone")
+    odd = channel.abcd_to_s(channel.modal_abcd(BAND, "odd", channel.solved_card_length()))
+    assert np.allclose(network.s[:, 1, 0], odd[:, 1, 0])
+
+
+def test_ac_comparison_passes_an_equal_curve():
+    reference = channel.sdd21(BAND)
+    result = channel.compare_ac(BAND, reference, reference * 10 ** (0.2 / 20), "0.2 dB high")
+    print(f"checking that a 0.2 dB offset passes: {result}")
+    assert result.passed
+
+
+@pytest.mark.parametrize("error_db", [1.0, -1.0])
+def test_ac_comparison_catches_1_db(error_db):
+    reference = channel.sdd21(BAND)
+    result = channel.compare_ac(BAND, reference, reference * 10 ** (error_db / 20), "1 dB off")
+    print(f"checking that {error_db:+g} dB fails: {result}")
+    assert not result.passed
+
+
+def test_ac_comparison_catches_a_flipped_sign():
+    reference = channel.sdd21(BAND)
+    result = channel.compare_ac(BAND, reference, -reference, "sign flipped")
+    print(f"checking that a flipped sign fails: {result}")
+    assert not result.passed
+
+
+def test_ac_comparison_catches_one_bad_point():
+    reference = channel.sdd21(BAND)
+    candidate = reference.copy()
+    candidate[40] *= 10 ** (1 / 20)
+    result = channel.compare_ac(BAND, reference, candidate, "one point 1 dB off")
+    print(f"checking that one point 1 dB off fails: {result}")
+    assert not result.passed
+
+
+@pytest.mark.parametrize("first, second", [(1.0, -0.3), (-0.3, 1.0), (-1.0, 0.3), (0.3, -1.0)])
+def test_ac_comparison_reports_the_larger_error(first, second):
+    reference = channel.sdd21(BAND)
+    candidate = reference.copy()
+    candidate[10] *= 10 ** (first / 20)
+    candidate[50] *= 10 ** (second / 20)
+    result = channel.compare_ac(BAND, reference, candidate, "two points off")
+    expected = first if abs(first) > abs(second) else second
+    print(f"checking that errors of {first:+g} and {second:+g} dB report {expected:+g} dB: "
+          f"{result.value:+.3f} dB")
+    assert result.value == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.fixture(scope="module")
+def pulse():
+    time_points = np.arange(0, channel.PULSE_STOP, 1e-12)
+    return time_points, channel.pulse_reference(time_points)
+
+
+def test_pulse_reference_is_a_delayed_pulse(pulse):
+    time_points, reference = pulse
+    peak_time = time_points[np.argmax(reference)]
+    area = reference.sum() * 1e-12
+    print(f"checking the reference pulse: peak {reference.max() * 1e3:.1f} mV at "
+          f"{peak_time * 1e9:.3f} ns, area {area * 1e12:.2f} V ps")
+    assert 2.0e-9 < peak_time < 2.5e-9
+    assert 0.1 < reference.max() < 0.3
+
+    # Compare the area with the DC gain times half the source pulse area
+    expected = abs(channel.sdd21([channel.LOWEST_FREQUENCY])[0]) * channel.UI / 2
+    assert area == pytest.approx(expected, rel=0.02)
+
+
+def test_pulse_comparison_passes_itself(pulse):
+    time_points, reference = pulse
+    result = channel.compare_pulse(time_points, reference, reference.copy(), "same pulse")
+    print(f"checking that the reference passes against itself: {result}")
+    assert result.passed
+
+
+@pytest.mark.parametrize("error_db", [1.0, -1.0])
+def test_pulse_comparison_catches_1_db(pulse, error_db):
+    time_points, reference = pulse
+    result = channel.compare_pulse(time_points, reference, reference * 10 ** (error_db / 20),
+                                   "1 dB off")
+    print(f"checking that a pulse {error_db:+g} dB off fails: {result}")
+    assert not result.passed
+
+
+def test_pulse_comparison_catches_a_flipped_sign(pulse):
+    time_points, reference = pulse
+    result = channel.compare_pulse(time_points, reference, -reference, "sign flipped")
+    print(f"checking that a flipped pulse fails: {result}")
+    assert not result.passed
+
+
+def test_pulse_comparison_catches_a_late_pulse(pulse):
+    time_points, reference = pulse
+    late = np.interp(time_points - 20e-12, time_points, reference)
+    result = channel.compare_pulse(time_points, reference, late, "20 ps late")
+    print(f"checking that a pulse 20 ps late fails: {result}")
+    assert not result.passed
+
+
+def test_missing_table_raises(tmp_path):
+    print("checking that a missing wrdata file raises")
+    with pytest.raises(channel.ChannelError, match="wrote no"):
+        channel.read_table(tmp_path / "ac.txt", 5)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no data"),
+    (" frequency sdd21 sdd21\n 1e7 0.9\n", "no data"),
+    (" frequency a a\n 1e7 0.9 0.1\n 2e7 0.8 abc\n", "cannot be parsed"),
+    (" frequency a a\n 1e7 0.9 0.1\n 2e7 0.8\n", "columns"),
+    (" frequency a a\n 1e7 0.9 0.1\n 2e7 nan 0.1\n", "not finite"),
+])
+def test_garbled_table_raises(tmp_path, text, message):
+    path = tmp_path / "ac.txt"
+    path.write_text(text)
+    print(f"checking that a garbled table raises ({message})")
+    with pytest.raises(channel.ChannelError, match=message):
+        channel.read_table(path, 3)
+
+
+def test_missing_ngspice_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(channel.shutil, "which", lambda name: None)
+    print("checking that a missing ngspice raises")
+    with pytest.raises(channel.ChannelError, match="not on the PATH"):
+        channel.run_ngspice("* empty\n.end\n", tmp_path, "empty")
+
+
+def test_check_raises_on_garbled_output(tmp_path, monkeypatch):
+    def garbled_run(deck, folder, name):
+        (Path(folder) / "ac.txt").write_text(" frequency sdd21\n 1e7 0.9 0.1 0.2 x\n 2e7\n")
+        return ""
+
+    monkeypatch.setattr(channel, "run_ngspice", garbled_run)
+    print("checking that the netlist check raises on a garbled ac output")
+    with pytest.raises(channel.ChannelError):
+        channel.check_netlist(NETLIST, tmp_path)
+
+
+def test_check_raises_on_missing_output(tmp_path, monkeypatch):
+    monkeypatch.setattr(channel, "run_ngspice", lambda deck, folder, name: "")
+    print("checking that the netlist check raises when ngspice writes nothing")
+    with pytest.raises(channel.ChannelError, match="wrote no"):
+        channel.check_netlist(NETLIST, tmp_path)
+
+
+# The tests below run ngspice and fail when it is missing.
+
+def test_ngspice_failure_raises(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    print("checking that a deck ngspice rejects raises")
+    with pytest.raises(channel.ChannelError):
+        channel.run_ngspice("* broken\nX1 a b nosuchcell\n.end\n", tmp_path, "broken")
+
+
+def test_ngspice_committed_netlist_matches_network(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    print(f"checking {NETLIST.name} in ngspice against the network")
+    comparisons, _, _ = channel.check_netlist(NETLIST, tmp_path)
+    for comparison in comparisons:
+        print(f"  {comparison}")
+    assert all(comparison.passed for comparison in comparisons)
+
+
+def test_netlist_says_it_is_generated():
+    head = NETLIST.read_text().splitlines()[:2]
+    print(f"checking the first lines of {NETLIST.name}: {head}")
+    assert head[0].startswith("* ")
+    assert "Generated by channel/make_channel.py" in head[1]
+    assert "Do not edit by hand" in head[1]
+
+
+def test_script_fails_without_ngspice(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(channel.shutil, "which", lambda name: None)
+    monkeypatch.setattr(channel, "BUILD", tmp_path)
+    monkeypatch.setattr(channel, "NETLIST", tmp_path / "kept.sp")
+    print("checking that the script exits non-zero when ngspice is missing")
+    assert channel.main([]) == 1
+    assert "ngspice is not on the PATH" in capsys.readouterr().err
+    assert not (tmp_path / "kept.sp").exists()
