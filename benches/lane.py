@@ -18,8 +18,10 @@ UI = 62.5e-12
 CLOCK_PERIOD = 4 * UI
 CODE_STEP = 2 * UI / 64
 BIT_RATE = 1 / UI
-LANE_UI = 232
+LANE_UI = 224
 SETTLE_BITS = 32
+LATENCY = 4 * CLOCK_PERIOD
+CLOCK_START = 2.0e-9
 EDGE = 20e-12
 TX_SWING = 0.8
 TX_COMMON = 1.0
@@ -28,11 +30,6 @@ PAD_CAPACITANCE = 200e-15
 ESD_CAPACITANCE = 63e-15
 
 PARENTS = ["sampler_bank", "phase_decision", "rx_cml"]
-BEHAVIOURAL = [
-    "blatch", "bias", "rx_term", "ctle1", "ctle2", "clk_buf", "samp_master",
-    "samp_slave", "realign", "cml_div2", "cml_demux2", "cml2cmos", "cmos_dff",
-    "sampler_bank", "phase_decision",
-]
 
 
 def log(message):
@@ -53,23 +50,16 @@ class Corner:
         self.folder = os.environ.get("SIGNOFF_DIR", arguments.folder)
         self.vcc = float(os.environ.get("SIGNOFF_VDD", arguments.vcc))
         self.vdd = float(os.environ.get("SIGNOFF_VDD_LV", arguments.vdd))
-        for name in ("header", "folder"):
+        for name in ("header", "netlist", "folder"):
             if not getattr(self, name):
                 raise SystemExit(f"lane: no {name}; run under signoff or give --{name}")
-        if not arguments.behavioural and not self.netlist:
-            raise SystemExit("lane: no netlist; run under signoff or give --netlist")
         os.makedirs(self.folder, exist_ok=True)
 
 
-def includes(corner, behavioural):
+def includes(corner):
     """Model and block includes of every deck."""
-    lines = [f".include {corner.header}"]
-    if behavioural:
-        lines += [f".include {ROOT}/analog/behavioural/{name}.sp" for name in BEHAVIOURAL]
-        lines.append(f".include {ROOT}/analog/rx_cml.sp")
-    else:
-        lines.append(f".include {corner.netlist}")
-        lines += [f".include {ROOT}/analog/{name}.sp" for name in PARENTS]
+    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT}/analog/{name}.sp" for name in PARENTS]
     return "\n".join(lines)
 
 
@@ -106,10 +96,8 @@ def clock_sources(code, corner):
     low = corner.vcc - CLOCK_SWING
     width = CLOCK_PERIOD / 2 - EDGE
     for pair in range(4):
-        crossing = (CLOCK_PERIOD / 2 + pair * UI / 2 + code * CODE_STEP) % CLOCK_PERIOD
+        crossing = first_crossing(code) + pair * UI / 2
         delay = crossing - EDGE / 2
-        if delay < 0:
-            delay += CLOCK_PERIOD
         lines.append(
             f"Vck{pair}p cs{pair}p 0 PULSE({low:.4f} {high:.4f} {delay:.5e} {EDGE:.1e} {EDGE:.1e} {width:.5e} {CLOCK_PERIOD:.5e})"
         )
@@ -122,8 +110,13 @@ def clock_sources(code, corner):
 
 
 def first_crossing(code):
-    """Time of pair 0's first rising crossing at the clock source."""
-    return (CLOCK_PERIOD / 2 + code * CODE_STEP) % CLOCK_PERIOD
+    """Time of pair 0's first rising crossing at the clock source, after CLOCK_START.
+
+    The clocks stand still until then, while the first bits cross the channel, so the
+    simulator can take long steps.
+    """
+    phase = (CLOCK_PERIOD / 2 + code * CODE_STEP) % CLOCK_PERIOD
+    return phase + np.ceil((CLOCK_START + EDGE - phase) / CLOCK_PERIOD) * CLOCK_PERIOD
 
 
 def static_bits(name, value, width, vdd):
@@ -146,7 +139,7 @@ for _k in range(5):
         PROBES[f"y{_k}{_j}"] = f"v(xdut.y{_k}{_j}p) - v(xdut.y{_k}{_j}n)"
 
 
-def lane_deck(corner, behavioural, code, boost, bits, start, stop, table):
+def lane_deck(corner, code, boost, bits, start, stop, table, levels):
     times, positive, negative = transmitter_waveforms(bits, start)
     trims = []
     for sampler in range(4):
@@ -154,14 +147,22 @@ def lane_deck(corner, behavioural, code, boost, bits, start, stop, table):
     lets = "\n".join(f"let {name} = {expression}" for name, expression in PROBES.items())
     names = " ".join(PROBES)
     return f"""* Sawrex lane, PRBS7 at 16 Gb/s, corner {corner.name}
-{includes(corner, behavioural)}
-{'' if behavioural else f'.include {ROOT}/channel/channel.sp'}
+{includes(corner)}
+.include {ROOT}/channel/channel.sp
 
 * supplies
 Vcc vcc 0 {corner.vcc}
 Vdd vdd 0 {corner.vdd}
 Vtxs vtx 0 {corner.vcc}
 Iref 0 iref 100u
+
+* operating point and solver
+* The bias lines and the pads are set from a run of the bias block alone, without which
+* the operating point of the whole lane does not converge. With KLU, gmin stepping also
+* needs a 10 Mohm shunt on every node, which draws about 0.2 uA a node. KLU cuts the run
+* time by a fifth, and the looser vntol and abstol (10 uV, 0.1 nA) another tenth.
+.option rshunt=1e7 klu vntol=1e-5 abstol=1e-10
+{nodesets(levels, 'xdut.')}
 
 * transmitter: zero differential at the operating point, pattern from one UI on
 Vtxp txsp 0 {pwl(times, positive)}
@@ -175,10 +176,12 @@ Xtxsn vtx txn 0 diodevss_2kv
 Xtxcp txp 0 cparasitic c={PAD_CAPACITANCE - ESD_CAPACITANCE:.4g}
 Xtxcn txn 0 cparasitic c={PAD_CAPACITANCE - ESD_CAPACITANCE:.4g}
 
-* channel and board coupling
-Xchannel txp txn chp chn channel
-Cacp chp rxp 100n
-Cacn chn rxn 100n
+* board coupling at the transmitter, then the channel
+* With the capacitors between the channel and the pads, the transient stalls in its first
+* picoseconds, so they sit at the transmitter end of the line.
+Cacp txp chp 100n
+Cacn txn chn 100n
+Xchannel chp chn rxp rxn channel
 
 * clocks
 {clock_sources(code, corner)}
@@ -194,7 +197,7 @@ Xdut rxp rxn ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n iref mute b0 b1 b2
 + o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 ckc vcc vdd 0 rx_cml
 {chr(10).join(f'Xload{k} o{k} ckc q{k} vdd 0 cmos_dff' for k in range(10))}
 
-.tran 0.5p {stop:.5e} 0 2p
+.tran 0.5p {stop:.5e} 0 10p
 .control
 run
 {lets}
@@ -242,10 +245,14 @@ def decide(votes, transitions, previous):
     return previous
 
 
-def rule_mismatches(table, code):
-    """Calls of the transistor phase decision against the rule applied to its own samples."""
+def rule_mismatches(table, code, settle_time):
+    """Calls of the transistor phase decision against the rule applied to its own samples.
+
+    Groups are checked from the first one whose clock comes after the settling time.
+    """
     time = table["time"]
     first = first_crossing(code)
+    first += np.ceil(max(0.0, settle_time - first) / CLOCK_PERIOD) * CLOCK_PERIOD
     groups = []
     group = 0
     while True:
@@ -287,14 +294,51 @@ def rule_mismatches(table, code):
     return mismatches, checked, ups, downs
 
 
-def run_lane(corner, behavioural, code, boost):
+def bias_levels(corner):
+    """Bias lines and pad level from the bias block alone, as nodesets for the lane."""
+    deck = os.path.join(corner.folder, "bias_levels.sp")
+    with open(deck, "w") as handle:
+        handle.write(f"""* Sawrex bias levels, corner {corner.name}
+{includes(corner)}
+Vcc vcc 0 {corner.vcc}
+Iref 0 iref 100u
+Xbias iref vbh vgn vcm vcc 0 bias
+.control
+op
+let vbh_level = v(vbh)
+let vgn_level = v(vgn)
+let vcm_level = v(vcm)
+echo "vbh = $&vbh_level"
+echo "vgn = $&vgn_level"
+echo "vcm = $&vcm_level"
+.endc
+.end
+""")
+    found = spice.figures(spice.run(deck, corner.folder))
+    missing = [name for name in ("vbh", "vgn", "vcm") if name not in found]
+    if missing:
+        raise spice.SimulationError(f"the bias run printed no {', '.join(missing)}")
+    return {name: found[name] for name in ("vbh", "vgn", "vcm")}
+
+
+def nodesets(levels, prefix):
+    """Nodeset line for the bias lines of a block instance and the pads."""
+    pairs = [(f"{prefix}{name}", value) for name, value in levels.items()]
+    pairs += [("rxp", levels["vcm"]), ("rxn", levels["vcm"])]
+    return ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in pairs)
+
+
+def run_lane(corner, code, boost):
+    levels = bias_levels(corner)
+    log(f"bias block alone: vbh {levels['vbh']:.3f} V, vgn {levels['vgn']:.3f} V, "
+        f"vcm {levels['vcm']:.3f} V")
     bits = prbs(7, LANE_UI)
     start = UI
     stop = start + LANE_UI * UI
     table_name = "lane.tsv"
     deck = os.path.join(corner.folder, "lane.sp")
     with open(deck, "w") as handle:
-        handle.write(lane_deck(corner, behavioural, code, boost, bits, start, stop, table_name))
+        handle.write(lane_deck(corner, code, boost, bits, start, stop, table_name, levels))
     log(f"running the lane deck at {corner.name}: {LANE_UI} UI, rotator code {code}, boost {boost}")
     output = spice.run(deck, corner.folder, expect=[table_name])
     table = spice.read_table(os.path.join(corner.folder, table_name), ["time"] + list(PROBES))
@@ -312,7 +356,7 @@ def analyse_lane(corner, bits, start, stop, table, code, settle_time):
         f"{'none' if offset is None else offset}, {errors} errors in {compared}")
 
     # calls against the rule
-    mismatches, groups, ups, downs = rule_mismatches(table, code)
+    mismatches, groups, ups, downs = rule_mismatches(table, code, settle_time)
     log(f"phase calls: {mismatches} differ from the rule in {groups} groups ({ups} up, {downs} down by votes)")
 
     # eye at the sampler inputs
@@ -325,12 +369,13 @@ def analyse_lane(corner, bits, start, stop, table, code, settle_time):
     )
 
     # pads over one PRBS7 period at the end of the run
-    pad = measure.mean_over(time, table["pad"], stop - 127 * UI, stop)
+    end = time[-1]
+    pad = measure.mean_over(time, table["pad"], end - 127 * UI, end)
 
     # supplies over the compared window
     powers = [
-        corner.vcc * measure.mean_over(time, table["icc"], settle_time, stop),
-        corner.vdd * measure.mean_over(time, table["idd"], settle_time, stop),
+        corner.vcc * measure.mean_over(time, table["icc"], settle_time, end),
+        corner.vdd * measure.mean_over(time, table["idd"], settle_time, end),
     ]
     energy = measure.energy_per_bit(powers, BIT_RATE)
 
@@ -349,17 +394,28 @@ def analyse_lane(corner, bits, start, stop, table, code, settle_time):
     }
 
 
-def ctle_deck(corner, behavioural, table_prefix):
+def ctle_deck(corner, table_prefix, levels):
     """ac of the front end from a 100 ohm port at the pads to the sampler inputs, every boost."""
-    trims = " ".join(f"t{sampler}{bit}" for sampler in range(4) for bit in range(5))
+    steps = []
+    for code in range(8):
+        for bit in range(3):
+            steps.append(f"  alter vb{bit} dc = {corner.vdd if (code >> bit) & 1 else 0}")
+        steps.append("  ac dec 30 1e7 1e11")
+        steps.append("  let hr = real(v(dp) - v(dn))")
+        steps.append("  let hi = imag(v(dp) - v(dn))")
+        steps.append(f"  wrdata {table_prefix}{code}.tsv hr hi")
+        steps.append("  destroy all")
     return f"""* Sawrex front-end response, corner {corner.name}
-{includes(corner, behavioural)}
-.param code=0
+{includes(corner)}
 
 * supplies
 Vcc vcc 0 {corner.vcc}
 Vdd vdd 0 {corner.vdd}
 Iref 0 iref 100u
+
+* operating point, helped as in the lane
+.option rshunt=1e9 klu
+{nodesets(levels, '')}
 
 * 100 ohm port, AC coupled as on the board; the incident wave is 1 V differential
 Vsp sp 0 dc 0 ac 1
@@ -371,9 +427,9 @@ Ccn cn rxn 100n
 
 * controls
 Vmute mute 0 0
-Vb0 b0 0 {{{corner.vdd}*(code-2*floor(code/2))}}
-Vb1 b1 0 {{{corner.vdd}*(floor(code/2)-2*floor(code/4))}}
-Vb2 b2 0 {{{corner.vdd}*floor(code/4)}}
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
 Vtrim trim 0 0
 
 * sampler clocks held still through 50 ohm
@@ -390,27 +446,19 @@ Xbank dp dn ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n {' '.join(['trim'] * 20)}
 + d0p d0n d1p d1n d2p d2n d3p d3n e0p e0n e1p e1n e2p e2n e3p e3n vbh vgn vcc vdd 0 sampler_bank
 
 .control
-foreach c 0 1 2 3 4 5 6 7
-  alterparam code = $c
-  reset
-  ac dec 60 1e7 1e11
-  let hr = real(v(dp) - v(dn))
-  let hi = imag(v(dp) - v(dn))
-  set wr_singlescale
-  set wr_vecnames
-  wrdata {table_prefix}{{$c}}.tsv hr hi
-  destroy all
-end
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(steps)}
 .endc
 .end
 """
 
 
-def front_end_responses(corner, behavioural):
+def front_end_responses(corner):
     """Complex response of pads to sampler inputs for each boost code."""
     deck = os.path.join(corner.folder, "front_end.sp")
     with open(deck, "w") as handle:
-        handle.write(ctle_deck(corner, behavioural, "front_end_b"))
+        handle.write(ctle_deck(corner, "front_end_b", bias_levels(corner)))
     log(f"running the front-end ac at {corner.name}, boost codes 0 to 7")
     tables = [f"front_end_b{code}.tsv" for code in range(8)]
     spice.run(deck, corner.folder, expect=tables)
@@ -426,9 +474,13 @@ def sampler_instant(corner):
     source = os.path.join(ROOT, "benches", "sampler.sp")
     with open(source) as handle:
         body = handle.read().split("\n", 1)[1]
+    # run the bench only as far as the instant
+    if body.count(".param instant_only = 0\n") != 1:
+        raise spice.SimulationError("benches/sampler.sp lost its instant_only switch")
+    body = body.replace(".param instant_only = 0\n", ".param instant_only = 1\n")
     deck = os.path.join(corner.folder, "sampler_block.sp")
     with open(deck, "w") as handle:
-        handle.write(f"* Sampler block bench at {corner.name}\n{includes(corner, False)}\n")
+        handle.write(f"* Sampler block bench at {corner.name}\n{includes(corner)}\n")
         handle.write(body.replace("../analog/", f"{ROOT}/analog/"))
     log(f"running the sampler block bench at {corner.name}")
     output = spice.run(deck, corner.folder)
@@ -438,7 +490,7 @@ def sampler_instant(corner):
     return figures["instant_ps"] * 1e-12, figures
 
 
-def choose_codes(corner, behavioural):
+def choose_codes(corner):
     """First model: boost and rotator codes from the channel and front-end responses."""
     from channel.make_channel import sdd21
 
@@ -446,16 +498,13 @@ def choose_codes(corner, behavioural):
     channel = np.empty(len(grid), dtype=complex)
     channel[1:] = sdd21(grid[1:])
     channel[0] = channel[1].real
-    receivers = [pulse.interpolate_response(f, h, grid) for f, h in front_end_responses(corner, behavioural)]
+    receivers = [pulse.interpolate_response(f, h, grid) for f, h in front_end_responses(corner)]
     chosen, eyes = codes.best_boost(
         grid, channel, receivers, UI, EDGE, TX_SWING / 2, 25.0, PAD_CAPACITANCE
     )
     for eye in eyes:
         log(f"model eye at boost {eye.boost}: {eye.height * 1e3:.1f} mV, {eye.width:.3f} UI")
-    if behavioural:
-        instant = 20e-12
-    else:
-        instant, _ = sampler_instant(corner)
+    instant, _ = sampler_instant(corner)
     code = codes.rotator_code(chosen.delay, UI, instant, CLOCK_PERIOD / 2, CODE_STEP, UI)
     log(f"model picks boost {chosen.boost} and rotator code {code} "
         f"(eye delay {chosen.delay * 1e12:.1f} ps, sampler instant {instant * 1e12:.1f} ps)")
@@ -472,7 +521,6 @@ def relative_error(model, transistor):
 def main():
     parser = argparse.ArgumentParser(description="Sawrex lane bench")
     parser.add_argument("mode", choices=["model", "lane"])
-    parser.add_argument("--behavioural", action="store_true", help="behavioural block views")
     parser.add_argument("--code", type=int, help="rotator code for a hand run")
     parser.add_argument("--boost", type=int, help="boost code for a hand run")
     parser.add_argument("--corner", default="tt")
@@ -481,28 +529,39 @@ def main():
     parser.add_argument("--folder")
     parser.add_argument("--vcc", default="2.5")
     parser.add_argument("--vdd", default="1.2")
-    parser.add_argument("--settle", type=float, default=3.0e-9, help="settling start for a hand run")
+    parser.add_argument("--settle", type=float, default=3.2e-9, help="settling start for a hand run")
     arguments = parser.parse_args()
     corner = Corner(arguments)
 
-    model_eye, code = choose_codes(corner, arguments.behavioural)
-    boost = model_eye.boost
-    if arguments.code is not None:
-        code = arguments.code
-    if arguments.boost is not None:
-        boost = arguments.boost
+    # hand runs may fix both codes and skip the model
+    model_eye = None
+    if arguments.code is not None and arguments.boost is not None:
+        code, boost = arguments.code, arguments.boost
+        log("codes given by hand; the model is not run")
+    else:
+        model_eye, code = choose_codes(corner)
+        boost = model_eye.boost
+        figure("model_height_mv", model_eye.height * 1e3)
+        figure("model_width_ui", model_eye.width)
     figure("boost", boost)
     figure("rotator_code", code)
-    figure("model_height_mv", model_eye.height * 1e3)
-    figure("model_width_ui", model_eye.width)
     if arguments.mode == "model":
         return 0
 
-    bits, start, stop, table, output = run_lane(corner, arguments.behavioural, code, boost)
-    log(f"ngspice took {spice.cpu_seconds(output):.1f} CPU seconds")
-    results = analyse_lane(corner, bits, start, stop, table, code, arguments.settle)
-    results["model_height_err_pct"] = relative_error(model_eye.height * 1e3, results["eye_height_mv"])
-    results["model_width_err_pct"] = relative_error(model_eye.width, results["eye_width_ui"])
+    bits, start, stop, table, output = run_lane(corner, code, boost)
+    cpu = spice.cpu_seconds(output)
+    log(f"the lane deck took {cpu:.1f} CPU seconds")
+
+    # settle after the link's delay and the receiver's latency
+    # The latency covers the sampler, the realign latch, the 1:2 demux and its output word.
+    settle = arguments.settle
+    if model_eye is not None:
+        settle = start + model_eye.delay + LATENCY
+    results = analyse_lane(corner, bits, start, stop, table, code, settle)
+    if model_eye is not None:
+        results["model_height_err_pct"] = relative_error(model_eye.height * 1e3, results["eye_height_mv"])
+        results["model_width_err_pct"] = relative_error(model_eye.width, results["eye_width_ui"])
+    results["deck_cpu_s"] = cpu
     for name, value in results.items():
         figure(name, value)
     return 0

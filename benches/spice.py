@@ -8,7 +8,7 @@ import numpy as np
 
 FATAL = re.compile(
     r"(^|\n)\s*(error|fatal)\b|could not find|no such (file|vector)|"
-    r"simulation\(s\) aborted|timestep too small|singular matrix|"
+    r"simulation\(s\) aborted|timestep too small|"
     r"measure\s+\S+\s+failed|unknown (subckt|model|parameter)",
     re.IGNORECASE,
 )

@@ -1,0 +1,19 @@
+Operating point of the whole lane
+=================================
+
+The first transistor lane deck at tt never reached its transient. The operating point
+failed in direct iteration, in gmin stepping and in source stepping, and the transient
+operating point that ngspice tries last ran for more than 15 CPU minutes without an end.
+Each part of the slice converged on its own: the front end with the sampler bank and the
+phase decision in 33 s, the divider, demux and converters in 4 s.
+
+The bias block closes a loop from vbh through an hv PMOS mirror into the vgn diode, and
+every tail of the slice hangs on vbh or vgn. From a start at zero, Newton iteration on the
+whole lane does not find that loop's state. The lane script now runs the bias block alone
+first and gives its vbh, vgn and vcm, and vcm on both pads, to the lane deck as nodesets.
+With those, true gmin stepping converges in about 20 s.
+
+KLU needs more than that. With a 1 Gohm shunt on every node, gmin stepping under KLU
+failed on one netlist and passed on the next, and a 100 Mohm shunt failed as well. A
+10 Mohm shunt (``rshunt=1e7``) passed. It draws about 0.2 uA a node from the supplies,
+which the energy figure includes.
