@@ -9,7 +9,7 @@ CONFIG := signoff/sawrex.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check lane demux channel channel-check tests signoff clean
+.PHONY: all check lane demux channel channel-check stimulus-check tests signoff clean
 
 all: check
 
@@ -40,7 +40,11 @@ tests: $(VENV)/ready
 channel-check: channel
 	git diff --exit-code --stat channel/channel.sp
 
-check: tests channel-check
+# the phase bench's sources must be what their generator writes
+stimulus-check: $(VENV)/ready
+	$(PYTHON) benches/phase_stimulus.py --check
+
+check: tests channel-check stimulus-check
 
 # whole sign-off, every configuration
 signoff: $(VENV)/ready

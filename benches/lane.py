@@ -158,10 +158,11 @@ Iref 0 iref 100u
 
 * operating point and solver
 * The bias lines and the pads are set from a run of the bias block alone, without which
-* the operating point of the whole lane does not converge. With KLU, gmin stepping also
-* needs a 10 Mohm shunt on every node, which draws about 0.2 uA a node. KLU cuts the run
-* time by a fifth, and the looser vntol and abstol (10 uV, 0.1 nA) another tenth.
-.option rshunt=1e7 klu vntol=1e-5 abstol=1e-10
+* the operating point of the whole lane does not converge. Gmin stepping also needs a
+* 10 Mohm shunt on every node, which draws about 0.2 uA a node. KLU, although faster,
+* found no operating point once vcm sat at its true level, so the default solver runs.
+* The looser vntol and abstol (10 uV, 0.1 nA) cut the run time by a tenth.
+.option rshunt=1e7 vntol=1e-5 abstol=1e-10
 {nodesets(levels, 'xdut.')}
 
 * transmitter: zero differential at the operating point, pattern from one UI on
@@ -195,7 +196,10 @@ Vmute mute 0 0
 Xdut rxp rxn ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n iref mute b0 b1 b2
 + {' '.join(trims)}
 + o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 ckc vcc vdd 0 rx_cml
-{chr(10).join(f'Xload{k} o{k} ckc q{k} vdd 0 cmos_dff' for k in range(10))}
+* The first stages of the 1:8 demuxes draw from their own supply, because the energy
+* figure takes the whole 1:8 demuxes from the demux run.
+Vddl vddl 0 {corner.vdd}
+{chr(10).join(f'Xload{k} o{k} ckc q{k} vddl 0 cmos_dff' for k in range(10))}
 
 .tran 0.5p {stop:.5e} 0 10p
 .control
@@ -377,7 +381,6 @@ def analyse_lane(corner, bits, start, stop, table, code, settle_time):
         corner.vcc * measure.mean_over(time, table["icc"], settle_time, end),
         corner.vdd * measure.mean_over(time, table["idd"], settle_time, end),
     ]
-    energy = measure.energy_per_bit(powers, BIT_RATE)
 
     return {
         "errors": errors + mismatches,
@@ -389,8 +392,7 @@ def analyse_lane(corner, bits, start, stop, table, code, settle_time):
         "eye_width_ui": width,
         "eye_delay_ps": delay * 1e12,
         "pad_dc_mv": abs(pad) * 1e3,
-        "power_mw": sum(powers) * 1e3,
-        "energy_pj": energy,
+        "lane_power_mw": sum(powers) * 1e3,
     }
 
 
@@ -511,6 +513,56 @@ def choose_codes(corner):
     return chosen, code
 
 
+def demux_power(corner):
+    """Power of cmos_div8 and of one cmos_demux8 at 2 Gb/s, from their own run."""
+    period = 2 * CLOCK_PERIOD
+    bits = prbs(7, 36)
+    times = [0.0]
+    levels = [0.0]
+    for index, bit in enumerate(bits):
+        edge = 1e-9 + index * period
+        level = corner.vdd if bit else 0.0
+        times += [edge - EDGE / 2, edge + EDGE / 2]
+        levels += [levels[-1], level]
+    deck = os.path.join(corner.folder, "demux_power.sp")
+    with open(deck, "w") as handle:
+        handle.write(f"""* Sawrex CMOS demux power, corner {corner.name}
+{includes(corner)}
+
+* supplies, one for each block
+Vdiv vdiv 0 {corner.vdd}
+Vdm vdm 0 {corner.vdd}
+
+* 2 GHz clock and 2 Gb/s data as a converter drives them
+Vck cks 0 PULSE(0 {corner.vdd} {0.5e-9 - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})
+Rck cks ck 200
+Vd ds 0 {pwl(times, levels)}
+Rd ds d 200
+
+* divider chain and one 1:8 demux
+Xdiv8 ck ckd clk250 vdiv 0 cmos_div8
+Xdm d ckd clk250 q0 q1 q2 q3 q4 q5 q6 q7 vdm 0 cmos_demux8
+
+.tran 1p 18n 0 10p
+.control
+run
+meas tran idiv avg i(vdiv) from=2n to=18n
+meas tran idm avg i(vdm) from=2n to=18n
+let pdiv_mw = -1e3 * {corner.vdd} * idiv
+let pdemux_mw = -1e3 * {corner.vdd} * idm
+echo "pdiv_mw = $&pdiv_mw"
+echo "pdemux_mw = $&pdemux_mw"
+.endc
+.end
+""")
+    log(f"running the CMOS divider and one 1:8 demux at {corner.name} for their power")
+    found = spice.figures(spice.run(deck, corner.folder))
+    missing = [name for name in ("pdiv_mw", "pdemux_mw") if name not in found]
+    if missing:
+        raise spice.SimulationError(f"the demux power run printed no {', '.join(missing)}")
+    return found["pdiv_mw"] * 1e-3, found["pdemux_mw"] * 1e-3
+
+
 def relative_error(model, transistor):
     """Model against transistors in percent of the transistor figure."""
     if transistor <= 0:
@@ -558,6 +610,12 @@ def main():
     if model_eye is not None:
         settle = start + model_eye.delay + LATENCY
     results = analyse_lane(corner, bits, start, stop, table, code, settle)
+
+    # energy with the ten 1:8 demuxes and the divider chain
+    divider, demux = demux_power(corner)
+    results["cmos_power_mw"] = (divider + 10 * demux) * 1e3
+    results["energy_pj"] = measure.energy_per_bit(
+        [results["lane_power_mw"] * 1e-3, divider, 10 * demux], BIT_RATE)
     if model_eye is not None:
         results["model_height_err_pct"] = relative_error(model_eye.height * 1e3, results["eye_height_mv"])
         results["model_width_err_pct"] = relative_error(model_eye.width, results["eye_width_ui"])

@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -311,6 +312,14 @@ def fit_half(mode, card_length=None):
         fit.passivity_enforce()
     result = HalfFit(mode, impedance, delay, np.array(fit.poles), np.array(fit.residues),
                      np.array(fit.constant_coeff).real)
+
+    # The fit starts at 1 MHz and leaves the DC value free. A DC error of half a percent in
+    # the even mode is a 9 kohm shunt to ground that pulls the receiver's common mode down
+    # by more than 100 mV, so move the constants to put the DC value on the line's own.
+    lowest = np.array([LOWEST_FREQUENCY])
+    s_dc = abcd_to_s(half_abcd(lowest, mode, length, impedance, delay),
+                     REFERENCE_IMPEDANCE, impedance)[0]
+    result.constants = result.constants + (s_dc - result.response([0.0])[0]).real.reshape(-1)
     result.worst_error = float(np.abs(result.response(FIT_FREQUENCIES) - s).max())
     return result
 
@@ -640,6 +649,42 @@ def ac_deck(netlist, stop=20e9):
     return bench(netlist, body, control)
 
 
+DC_LEVEL = 1.6
+DC_LEAK_LIMIT = 1e-6
+
+
+def dc_deck(netlist):
+    """Both receiver pads held at a common mode through 50 ohm, the transmitter end open."""
+    body = [
+        f"Vcm cm 0 {number(DC_LEVEL)}",
+        "Rp cm rxp 50",
+        "Rn cm rxn 50",
+        "X1 txp txn rxp rxn channel",
+        "Ctp txp 0 1p",
+        "Ctn txn 0 1p",
+    ]
+    control = ["op", "let leak = -i(vcm)", "let far = (v(txp) + v(txn)) / 2",
+               "print leak far"]
+    return bench(netlist, body, control)
+
+
+def dc_figures(log):
+    found = {}
+    for name in ("leak", "far"):
+        match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+        if match is None:
+            raise ChannelError(f"the DC run printed no {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
+def compare_dc(leak, limit=DC_LEAK_LIMIT):
+    """A stripline has no DC path to ground, so the common-mode current must be near zero."""
+    return Comparison(f"DC common-mode current at {DC_LEVEL:g} V",
+                      f"{leak * 1e6:+.3f} uA (limit {limit * 1e6:g} uA)",
+                      abs(leak) <= limit, leak)
+
+
 SOURCE_DELAY = 100e-12
 PULSE_CENTRE = SOURCE_DELAY + EDGE / 2 + UI / 2
 PULSE_STOP = 6e-9
@@ -802,6 +847,12 @@ def check_netlist(netlist, folder):
                                   "ac SCC21, 10 MHz to 10 GHz"))
     for comparison in comparisons:
         print(f"  {comparison}", flush=True)
+
+    # The line has no shunt path at DC
+    print("running the DC common mode in ngspice", flush=True)
+    dc = dc_figures(run_ngspice(dc_deck(netlist), folder, "dc"))
+    comparisons.append(compare_dc(dc["leak"]))
+    print(f"  {comparisons[-1]}", flush=True)
 
     # Compare pulse responses
     print("running the pulse response in ngspice", flush=True)

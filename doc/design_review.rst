@@ -68,15 +68,15 @@ Findings on the plan
      - Every master carries a steering trim of constant total current, about 0.6 mA full
        scale.
      - Sampler bench prints the trim's range and step (``sampler.trim_min_mv``,
-       ``sampler.trim_max_mv``, ``sampler.trim_step_mv``). The project rows on them at every
-       corner are pending.
+       ``sampler.trim_max_mv``, ``sampler.trim_step_mv``); project rows ``trim_low``,
+       ``trim_high`` and ``trim_step`` at every corner.
    * - R7
      - At ss, rsil is 42% high and the HBT capacitances grow, so CTLE2's pole fell to about
        5.1 GHz with 2.4 dB more loss at 8 GHz.
      - Degrades the ss eye
      - CTLE2 and latch loads are sized for speed at ss (about 64 Ω at tt for CTLE2).
-     - CTLE bench prints the response at 8 GHz; rows ``eye_height`` and ``eye_width`` at ss
-       (pending).
+     - CTLE bench prints the response at 8 GHz; rows ``eye_height`` and ``eye_width`` at ss.
+       Pending: the lane deck stops at ss on a NaN self-heating node before it reaches an eye.
    * - R8
      - A self-synchronising PRBS checker passes an all-zero stream, so a dead lane reads
        ready.
@@ -115,11 +115,15 @@ Cases from the second review
        each call that differs from it in ``lane.errors``. The phase-decision bench does the
        same over a sequence that reaches every branch of the rule.
      - Lane bench (``lane.rule_errors``, part of ``lane.errors``); phase-decision bench
-       (``phase.rule_errors``, project row ``phase_rule``).
+       (``phase.rule_errors``, project row ``phase_rule``, met at all four corners). The
+       planted fault ``tests/faults/swapped_decoder.patch`` swaps the decoder's up and down
+       branches, and ``phase.rule_errors`` reads 31 of 48 groups with it at every corner.
    * - S2
-     - Calibration on an active line sees data through MUTE (a 10 Ω switch still leaves a
-       sixth of the signal), so every successive-approximation decision goes the same way and
-       the code ends near a limit without a flag.
+     - Calibration on an active line sees data through MUTE, so every successive-approximation
+       decision goes the same way and the code ends near a limit without a flag. The MUTE
+       switch as built measures 40 Ω at tt and 75 Ω at ss (``rl`` bench, schematic); between a
+       100 Ω differential source and the 100 Ω termination it leaves 44% (tt) to 60% (ss) of
+       the signal that ctle1 sees with MUTE released.
      - Breaks ``offset_trimmed`` in the field
      - Before the search, the calibration must see one-sided outputs of opposite value at the
        two end codes. Otherwise it keeps the previous trims, retries until its time-out and

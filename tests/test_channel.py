@@ -215,3 +215,38 @@ def test_script_fails_without_ngspice(tmp_path, monkeypatch, capsys):
     assert channel.main([]) == 1
     assert "ngspice is not on the PATH" in capsys.readouterr().err
     assert not (tmp_path / "kept.sp").exists()
+
+
+# DC common mode
+
+@pytest.mark.parametrize("leak", [2e-6, -2e-6, 171e-6])
+def test_dc_comparison_catches_a_shunt(leak):
+    print(f"checking that {leak * 1e6:+g} uA of common-mode current fails")
+    assert not channel.compare_dc(leak).passed
+
+
+def test_dc_comparison_passes_a_small_current():
+    assert channel.compare_dc(0.3e-6).passed
+    assert channel.compare_dc(-0.3e-6).passed
+
+
+def test_dc_figures_read_both_values():
+    found = channel.dc_figures("leak = 1.250000e-06\nfar = 1.599900e+00\n")
+    assert found == {"leak": 1.25e-06, "far": 1.5999}
+
+
+@pytest.mark.parametrize("text", ["", "leak = 1e-6\n", "leak = nan?\nfar = 1.6\n"])
+def test_dc_figures_reject_a_missing_or_garbled_value(text):
+    with pytest.raises(channel.ChannelError):
+        channel.dc_figures(text)
+
+
+def test_ngspice_dc_of_a_shunted_channel_fails(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    netlist = tmp_path / "shunted.sp"
+    netlist.write_text(".subckt channel ap an bp bn\nR1 ap bp 1\nR2 an bn 1\n"
+                       "R3 bp 0 10k\nR4 bn 0 10k\n.ends channel\n")
+    found = channel.dc_figures(channel.run_ngspice(channel.dc_deck(netlist), tmp_path, "dc"))
+    print(f"a 10 kohm shunt on each line draws {found['leak'] * 1e6:.1f} uA")
+    assert found["leak"] == pytest.approx(2 * 1.6 / 10050, rel=0.01)
+    assert not channel.compare_dc(found["leak"]).passed

@@ -17,3 +17,11 @@ KLU needs more than that. With a 1 Gohm shunt on every node, gmin stepping under
 failed on one netlist and passed on the next, and a 100 Mohm shunt failed as well. A
 10 Mohm shunt (``rshunt=1e7``) passed. It draws about 0.2 uA a node from the supplies,
 which the energy figure includes.
+
+KLU stopped converging once the channel's DC shunt was removed (see
+channel-dc-shunt.rst) and vcm sat at its true level, 130 mV higher than before. At tt,
+direct iteration, both gmin steppings and source stepping failed. A 1 Mohm shunt let KLU
+converge, but moved vcm by 44 mV, and giving KLU the whole solution of a default-solver
+run as nodesets or as initial conditions still ended in gmin stepping that ran for more
+than ten CPU minutes. The default solver converges at tt (99 CPU s) and at ss (118 CPU s)
+through true gmin stepping, so the lane deck now uses it and keeps the 10 Mohm shunt.

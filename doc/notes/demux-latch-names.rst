@@ -1,0 +1,12 @@
+Helper subcircuit names
+=======================
+
+Each CML block of the demultiplexer defines its latch as a subcircuit inside
+its own file. The first cut named both of them ``latch``. ``signoff`` copies
+every cell into one ``cells.spice`` and moves nested definitions to the top
+level, so the two definitions collided and one block ran with the other's
+latch, at the wrong current, without any warning. The ``cells.spice`` of the
+first ``demux`` bench run at tt showed it.
+
+The latches are now ``div2_latch`` and ``demux2_latch``. Give every helper
+subcircuit a name that starts with its block.
