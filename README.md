@@ -98,8 +98,14 @@ datasheet, and the benches for trimmed offset, sampling instants and jitter tole
 
 ### Run time
 
-The lane deck's CPU time at each corner is in the table above. The whole of `.ci/run` on a
-clean clone is recorded here from its last run: not yet run.
+The lane deck's CPU time at each corner is in the table above, from runs beside other
+simulations. In the CI run of commit dffbd0c on a clean clone with an empty HOME (`.ci/run`,
+2026-12-20), with all eight cores busy, the lane deck took 852 CPU s at tt, 1213 s at ff and
+907 s at ss_cold, and stopped at ss; the tt deck is allowed 480 CPU s. That `.ci/run` took
+2816 s (47 minutes) on 8 cores, of which `signoff run` spent 2594 s on the specification and
+168 s on the fault; the target is 30 minutes. The demux bench (about 21 minutes a corner) and
+the full phase bench (up to 21 minutes a corner) are the longest runs. Its verdict was
+SIGNOFF OPEN: row prbs_tt met, and every failure on the pending list.
 
 ## Using it
 
