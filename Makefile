@@ -9,7 +9,7 @@ CONFIG := signoff/sawrex.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check lane demux channel channel-check stimulus-check tests signoff clean
+.PHONY: all check lane demux channel channel-check stimulus-check stress stress-check tests signoff clean
 
 all: check
 
@@ -36,15 +36,22 @@ channel: $(VENV)/ready
 tests: $(VENV)/ready
 	$(PYTHON) -m pytest -v tests
 
-# the committed channel netlist must be what its generator writes
-channel-check: channel
-	git diff --exit-code --stat channel/channel.sp
+# the committed channel netlist must be what its generator writes, number by number
+channel-check: $(VENV)/ready
+	$(PYTHON) channel/make_channel.py --check
+
+# device stress probes of the bench decks
+stress: $(VENV)/ready
+	$(PYTHON) benches/stress.py
+
+stress-check: $(VENV)/ready
+	$(PYTHON) benches/stress.py --check
 
 # the phase bench's sources must be what their generator writes
 stimulus-check: $(VENV)/ready
 	$(PYTHON) benches/phase_stimulus.py --check
 
-check: tests channel-check stimulus-check
+check: tests channel-check stimulus-check stress-check
 
 # whole sign-off, every configuration
 signoff: $(VENV)/ready

@@ -325,7 +325,52 @@ def fit_half(mode, card_length=None):
 
 
 def number(value):
-    return f"{value:.9g}"
+    # The fit itself moves by a few parts in 1e6 from host to host, but the realization's DC
+    # balance needs eight digits: seven left 0.18 uA of common-mode current at 1.6 V, six 2.9 uA.
+    return f"{value:.8g}"
+
+
+# Committed netlist against a fresh one
+
+NETLIST_TOLERANCE = 1e-4
+# the smallest nonzero value written is near 1e-6, so this only absorbs a zero's sign or dust
+NETLIST_FLOOR = 1e-12
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+def token_value(token):
+    """A netlist token as (text, number): numbers alone or after `key=` compare as numbers."""
+    key, equals, value = token.rpartition("=")
+    if NUMBER.fullmatch(value):
+        return key + equals, float(value)
+    return token, None
+
+
+def netlist_differences(committed, fresh, tolerance=NETLIST_TOLERANCE):
+    """Where two netlists part: numbers beyond the relative tolerance, any other token unequal."""
+    differences = []
+    old_lines = committed.splitlines()
+    new_lines = fresh.splitlines()
+    if len(old_lines) != len(new_lines):
+        differences.append(f"{len(old_lines)} lines committed against {len(new_lines)} written")
+    for line_number, (old, new) in enumerate(zip(old_lines, new_lines), start=1):
+        old_tokens = old.split()
+        new_tokens = new.split()
+        if len(old_tokens) != len(new_tokens):
+            differences.append(f"line {line_number}: {old!r} against {new!r}")
+            continue
+        for old_token, new_token in zip(old_tokens, new_tokens):
+            old_text, old_value = token_value(old_token)
+            new_text, new_value = token_value(new_token)
+            if old_value is None or new_value is None:
+                same = old_token == new_token
+            else:
+                scale = max(abs(old_value), abs(new_value))
+                same = old_text == new_text and (
+                    abs(old_value - new_value) <= max(tolerance * scale, NETLIST_FLOOR))
+            if not same:
+                differences.append(f"line {line_number}: {old_token} against {new_token}")
+    return differences
 
 
 def half_subcircuit(fit, name):
@@ -893,6 +938,9 @@ def main(argv=None):
     parser.add_argument("--ladder", action="store_true",
                         help="check and time the RLGC ladder in build/channel instead of "
                              "writing channel/channel.sp")
+    parser.add_argument("--check", action="store_true",
+                        help="compare a fresh netlist with channel/channel.sp, number by number "
+                             f"within {NETLIST_TOLERANCE:g} relative, and write nothing")
     options = parser.parse_args(argv)
     started = time.monotonic()
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -937,8 +985,24 @@ def main(argv=None):
         print(f"run kept in {shown(folder)}", file=sys.stderr)
         return 1
 
+    # Compare with the committed netlist
+    if options.check and not options.ladder:
+        if not NETLIST.is_file():
+            print(f"channel check failed: no {shown(NETLIST)}", file=sys.stderr)
+            return 1
+        differences = netlist_differences(NETLIST.read_text(), netlist.read_text())
+        if differences:
+            for difference in differences[:20]:
+                print(f"channel check failed: {difference}", file=sys.stderr)
+            print(f"channel check failed: {len(differences)} differences from {shown(NETLIST)} "
+                  f"beyond {NETLIST_TOLERANCE:g} relative; rerun make channel", file=sys.stderr)
+            print(f"run kept in {shown(folder)}", file=sys.stderr)
+            return 1
+        print(f"{shown(NETLIST)} agrees with a fresh fit within {NETLIST_TOLERANCE:g} relative",
+              flush=True)
+
     # Keep the checked netlist and draw its loss
-    if not options.ladder:
+    if not options.ladder and not options.check:
         shutil.copyfile(netlist, NETLIST)
         print(f"wrote {shown(NETLIST)}", flush=True)
         draw_loss(frequency, response)

@@ -250,3 +250,63 @@ def test_ngspice_dc_of_a_shunted_channel_fails(tmp_path):
     print(f"a 10 kohm shunt on each line draws {found['leak'] * 1e6:.1f} uA")
     assert found["leak"] == pytest.approx(2 * 1.6 / 10050, rel=0.01)
     assert not channel.compare_dc(found["leak"]).passed
+
+
+# committed netlist against a fresh one
+
+def scaled_numbers(text, factor, only_line=None):
+    """The netlist with every number (or those of one line) multiplied by `factor`."""
+    lines = []
+    for index, line in enumerate(text.splitlines()):
+        if line.startswith("*") or (only_line is not None and index != only_line):
+            lines.append(line)
+            continue
+        tokens = []
+        for token in line.split():
+            key, value = channel.token_value(token)
+            tokens.append(token if value is None else f"{key}{value * factor!r}")
+        lines.append(" ".join(tokens))
+    return "\n".join(lines) + "\n"
+
+
+def first_line_with_a_number(text):
+    for index, line in enumerate(text.splitlines()):
+        if line.startswith("G"):
+            return index
+    raise AssertionError("no controlled source in the netlist")
+
+
+def test_netlist_equal_to_itself_has_no_differences():
+    text = NETLIST.read_text()
+    assert channel.netlist_differences(text, text) == []
+
+
+def test_netlist_moved_by_a_millionth_passes():
+    text = NETLIST.read_text()
+    print("moving every value of the netlist by 1e-6 relative")
+    assert channel.netlist_differences(text, scaled_numbers(text, 1 + 1e-6)) == []
+    assert channel.netlist_differences(scaled_numbers(text, 1 - 1e-6), text) == []
+
+
+def test_one_value_moved_by_one_percent_fails():
+    text = NETLIST.read_text()
+    index = first_line_with_a_number(text)
+    print(f"moving the values of line {index + 1} by 1%")
+    differences = channel.netlist_differences(text, scaled_numbers(text, 1.01, only_line=index))
+    assert len(differences) == 1
+    assert differences[0].startswith(f"line {index + 1}:")
+
+
+def test_changed_name_or_missing_line_fails():
+    text = NETLIST.read_text()
+    renamed = text.replace(" rel=10", " rel=11", 1)
+    assert channel.netlist_differences(text, renamed)
+    node = text.replace("Te me1 0 me2 0", "Te me1 0 me3 0", 1)
+    assert channel.netlist_differences(text, node)
+    shorter = "\n".join(text.splitlines()[:-1]) + "\n"
+    assert any("lines committed" in entry for entry in channel.netlist_differences(text, shorter))
+
+
+def test_zero_against_dust_passes_but_not_against_a_value():
+    assert channel.netlist_differences("R1 a 0 0\n", "R1 a 0 -3e-17\n") == []
+    assert channel.netlist_differences("R1 a 0 0\n", "R1 a 0 1e-6\n")
