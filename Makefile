@@ -9,7 +9,7 @@ CONFIG := signoff/sawrex.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check lane demux channel channel-check stimulus-check stress stress-check tests signoff clean
+.PHONY: all check lane demux eye jtol channel channel-check stimulus-check stress stress-check tests signoff clean lint logic
 
 all: check
 
@@ -20,13 +20,27 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-# PRBS7 through the channel into the transistor receiver
+# PRBS7 through the channel into the transistor receiver; PATTERN=prbs31 for a hand run
+PATTERN ?= prbs7
 lane: $(VENV)/ready
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+	LANE_PATTERN=$(PATTERN) signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # CMOS 1:8 demux bench
 demux: $(VENV)/ready
 	signoff sim $(CONFIG) demux --corner $(CORNER)
+
+# statistical eye and bathtub of the model at a corner, and doc/bathtub.png
+MODEL ?=
+eye: $(VENV)/ready
+	@if [ "$(MODEL)" != "stat" ]; then \
+	  echo "make eye: MODEL must be stat (the statistical model), not '$(MODEL)'" >&2; exit 2; fi
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(PYTHON) -m model.bench --plot build/signoff/sawrex.sim.model/spec/model/$(CORNER)
+
+# jitter tolerance on the model with the RTL's loops closed, slow corner; doc/jtol.png and doc/training.png
+jtol: $(VENV)/ready
+	signoff sim $(CONFIG) jtol --corner ss
+	$(PYTHON) -m benches.jtol --plot build/signoff/sawrex.sim.jtol/spec/jtol/ss
 
 # channel netlist, its checks and its plot
 channel: $(VENV)/ready
@@ -51,7 +65,26 @@ stress-check: $(VENV)/ready
 stimulus-check: $(VENV)/ready
 	$(PYTHON) benches/phase_stimulus.py --check
 
-check: tests channel-check stimulus-check stress-check
+# RTL lint in Icarus and in Yosys (slang), which also fails on any latch
+RTL := rtl/widen.sv rtl/cdr_filter.sv rtl/offset_cal.sv rtl/prbs.sv rtl/sequencer.sv \
+       rtl/regs.sv rtl/sawrex_logic.sv
+LINT_DIR := build/lint
+LINT_SCRIPT := read_slang $(RTL); hierarchy -check -top sawrex_logic; synth -top sawrex_logic; \
+  check -assert; select -assert-none t:$$_DLATCH* t:$$dlatch*
+
+lint:
+	mkdir -p $(LINT_DIR)
+	iverilog -g2012 -Wall -o $(LINT_DIR)/sawrex_logic.vvp $(RTL) 2> $(LINT_DIR)/iverilog.log; \
+	  status=$$?; cat $(LINT_DIR)/iverilog.log; \
+	  test $$status -eq 0 && test ! -s $(LINT_DIR)/iverilog.log
+	yosys -q -l $(LINT_DIR)/yosys.log -p '$(LINT_SCRIPT)'
+	! grep -i "warning:" $(LINT_DIR)/yosys.log | grep -v "ABC: Warning: The network is combinational"
+
+# self-checking RTL bench with its loops closed around the model, and the reset test
+logic: $(VENV)/ready
+	signoff sim $(CONFIG) logic
+
+check: tests channel-check stimulus-check stress-check lint
 
 # whole sign-off, every configuration
 signoff: $(VENV)/ready

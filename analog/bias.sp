@@ -19,8 +19,10 @@ XM1 vgn vgn vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XC2 vgn vss cap_cmim w=20u l=20u                  ; 0.6 pF on the vgn line
 
 * Drop vcm below VCC
-XR4 vcc vcm vss rppd w=2u l=5.5u                  ; 750 ohm, 0.75 V below VCC at 1 mA
-XR5 vcm n5 vss rppd w=2u l=2.9u                   ; 400 ohm holds the sink below 1.6 V VCE at ff
+* The pads sit 0.37 V below VCC, so the ctle1 pair that turns off keeps its collector
+* within 1.6 V of its emitter when the pads swing 400 mV apart.
+XR4 vcc vcm vss rppd w=2u l=2.62u                 ; 375 ohm, 0.37 V at 1 mA
+XR5 vcm n5 vss rppd w=2u l=7.42u                  ; 1 kohm holds the sink below 1.6 V VCE at ff
 XQ5 n5 vbh e5 vss npn13G2 Nx=1 m=10               ; 1 mA sink
 XR6 e5 vss vss rppd w=0.5u l=1.69u m=10
 .ends bias

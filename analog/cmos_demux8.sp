@@ -1,8 +1,9 @@
 * CMOS 1:8 demultiplexer
 
-.subckt cmos_demux8 d ck clk250 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
-
 * Local clock buffers
+* They form a subcircuit of their own, so that a testbench can hang the clock loads of the
+* other nine demultiplexers on the shared clocks.
+.subckt cmos_demux8_clocks ck clk250 cks clks vdd vss
 * The first inverter has a PMOS only 1.5 times the NMOS. With a slow clock edge at ss, the usual
 * ratio of 2 moves its switching point up and cuts the high phase at the flip-flops to 150 ps.
 XM1 ckn ck vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; light load on the shared clock
@@ -13,6 +14,12 @@ XM5 clkn clk250 vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u
 XM6 clkn clk250 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XM7 clks clkn vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; eight flip-flop clocks at 250 MHz
 XM8 clks clkn vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+.ends cmos_demux8_clocks
+
+.subckt cmos_demux8 d ck clk250 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
+
+* Local clock buffers
+XCK ck clk250 cks clks vdd vss cmos_demux8_clocks
 
 * Shift register at 2 GHz
 * The clock drivers of cmos_div8 and of this block delay the converted divider edge that launched

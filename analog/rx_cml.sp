@@ -21,18 +21,19 @@ Xcb2 ck2p ck2n k2p k2n vbh vgn vcc vdd vss clk_buf
 Xcb3 ck3p ck3n k3p k3n vbh vgn vcc vdd vss clk_buf
 
 * even out the second buffers' loads
-* Pair 3 drives seven clock pairs on 150 um inside phase_decision and pair 0 two in
-* cml_div2. The others get the difference as an estimate of about 8 fF a clock pair,
-* until the instants bench shows what the extracted bank needs.
-XCD0P k0p vss cparasitic c=70f           ; five clock pairs and 150 um
-XCD0N k0n vss cparasitic c=70f
-XCD1P k1p vss cparasitic c=86f           ; seven clock pairs and 150 um
-XCD1N k1n vss cparasitic c=86f
-XCD2P k2p vss cparasitic c=86f
-XCD2N k2n vss cparasitic c=86f
+* Pair 2 drives the eight realign clock pairs on 150 um inside phase_decision, pair 3
+* three clock pairs on 80 um and pair 0 two in cml_div2. The others get the difference
+* as an estimate of about 8 fF a clock pair, until the instants bench shows what the
+* extracted bank needs.
+XCD0P k0p vss cparasitic c=78f           ; six clock pairs and 150 um
+XCD0N k0n vss cparasitic c=78f
+XCD1P k1p vss cparasitic c=94f           ; eight clock pairs and 150 um
+XCD1N k1n vss cparasitic c=94f
+XCD3P k3p vss cparasitic c=54f           ; five clock pairs and 70 um
+XCD3N k3n vss cparasitic c=54f
 
 * phase decision
-Xphase d0p d0n d1p d1n d2p d2n d3p d3n e0p e0n e1p e1n e2p e2n e3p e3n k3p k3n
+Xphase d0p d0n d1p d1n d2p d2n d3p d3n e0p e0n e1p e1n e2p e2n e3p e3n k2p k2n k3p k3n k3p k3n
 + r0p r0n r1p r1n callp calln vbh vgn vcc vdd vss phase_decision
 
 * divider and 1:2 demuxes

@@ -24,10 +24,10 @@ XRTN rxn vcm vss rsil w=3u l=20.21u
 XCM vcm vss cap_cmim w=40u l=40u                  ; 2.4 pF holds vcm against the line's common mode
 
 * Short the pads on MUTE
-* The pads sit near VCC - 0.8 V, so only an hv PMOS with its gate at vss
+* The pads sit near VCC - 0.37 V, so only an hv PMOS with its gate at vss
 * turns on. Its nwell is tied to vcm to remove the body effect, and its width
 * is capped by the pad capacitance budget.
-XMS rxp switch_gate rxn vcm sg13_hv_pmos w=200u l=0.4u ng=20 as=41p ad=38p ps=228.2u pd=207.6u   ; 40 ohm at tt, 0.32 fF/um
+XMS rxp switch_gate rxn vcm sg13_hv_pmos w=200u l=0.4u ng=20 as=41p ad=38p ps=228.2u pd=207.6u   ; 33 ohm at tt, 0.32 fF/um
 
 * Shift MUTE to the VCC domain
 XMI1 mute_b mute vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

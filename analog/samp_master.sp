@@ -44,11 +44,11 @@ XMC3 s3 vgt vss vss sg13_lv_nmos w=1u l=0.5u m=8 as=0.34p ad=0.34p ps=2.68u pd=2
 XMC4 s4 vgt vss vss sg13_lv_nmos w=1u l=0.5u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Balance code 0 with fixed cells
-* One unit on qn and two on qp cancel the odd sum of the bit cells at code 0. Each cascode
-* then carries at least one unit at every code, which keeps its source from floating above
-* the lv limit.
-XMFN sfn vgt vss vss sg13_lv_nmos w=1u l=0.5u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMFP sfp vgt vss vss sg13_lv_nmos w=1u l=0.5u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Seventeen units on qn and eighteen on qp cancel the odd sum of the bit cells at code 0
+* and keep each cascode at 95 uA or more at every code. With one unit, a cascode source
+* drifted up to 1.46 V while the master switched after a jump to code -16.
+XMFN sfn vgt vss vss sg13_lv_nmos w=1u l=0.5u m=17 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMFP sfp vgt vss vss sg13_lv_nmos w=1u l=0.5u m=18 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Invert the bits
 XMI0N b0 t0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -57,10 +57,10 @@ XMI1N b1 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 XMI1P b1 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMI2N b2 t2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMI2P b2 t2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI3N b3 t3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMI3P b3 t3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI4N b4 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMI4P b4 t4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI3N b3 t3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; twice the size for eight switch gates
+XMI3P b3 t3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMI4N b4 t4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; four times for sixteen, so a 100 ps input edge overshoots its output by under 60 mV at ff
+XMI4P b4 t4 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Steer each cell to qn or qp
 XMS0N tn t0 s0 vss sg13_lv_nmos w=1u l=0.13u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -71,8 +71,8 @@ XMS2N tn t2 s2 vss sg13_lv_nmos w=1u l=0.13u m=4 as=0.34p ad=0.34p ps=2.68u pd=2
 XMS2P tp b2 s2 vss sg13_lv_nmos w=1u l=0.13u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS3N tn t3 s3 vss sg13_lv_nmos w=1u l=0.13u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS3P tp b3 s3 vss sg13_lv_nmos w=1u l=0.13u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMFNS tn vdd sfn vss sg13_lv_nmos w=1u l=0.13u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMFPS tp vdd sfp vss sg13_lv_nmos w=1u l=0.13u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMFNS tn vdd sfn vss sg13_lv_nmos w=1u l=0.13u m=17 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMFPS tp vdd sfp vss sg13_lv_nmos w=1u l=0.13u m=18 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Steer the sign cell the other way, weight -16
 XMS4N tn b4 s4 vss sg13_lv_nmos w=1u l=0.13u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u

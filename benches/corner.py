@@ -7,6 +7,16 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARENTS = ["sampler_bank", "phase_decision", "rx_cml"]
 
 
+def add_corner_arguments(parser, corner="tt", vcc="2.5", vdd="1.2"):
+    """Command-line stand-ins for what signoff passes in its environment."""
+    parser.add_argument("--corner", default=corner)
+    parser.add_argument("--header")
+    parser.add_argument("--netlist")
+    parser.add_argument("--folder")
+    parser.add_argument("--vcc", default=vcc)
+    parser.add_argument("--vdd", default=vdd)
+
+
 class Corner:
     """What signoff says about the corner, or the same read from the command line."""
 

@@ -2,6 +2,7 @@
 # Lane bench
 import argparse
 import os
+import resource
 import sys
 
 import numpy as np
@@ -10,15 +11,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-from benches import measure, spice  # noqa: E402
-from benches.corner import Corner, bias_levels, includes, nodesets, pwl  # noqa: E402
+from benches import measure, spice, stress  # noqa: E402
+from benches.corner import Corner, add_corner_arguments, bias_levels, includes, nodesets, pwl  # noqa: E402
 from benches.prbs import prbs  # noqa: E402
-from model import codes, pulse  # noqa: E402
-from model.blocks import front_end_responses, sampler_instant  # noqa: E402
+from model import codes  # noqa: E402
 
-UI = 62.5e-12
-CLOCK_PERIOD = 4 * UI
-CODE_STEP = 2 * UI / 64
+UI = codes.UNIT_INTERVAL
+CLOCK_PERIOD = codes.CLOCK_PERIOD
+CODE_STEP = codes.CODE_STEP
 BIT_RATE = 1 / UI
 LANE_UI = 224
 SETTLE_BITS = 32
@@ -28,8 +28,20 @@ EDGE = 20e-12
 TX_SWING = 0.8
 TX_COMMON = 1.0
 CLOCK_SWING = 0.3
-PAD_CAPACITANCE = 200e-15
-ESD_CAPACITANCE = 63e-15
+PATTERNS = {"prbs7": 7, "prbs31": 31}
+
+# Bench transmitter pad: the added capacitor is sized at the corner so that the pad,
+# with its reverse-biased ESD diodes, measures this much at its bias.
+PAD_TARGET = 200e-15
+PAD_RESOLUTION = 0.1e-15
+PAD_FREQUENCY = 8e9
+
+# Sampler outputs are read this long after their clock, inside the 250 ps they hold.
+SAMPLE_READ = 150e-12
+
+# CLK250 cycles at the end of the training whose rotator codes are logged
+TRAINING_TAIL = 256
+
 
 def log(message):
     print(f"lane: {message}", flush=True)
@@ -37,6 +49,23 @@ def log(message):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def clock_shift(code):
+    """Delay of all eight sampling phases at rotator code c, the model's conversion."""
+    return codes.code_delay(code)
+
+
+def first_crossing(code):
+    """Time of pair 0's first rising crossing at the clock source, after CLOCK_START.
+
+    The clocks stand still until then, while the first bits cross the channel, so the
+    simulator can take long steps. At code 0 the crossings fall half a clock period after
+    a whole number of periods, which is the model's codes.FIRST_CROSSING_AFTER_LAUNCH
+    for a transmitter that starts bit 0 at one UI.
+    """
+    phase = (CLOCK_PERIOD / 2 + clock_shift(code)) % CLOCK_PERIOD
+    return phase + np.ceil((CLOCK_START + EDGE - phase) / CLOCK_PERIOD) * CLOCK_PERIOD
 
 
 def transmitter_waveforms(bits, start):
@@ -80,25 +109,81 @@ def clock_sources(code, corner):
     return "\n".join(lines)
 
 
-def first_crossing(code):
-    """Time of pair 0's first rising crossing at the clock source, after CLOCK_START.
-
-    The clocks stand still until then, while the first bits cross the channel, so the
-    simulator can take long steps.
-    """
-    phase = (CLOCK_PERIOD / 2 + code * CODE_STEP) % CLOCK_PERIOD
-    return phase + np.ceil((CLOCK_START + EDGE - phase) / CLOCK_PERIOD) * CLOCK_PERIOD
-
-
 def static_bits(name, value, width, vdd):
     return [f"V{name}{bit} {name}{bit} 0 {vdd if (value >> bit) & 1 else 0}" for bit in range(width)]
+
+
+def trim_sources(trims, vdd):
+    """Static 5-bit two's-complement trim codes of the four data samplers."""
+    if len(trims) != 4:
+        raise ValueError(f"four trim codes are needed, not {len(trims)}")
+    lines = []
+    for sampler, code in enumerate(trims):
+        codes.trim_voltage(code)
+        lines += static_bits(f"t{sampler}", int(code) & 31, 5, vdd)
+    return lines
+
+
+def pad_deck(corner, added):
+    """ac of one bench transmitter pad at its bias, driven through its 50 ohm source."""
+    return f"""* Sawrex bench transmitter pad, corner {corner.name}
+{includes(corner)}
+
+Vtxs vtx 0 {corner.vcc}
+Vsrc src 0 dc {TX_COMMON} ac 1
+Rsrc src pad 50
+Xesdu vtx pad 0 diodevdd_2kv
+Xesdd vtx pad 0 diodevss_2kv
+{f'Xadd pad 0 cparasitic c={added:.4g}' if added > 0 else ''}
+
+.control
+ac lin 1 {PAD_FREQUENCY:.4g} {PAD_FREQUENCY:.4g}
+let admittance = (v(src) - v(pad)) / (50 * v(pad))
+let pad_c = imag(admittance) / (2 * pi * frequency)
+let pad_ff = real(pad_c) * 1e15
+echo "pad_ff = $&pad_ff"
+.endc
+.end
+"""
+
+
+def pad_capacitance(corner, added, name):
+    deck = os.path.join(corner.folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(pad_deck(corner, added))
+    found = spice.figures(spice.run(deck, corner.folder))
+    if "pad_ff" not in found:
+        raise spice.SimulationError(f"the pad run {name} printed no pad_ff")
+    return found["pad_ff"] * 1e-15
+
+
+def size_pad(corner):
+    """Added capacitance that brings the pad to PAD_TARGET at its bias, and the pad it gives.
+
+    The kit scales cparasitic with its capacitor corner, so the added value is found from
+    one trial at the corner and then checked.
+    """
+    bare = pad_capacitance(corner, 0.0, "pad_bare")
+    if bare >= PAD_TARGET:
+        raise spice.SimulationError(f"the ESD diodes alone give {bare * 1e15:.1f} fF, over the pad's {PAD_TARGET * 1e15:.0f} fF")
+    trial = PAD_TARGET - bare
+    scale = (pad_capacitance(corner, trial, "pad_trial") - bare) / trial
+    if not 0.5 < scale < 2:
+        raise spice.SimulationError(f"the added capacitor gives {scale:.3f} times its value at {corner.name}")
+    added = np.ceil((PAD_TARGET - bare) / scale / PAD_RESOLUTION) * PAD_RESOLUTION
+    total = pad_capacitance(corner, added, "pad")
+    log(f"pad at {TX_COMMON:.1f} V: ESD diodes {bare * 1e15:.1f} fF, cparasitic c = {added * 1e15:.1f} fF "
+        f"added ({scale:.3f} times that at {corner.name}), {total * 1e15:.1f} fF in all at "
+        f"{PAD_FREQUENCY / 1e9:.0f} GHz")
+    if not PAD_TARGET * (1 - 1e-3) <= total <= PAD_TARGET + 1e-15:
+        raise spice.SimulationError(f"the sized pad measures {total * 1e15:.2f} fF, not {PAD_TARGET * 1e15:.0f} fF")
+    return added, total
 
 
 PROBES = {
     "pad": "v(rxp) - v(rxn)",
     "samp": "v(xdut.sp) - v(xdut.sn)",
     "div": "v(xdut.hp) - v(xdut.hn)",
-    "call": "v(xdut.callp) - v(xdut.calln)",
     "icc": "-i(vcc)",
     "idd": "-i(vdd)",
 }
@@ -110,14 +195,12 @@ for _k in range(5):
         PROBES[f"y{_k}{_j}"] = f"v(xdut.y{_k}{_j}p) - v(xdut.y{_k}{_j}n)"
 
 
-def lane_deck(corner, code, boost, bits, start, stop, table, levels):
+def lane_deck(corner, code, boost, trims, bits, start, stop, table, levels, pad_added, pattern):
     times, positive, negative = transmitter_waveforms(bits, start)
-    trims = []
-    for sampler in range(4):
-        trims += [f"t{sampler}{bit}" for bit in range(5)]
+    trim_nodes = " ".join(f"t{sampler}{bit}" for sampler in range(4) for bit in range(5))
     lets = "\n".join(f"let {name} = {expression}" for name, expression in PROBES.items())
     names = " ".join(PROBES)
-    return f"""* Sawrex lane, PRBS7 at 16 Gb/s, corner {corner.name}
+    circuit = f"""* Sawrex lane, {pattern.upper()} at 16 Gb/s, corner {corner.name}
 {includes(corner)}
 .include {ROOT}/channel/channel.sp
 
@@ -125,15 +208,21 @@ def lane_deck(corner, code, boost, bits, start, stop, table, levels):
 Vcc vcc 0 {corner.vcc}
 Vdd vdd 0 {corner.vdd}
 Vtxs vtx 0 {corner.vcc}
-Iref 0 iref 100u
+
+* chip reference, 100 uA mirrored from VCC
+* An ideal current source into IREF lets gmin stepping drive the node far above VCC, and
+* the lane then finds no operating point. The mirror's output stays below VCC.
+Iref0 refd 0 100u
+XMR refd refd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=21.36u pd=20.76u
+XMO iref refd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=21.36u pd=20.76u   ; 99.7 uA at 1.71 V, tt
 
 * operating point and solver
 * The bias lines and the pads are set from a run of the bias block alone, without which
 * the operating point of the whole lane does not converge. Gmin stepping also needs a
-* 10 Mohm shunt on every node, which draws about 0.2 uA a node. KLU, although faster,
-* found no operating point once vcm sat at its true level, so the default solver runs.
-* The looser vntol and abstol (10 uV, 0.1 nA) cut the run time by a tenth.
-.option rshunt=1e7 vntol=1e-5 abstol=1e-10
+* 10 Mohm shunt on every node, which draws about 0.2 uA a node. KLU takes 40% less CPU
+* than the default solver for the same figures. The looser vntol and abstol (10 uV,
+* 0.1 nA) cut the run time by a tenth.
+.option klu rshunt=1e7 vntol=1e-5 abstol=1e-10
 {nodesets(levels, 'xdut.')}
 
 * transmitter: zero differential at the operating point, pattern from one UI on
@@ -145,8 +234,8 @@ Xtxep vtx txp 0 diodevdd_2kv
 Xtxsp vtx txp 0 diodevss_2kv
 Xtxen vtx txn 0 diodevdd_2kv
 Xtxsn vtx txn 0 diodevss_2kv
-Xtxcp txp 0 cparasitic c={PAD_CAPACITANCE - ESD_CAPACITANCE:.4g}
-Xtxcn txn 0 cparasitic c={PAD_CAPACITANCE - ESD_CAPACITANCE:.4g}
+Xtxcp txp 0 cparasitic c={pad_added:.4g}
+Xtxcn txn 0 cparasitic c={pad_added:.4g}
 
 * board coupling at the transmitter, then the channel
 * With the capacitors between the channel and the pads, the transient stalls in its first
@@ -161,11 +250,11 @@ Xchannel chp chn rxp rxn channel
 * controls
 Vmute mute 0 0
 {chr(10).join(static_bits('b', boost, 3, corner.vdd))}
-{chr(10).join(f'V{name} {name} 0 0' for name in trims)}
+{chr(10).join(trim_sources(trims, corner.vdd))}
 
 * receiver and its CMOS loads
 Xdut rxp rxn ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n iref mute b0 b1 b2
-+ {' '.join(trims)}
++ {trim_nodes}
 + o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 ckc vcc vdd 0 rx_cml
 * The first stages of the 1:8 demuxes draw from their own supply, because the energy
 * figure takes the whole 1:8 demuxes from the demux run.
@@ -173,8 +262,17 @@ Vddl vddl 0 {corner.vdd}
 {chr(10).join(f'Xload{k} o{k} ckc q{k} vddl 0 cmos_dff' for k in range(10))}
 
 .tran 0.5p {stop:.5e} 0 10p
-.control
+"""
+    # probe the cells as this run's netlist holds them, not as analog/ may hold them by now
+    with open(corner.netlist) as handle:
+        cells = handle.read()
+    return circuit + f""".control
+let vce_peak_v = 0
+let lv_peak_v = 0
 run
+{chr(10).join(stress.control_lines(cells + circuit))}
+echo "vce_peak_v = $&vce_peak_v"
+echo "lv_peak_v = $&lv_peak_v"
 {lets}
 linearize {names}
 set wr_singlescale
@@ -185,120 +283,89 @@ wrdata {table} {names}
 """
 
 
-def rising_crossings(time, voltage, after=0.0):
-    """Times where a differential signal rises through zero."""
-    sign = voltage > 0
-    index = np.nonzero(~sign[:-1] & sign[1:])[0]
-    crossings = time[index] - voltage[index] * (time[index + 1] - time[index]) / (
-        voltage[index + 1] - voltage[index]
-    )
-    return crossings[crossings > after]
-
-
-def demux_bits(table, settle_time):
-    """Data at the CML 1:2 outputs, one 8-bit word a ÷2 cycle, in time order."""
-    time = table["time"]
-    edges = rising_crossings(time, table["div"], after=settle_time)
-    samples = edges + CLOCK_PERIOD
-    samples = samples[samples < time[-1]]
-    words = []
-    for when in samples:
-        earlier = [np.interp(when, time, table[f"y{k}0"]) > 0 for k in range(4)]
-        later = [np.interp(when, time, table[f"y{k}1"]) > 0 for k in range(4)]
-        words.append(earlier + later)
-    return np.array(words, dtype=np.int8).reshape(-1), edges
-
-
-def decide(votes, transitions, previous):
-    """The phase rule: up above the window, down below it, toggle with no transition, else hold."""
-    if votes > 0:
-        return 1
-    if votes < 0:
-        return 0
-    if transitions == 0:
-        return 1 - previous
-    return previous
-
-
-def rule_mismatches(table, code, settle_time):
-    """Calls of the transistor phase decision against the rule applied to its own samples.
-
-    Groups are checked from the first one whose clock comes after the settling time.
-    """
-    time = table["time"]
-    first = first_crossing(code)
-    first += np.ceil(max(0.0, settle_time - first) / CLOCK_PERIOD) * CLOCK_PERIOD
-    groups = []
-    group = 0
-    while True:
-        start = first + group * CLOCK_PERIOD
-        # each sampler output holds from its clock plus tcq; read it 150 ps after its clock
-        reads = {}
-        for k in range(4):
-            reads[f"d{k}"] = start + k * UI + 150e-12
-            reads[f"e{k}"] = start + k * UI + UI / 2 + 150e-12
-        reads["next"] = start + CLOCK_PERIOD + 150e-12
-        # the comparators clock on pair 3 one cycle later; the call holds for a cycle after it
-        call_time = start + 1.5 * UI + CLOCK_PERIOD + 150e-12
-        if call_time + CLOCK_PERIOD > time[-1]:
-            break
-        data = [int(np.interp(reads[f"d{k}"], time, table[f"d{k}"]) > 0) for k in range(4)]
-        data.append(int(np.interp(reads["next"], time, table["d0"]) > 0))
-        edges = [int(np.interp(reads[f"e{k}"], time, table[f"e{k}"]) > 0) for k in range(4)]
-        call = int(np.interp(call_time, time, table["call"]) > 0)
-        groups.append((data, edges, call))
-        group += 1
-    mismatches = 0
-    checked = 0
-    ups = 0
-    downs = 0
-    for index in range(1, len(groups)):
-        data, edges, call = groups[index]
-        previous = groups[index - 1][2]
-        votes = 0
-        transitions = 0
-        for k in range(4):
-            if data[k] != data[k + 1]:
-                transitions += 1
-                votes += 1 if edges[k] == data[k] else -1
-        expected = decide(votes, transitions, previous)
-        mismatches += int(expected != call)
-        checked += 1
-        ups += int(votes > 0)
-        downs += int(votes < 0)
-    return mismatches, checked, ups, downs
-
-
-def run_lane(corner, code, boost):
+def run_lane(corner, code, boost, trims, pattern, pad_added):
     levels = bias_levels(corner)
     log(f"bias block alone: vbh {levels['vbh']:.3f} V, vgn {levels['vgn']:.3f} V, "
         f"vcm {levels['vcm']:.3f} V")
-    bits = prbs(7, LANE_UI)
+    bits = prbs(PATTERNS[pattern], LANE_UI)
     start = UI
     stop = start + LANE_UI * UI
     table_name = "lane.tsv"
     deck = os.path.join(corner.folder, "lane.sp")
     with open(deck, "w") as handle:
-        handle.write(lane_deck(corner, code, boost, bits, start, stop, table_name, levels))
-    log(f"running the lane deck at {corner.name}: {LANE_UI} UI, rotator code {code}, boost {boost}")
+        handle.write(lane_deck(corner, code, boost, trims, bits, start, stop, table_name, levels,
+                               pad_added, pattern))
+    log(f"running the lane deck at {corner.name}: {pattern.upper()}, {LANE_UI} UI, rotator code {code}, "
+        f"boost {boost}, trims {' '.join(str(t) for t in trims)}")
     output = spice.run(deck, corner.folder, expect=[table_name])
     table = spice.read_table(os.path.join(corner.folder, table_name), ["time"] + list(PROBES))
-    return bits, start, stop, table, output
+    return bits, start, table, output
 
 
-def analyse_lane(corner, bits, start, stop, table, code, settle_time):
+def sampler_groups(table, code, settle_time):
+    """Transistor samples of every group whose clock comes after the settling time.
+
+    Returns the index of the first group (counted from pair 0's first crossing) and, for
+    each group, D0..D3 with the next group's D0 and E0..E3.
+    """
+    time = table["time"]
+    first = first_crossing(code)
+    index = int(np.ceil(max(0.0, settle_time - first) / CLOCK_PERIOD))
+    groups = {}
+    while True:
+        begin = first + index * CLOCK_PERIOD
+        if begin + CLOCK_PERIOD + SAMPLE_READ > time[-1]:
+            break
+        data = [int(np.interp(begin + k * UI + SAMPLE_READ, time, table[f"d{k}"]) > 0) for k in range(4)]
+        data.append(int(np.interp(begin + CLOCK_PERIOD + SAMPLE_READ, time, table["d0"]) > 0))
+        edges = [int(np.interp(begin + k * UI + UI / 2 + SAMPLE_READ, time, table[f"e{k}"]) > 0)
+                 for k in range(4)]
+        groups[index] = (data, edges)
+        index += 1
+    return groups
+
+
+def demux_words(table, code, settle_time):
+    """Words at the CML 1:2 outputs, read midway between rising ÷2 edges after settling.
+
+    The ÷2 edge that follows pair 0's crossing for group h closes a word that holds the
+    data of groups h-2 and h-1 and the calls of groups h-3 and h-2, because the calls leave
+    the comparators one group slot after their data. Returns the data bits in time order
+    and the calls by group.
+    """
+    time = table["time"]
+    first = first_crossing(code)
+    edges = measure.rising_crossings(time, table["div"], after=settle_time)
+    bits = []
+    calls = {}
+    for edge in edges:
+        when = edge + CLOCK_PERIOD
+        if when >= time[-1]:
+            break
+        group = int(np.floor((edge - first) / CLOCK_PERIOD))
+        earlier = [int(np.interp(when, time, table[f"y{k}0"]) > 0) for k in range(4)]
+        later = [int(np.interp(when, time, table[f"y{k}1"]) > 0) for k in range(4)]
+        bits += earlier + later
+        calls[group - 3] = int(np.interp(when, time, table["y40"]) > 0)
+        calls[group - 2] = int(np.interp(when, time, table["y41"]) > 0)
+    return np.array(bits, dtype=np.int8), calls
+
+
+def analyse_lane(corner, bits, start, table, code, settle_time, pattern):
     time = table["time"]
 
     # bits at the CML 1:2 outputs
-    received, _ = demux_bits(table, settle_time)
-    sent = np.concatenate([bits, bits])
+    received, calls = demux_words(table, code, settle_time)
+    sent = prbs(PATTERNS[pattern], 2 * LANE_UI)
     errors, compared, offset = measure.compare_bits(received, sent, SETTLE_BITS)
     log(f"{len(received)} bits read after {settle_time * 1e9:.2f} ns, alignment "
         f"{'none' if offset is None else offset}, {errors} errors in {compared}")
 
-    # calls against the rule
-    mismatches, groups, ups, downs = rule_mismatches(table, code, settle_time)
-    log(f"phase calls: {mismatches} differ from the rule in {groups} groups ({ups} up, {downs} down by votes)")
+    # calls after their 1:2 demux against the rule on the transistor samples
+    groups = sampler_groups(table, code, settle_time)
+    mismatches, checked, ups, downs = measure.calls_against_rule(groups, calls)
+    log(f"phase calls after the 1:2 demux: {mismatches} differ from the rule in {checked} groups "
+        f"({ups} up, {downs} down by votes)")
 
     # eye at the sampler inputs
     window = time >= settle_time
@@ -309,49 +376,48 @@ def analyse_lane(corner, bits, start, stop, table, code, settle_time):
         time[window], table["samp"][window], bits, start, UI, delays
     )
 
+    results = {
+        "errors": errors + mismatches,
+        "bits": compared,
+        "data_errors": errors,
+        "rule_errors": mismatches,
+        "groups": checked,
+        "eye_height_mv": height * 1e3,
+        "eye_width_ui": width,
+        "eye_delay_ps": delay * 1e12,
+    }
+
     # pads over one PRBS7 period at the end of the run
     end = time[-1]
-    pad = measure.mean_over(time, table["pad"], end - 127 * UI, end)
+    if pattern == "prbs7":
+        results["pad_dc_mv"] = abs(measure.mean_over(time, table["pad"], end - 127 * UI, end)) * 1e3
+    else:
+        log("pad_dc_mv is defined over one PRBS7 period, so it is not measured on PRBS31")
 
     # supplies over the compared window
     powers = [
         corner.vcc * measure.mean_over(time, table["icc"], settle_time, end),
         corner.vdd * measure.mean_over(time, table["idd"], settle_time, end),
     ]
-
-    return {
-        "errors": errors + mismatches,
-        "bits": compared,
-        "data_errors": errors,
-        "rule_errors": mismatches,
-        "groups": groups,
-        "eye_height_mv": height * 1e3,
-        "eye_width_ui": width,
-        "eye_delay_ps": delay * 1e12,
-        "pad_dc_mv": abs(pad) * 1e3,
-        "lane_power_mw": sum(powers) * 1e3,
-    }
+    results["lane_power_mw"] = sum(powers) * 1e3
+    return results
 
 
-def choose_codes(corner):
-    """First model: boost and rotator codes from the channel and front-end responses."""
-    from channel.make_channel import sdd21
+def model_codes(corner, pattern):
+    """Boost from the model, rotator code and trims from the RTL's loops closed on the model."""
+    from model import link as link_model
+    from model import loop
 
-    grid = pulse.frequency_grid(25e6, 100e9)
-    channel = np.empty(len(grid), dtype=complex)
-    channel[1:] = sdd21(grid[1:])
-    channel[0] = channel[1].real
-    receivers = [pulse.interpolate_response(f, h, grid) for f, h in front_end_responses(corner)]
-    chosen, eyes = codes.best_boost(
-        grid, channel, receivers, UI, EDGE, TX_SWING / 2, 25.0, PAD_CAPACITANCE
-    )
-    for eye in eyes:
-        log(f"model eye at boost {eye.boost}: {eye.height * 1e3:.1f} mV, {eye.width:.3f} UI")
-    instant, _ = sampler_instant(corner)
-    code = codes.rotator_code(chosen.delay, UI, instant, CLOCK_PERIOD / 2, CODE_STEP, UI)
-    log(f"model picks boost {chosen.boost} and rotator code {code} "
-        f"(eye delay {chosen.delay * 1e12:.1f} ps, sampler instant {instant * 1e12:.1f} ps)")
-    return chosen, code
+    link = link_model.at_corner(corner)
+    log(f"model at {corner.name}: boost {link.boost}, noise-free eye {link.eye_height_v * 1e3:.1f} mV, "
+        f"{link.eye_width_ui:.3f} UI, eye centre at code {link.centre_code()}")
+    training = loop.train(link, os.path.join(corner.folder, "loop"), pattern=pattern)
+    codes_seen = np.asarray(training.trace["code"][-TRAINING_TAIL:])
+    log(f"the RTL on the model ended {training.state} {training.status} after "
+        f"{training.final['cycles']} cycles: rotator code {training.rotator_code} "
+        f"({codes_seen.min()} to {codes_seen.max()} over its last {len(codes_seen)} cycles), "
+        f"trims {' '.join(str(t) for t in training.trims)}")
+    return link, training
 
 
 def demux_power(corner):
@@ -411,60 +477,108 @@ def relative_error(model, transistor):
     return 100.0 * abs(model - transistor) / transistor
 
 
+def worst_peaks(earlier, deck):
+    """Higher of each stress peak of the block runs and of the lane deck."""
+    peaks = {}
+    for name in ("vce_peak_v", "lv_peak_v"):
+        for source, figures in (("block runs", earlier), ("lane deck", deck)):
+            if name not in figures:
+                raise spice.SimulationError(f"the {source} gave no {name}")
+        peaks[name] = max(earlier[name], deck[name])
+    return peaks
+
+
+def bench_cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def parse_trims(text):
+    try:
+        trims = [int(value) for value in text.split(",")]
+    except ValueError:
+        raise SystemExit(f"--trims takes four integers separated by commas, not {text!r}") from None
+    if len(trims) != 4:
+        raise SystemExit(f"--trims takes four codes, not {len(trims)}")
+    return trims
+
+
 def main():
     parser = argparse.ArgumentParser(description="Sawrex lane bench")
-    parser.add_argument("mode", choices=["model", "lane"])
+    parser.add_argument("mode", choices=["lane"])
+    parser.add_argument("--pattern", choices=sorted(PATTERNS),
+                        default=os.environ.get("LANE_PATTERN", "prbs7"),
+                        help="transmitted pattern (or LANE_PATTERN); PRBS31 is for hand runs")
     parser.add_argument("--code", type=int, help="rotator code for a hand run")
     parser.add_argument("--boost", type=int, help="boost code for a hand run")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--header")
-    parser.add_argument("--netlist")
-    parser.add_argument("--folder")
-    parser.add_argument("--vcc", default="2.5")
-    parser.add_argument("--vdd", default="1.2")
+    parser.add_argument("--trims", help="four trim codes for a hand run, such as 0,0,-2,1")
+    add_corner_arguments(parser)
     parser.add_argument("--settle", type=float, default=3.2e-9, help="settling start for a hand run")
     arguments = parser.parse_args()
+    if arguments.pattern not in PATTERNS:
+        raise SystemExit(f"pattern {arguments.pattern!r} is none of {', '.join(sorted(PATTERNS))}")
     corner = Corner(arguments)
 
-    # hand runs may fix both codes and skip the model
-    model_eye = None
+    # codes from the logic on the model, or by hand
+    link = None
+    peaks = {"vce_peak_v": 0.0, "lv_peak_v": 0.0}
     if arguments.code is not None and arguments.boost is not None:
         code, boost = arguments.code, arguments.boost
-        log("codes given by hand; the model is not run")
+        trims = parse_trims(arguments.trims) if arguments.trims else [0, 0, 0, 0]
+        log("codes given by hand; the model and the logic are not run")
     else:
-        model_eye, code = choose_codes(corner)
-        boost = model_eye.boost
-        figure("model_height_mv", model_eye.height * 1e3)
-        figure("model_width_ui", model_eye.width)
+        link, trained = model_codes(corner, arguments.pattern)
+        code, boost, trims = trained.rotator_code, link.boost, list(trained.trims)
+        peaks = dict(link.block_figures)
+        figure("model_height_mv", link.eye_height_v * 1e3)
+        figure("model_width_ui", link.eye_width_ui)
+    if not 0 <= code < codes.CODE_COUNT or not 0 <= boost < 8:
+        raise SystemExit(f"rotator code {code} or boost {boost} is out of range")
     figure("boost", boost)
     figure("rotator_code", code)
-    if arguments.mode == "model":
-        return 0
+    for sampler, trim in enumerate(trims):
+        figure(f"trim{sampler}", trim)
 
-    bits, start, stop, table, output = run_lane(corner, code, boost)
+    # bench transmitter pad
+    pad_added, pad_total = size_pad(corner)
+    figure("pad_capacitance_ff", pad_total * 1e15)
+
+    bits, start, table, output = run_lane(corner, code, boost, trims, arguments.pattern, pad_added)
     cpu = spice.cpu_seconds(output)
     log(f"the lane deck took {cpu:.1f} CPU seconds")
+    peaks = worst_peaks(peaks, spice.figures(output))
+    for line in output.splitlines():
+        if line.startswith("stress:"):
+            log(line)
 
     # settle after the link's delay and the receiver's latency
     # The latency covers the sampler, the realign latch, the 1:2 demux and its output word.
     settle = arguments.settle
-    if model_eye is not None:
-        settle = start + model_eye.delay + LATENCY
-    results = analyse_lane(corner, bits, start, stop, table, code, settle)
+    if link is not None:
+        settle = start + link.eye_delay_s + LATENCY
+    results = analyse_lane(corner, bits, start, table, code, settle, arguments.pattern)
 
-    # energy with the ten 1:8 demuxes and the divider chain
-    divider, demux = demux_power(corner)
-    results["cmos_power_mw"] = (divider + 10 * demux) * 1e3
-    results["energy_pj"] = measure.energy_per_bit(
-        [results["lane_power_mw"] * 1e-3, divider, 10 * demux], BIT_RATE)
-    if model_eye is not None:
-        results["model_height_err_pct"] = relative_error(model_eye.height * 1e3, results["eye_height_mv"])
-        results["model_width_err_pct"] = relative_error(model_eye.width, results["eye_width_ui"])
+    # energy with the ten 1:8 demuxes and the divider chain, at tt only
+    if corner.name == "tt":
+        divider, demux = demux_power(corner)
+        results["cmos_power_mw"] = (divider + 10 * demux) * 1e3
+        results["energy_pj"] = measure.energy_per_bit(
+            [results["lane_power_mw"] * 1e-3, divider, 10 * demux], BIT_RATE)
+    if link is not None:
+        results["model_height_err_pct"] = relative_error(link.eye_height_v * 1e3, results["eye_height_mv"])
+        results["model_width_err_pct"] = relative_error(link.eye_width_ui, results["eye_width_ui"])
+    results.update(peaks)
     results["deck_cpu_s"] = cpu
+    results["cpu_s"] = bench_cpu_seconds()
     for name, value in results.items():
         figure(name, value)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasurementError, RuntimeError, ValueError) as error:
+        print(f"lane: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -136,3 +136,62 @@ def energy_per_bit(powers, bit_rate):
     if any(power < 0 for power in powers):
         raise MeasurementError("a supply power is negative, so a current was read with the wrong sign")
     return sum(powers) / bit_rate * 1e12
+
+
+def rising_crossings(time, voltage, after=0.0):
+    """Times where a differential signal rises through zero, after `after`."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.shape != voltage.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasurementError("time and voltage must be equal one-dimensional arrays")
+    if not np.all(np.isfinite(voltage)):
+        raise MeasurementError("the waveform holds NaN or infinite values")
+    sign = voltage > 0
+    index = np.nonzero(~sign[:-1] & sign[1:])[0]
+    crossings = time[index] - voltage[index] * (time[index + 1] - time[index]) / (
+        voltage[index + 1] - voltage[index]
+    )
+    return crossings[crossings > after]
+
+
+def decide(votes, transitions, previous):
+    """The phase rule: up above the window, down below it, toggle with no transition, else hold."""
+    if votes > 0:
+        return 1
+    if votes < 0:
+        return 0
+    if transitions == 0:
+        return 1 - previous
+    return previous
+
+
+def calls_against_rule(groups, calls):
+    """Calls that differ from the vote rule applied to the samples of their own group.
+
+    groups maps a group index to (data, edges): data holds D0..D3 and the next group's D0,
+    edges E0..E3. calls maps a group index to the call read for it. A group is checked when
+    it has samples, a call and a call before it, which the comparators hold or toggle.
+    Returns (mismatches, checked, ups, downs), the last two counted by votes.
+    """
+    mismatches = checked = ups = downs = 0
+    for index in sorted(groups):
+        if index not in calls or index - 1 not in calls:
+            continue
+        data, edges = groups[index]
+        if len(data) != 5 or len(edges) != 4:
+            raise MeasurementError(f"group {index} needs five data and four edge samples")
+        for value in list(data) + list(edges) + [calls[index], calls[index - 1]]:
+            if value not in (0, 1):
+                raise MeasurementError(f"group {index} holds a sample or call other than 0 or 1")
+        votes = transitions = 0
+        for k in range(4):
+            if data[k] != data[k + 1]:
+                transitions += 1
+                votes += 1 if edges[k] == data[k] else -1
+        mismatches += int(decide(votes, transitions, calls[index - 1]) != calls[index])
+        checked += 1
+        ups += int(votes > 0)
+        downs += int(votes < 0)
+    if checked == 0:
+        raise MeasurementError("no group has samples, its call and the call before it")
+    return mismatches, checked, ups, downs

@@ -1,14 +1,18 @@
 Sampler testbench
 
 * Set the bench parameters
-.param datacm = {vdd-0.125}
+.param cmdrop = 0.125
+.param datacm = {vdd-cmdrop}
 .param swing = 0.25
 .param dlev0 = 0 dlev1 = {-swing} dlev2 = {swing} dlev3 = {swing}
 .param dedge1 = 50p dedge2 = 250p dedge3 = 2n
 .param code = 0
+.param ckdelay = 100p
 .param instant_only = 0
 .csparam instant_only = {instant_only}
 .param ucode = {code < 0 ? code+32 : code}
+.param code2 = 0 tswitch = 10n
+.param ucode2 = {code2 < 0 ? code2+32 : code2}
 
 * Supply the sampler apart from its loads
 VCC vcc 0 {vdd}
@@ -22,17 +26,11 @@ IREF vccb iref 100u
 XBIAS iref vbh vgn rxcm vccb 0 bias
 
 * Drive pair 0 at 4 GHz through 50 ohm
-* Its rising crossings fall at 112.5 ps plus multiples of 250 ps.
-VCKP ckps 0 pulse({vdd-0.3} {vdd} 100p 25p 25p 100p 250p)
-VCKN ckns 0 pulse({vdd} {vdd-0.3} 100p 25p 25p 100p 250p)
+* Its rising crossings fall at ckdelay + 12.5 ps plus multiples of 250 ps.
+VCKP ckps 0 pulse({vdd-0.3} {vdd} {ckdelay} 25p 25p 100p 250p)
+VCKN ckns 0 pulse({vdd} {vdd-0.3} {ckdelay} 25p 25p 100p 250p)
 RCKP ckps ckp 50
 RCKN ckns ckn 50
-
-* Drive pair 3 for the load latches
-VC3P c3ps 0 pulse({vdd-0.3} {vdd} 193.75p 25p 25p 100p 250p)
-VC3N c3ns 0 pulse({vdd} {vdd-0.3} 193.75p 25p 25p 100p 250p)
-RC3P c3ps c3p 50
-RC3N c3ns c3n 50
 
 * Drive the data through 50 ohm
 * It sits at zero for the operating point and then takes up to three edges of 20 ps (10-90%).
@@ -44,11 +42,13 @@ RDP dps dp 50
 RDN dns dn 50
 
 * Set the trim code, two's complement on t4..t0
-VT0 t0 0 {vdd_lv*(floor(ucode/1)-2*floor(ucode/2))}
-VT1 t1 0 {vdd_lv*(floor(ucode/2)-2*floor(ucode/4))}
-VT2 t2 0 {vdd_lv*(floor(ucode/4)-2*floor(ucode/8))}
-VT3 t3 0 {vdd_lv*(floor(ucode/8)-2*floor(ucode/16))}
-VT4 t4 0 {vdd_lv*(floor(ucode/16)-2*floor(ucode/32))}
+* The code can change to code2 at tswitch with a 100 ps edge, as offset_cal moves
+* it while the sampler runs. Every measurement holds one code, with tswitch past its end.
+VT0 t0 0 pwl(0 {vdd_lv*(floor(ucode/1)-2*floor(ucode/2))} {tswitch} {vdd_lv*(floor(ucode/1)-2*floor(ucode/2))} {tswitch+100p} {vdd_lv*(floor(ucode2/1)-2*floor(ucode2/2))})
+VT1 t1 0 pwl(0 {vdd_lv*(floor(ucode/2)-2*floor(ucode/4))} {tswitch} {vdd_lv*(floor(ucode/2)-2*floor(ucode/4))} {tswitch+100p} {vdd_lv*(floor(ucode2/2)-2*floor(ucode2/4))})
+VT2 t2 0 pwl(0 {vdd_lv*(floor(ucode/4)-2*floor(ucode/8))} {tswitch} {vdd_lv*(floor(ucode/4)-2*floor(ucode/8))} {tswitch+100p} {vdd_lv*(floor(ucode2/4)-2*floor(ucode2/8))})
+VT3 t3 0 pwl(0 {vdd_lv*(floor(ucode/8)-2*floor(ucode/16))} {tswitch} {vdd_lv*(floor(ucode/8)-2*floor(ucode/16))} {tswitch+100p} {vdd_lv*(floor(ucode2/8)-2*floor(ucode2/16))})
+VT4 t4 0 pwl(0 {vdd_lv*(floor(ucode/16)-2*floor(ucode/32))} {tswitch} {vdd_lv*(floor(ucode/16)-2*floor(ucode/32))} {tswitch+100p} {vdd_lv*(floor(ucode2/16)-2*floor(ucode2/32))})
 
 * Place the sampler under test
 XBUF ckp ckn mckp mckn vbh vgn vcc vdd 0 clk_buf
@@ -59,16 +59,43 @@ XCM1 mqp 0 cparasitic c=4f                            ; 20 um
 XCM2 mqn 0 cparasitic c=4f                            ; 20 um
 XSLV mqp mqn mckp mckn qp qn vbh vgn vcc vdd 0 samp_slave
 
-* Load the outputs
-* Two samp_slave data inputs on a pair 3 clock buffer stand in for the realign latch and
-* the cml_demux2 input, with 100 um of wire to both.
-XCQ1 qp 0 cparasitic c=20f                            ; 100 um
-XCQ2 qn 0 cparasitic c=20f                            ; 100 um
-XLBUF c3p c3n lckp lckn vbh vgn vccl vddl 0 clk_buf
-XCL1 lckp 0 cparasitic c=20f                          ; 100 um
-XCL2 lckn 0 cparasitic c=20f                          ; 100 um
-XLD1 qp qn lckp lckn l1p l1n vbh vgn vccl vddl 0 samp_slave
-XLD2 qp qn lckp lckn l2p l2n vbh vgn vccl vddl 0 samp_slave
+* Load the outputs as D2 is loaded in rx_cml
+* D2 drives the next-bit input of decoder 1, the data input of decoder 2 and its 1:2
+* demux, nine bases a side, the largest fan-out of any sampler. The loads run on their
+* own supplies, so isampler_ma counts the sampler alone.
+XCQ1 qp 0 cparasitic c=30f                            ; 150 um to the decoders and the demux
+XCQ2 qn 0 cparasitic c=30f                            ; 150 um
+XDEC1 r1p r1n s1p s1n qp qn up down trans vbh vgn vccl vddl 0 ed_decoder
+XDEC2 qp qn e2p e2n d3p d3n up down trans vbh vgn vccl vddl 0 ed_decoder
+XDMX qp qn hckp hckn y0p y0n y1p y1n vbh vgn vccl vddl 0 cml_demux2
+
+* Hold the decoders' other inputs at CML levels through 50 ohm
+* With D1 and E1 both held low, the operating point converges by dynamic gmin stepping
+* in about a third of the time that the other states take.
+VHI cmlhigh 0 {vdd}
+VLO cmllow 0 {vdd-0.25}
+RR1P cmllow r1p 50
+RR1N cmlhigh r1n 50
+RS1P cmllow s1p 50
+RS1N cmlhigh s1n 50
+RE2P cmlhigh e2p 50
+RE2N cmllow e2n 50
+RD3P cmllow d3p 50
+RD3N cmlhigh d3n 50
+
+* Load the vote nodes as the comparators do
+XRUP vccl up 0 rsil w=1u l=27.7u                      ; 200 ohm
+XRDN vccl down 0 rsil w=1u l=27.7u
+XRTR vccl trans 0 rsil w=1u l=27.7u
+
+* Clock the demux at 2 GHz through a clock buffer
+VH2P h2ps 0 pulse({vdd-0.3} {vdd} 150p 25p 25p 225p 500p)
+VH2N h2ns 0 pulse({vdd} {vdd-0.3} 150p 25p 25p 225p 500p)
+RH2P h2ps h2p 50
+RH2N h2ns h2n 50
+XHBUF h2p h2n hckp hckn vbh vgn vccl vddl 0 clk_buf
+XCH1 hckp 0 cparasitic c=40f                          ; 200 um, as the divider's route
+XCH2 hckn 0 cparasitic c=40f
 
 .control
 set noaskquit
@@ -77,8 +104,8 @@ set noaskquit
 * Vectors made before the first analysis live in the constant plot and outlive every later one.
 let ui = 62.5p
 let cval = 0
-let vce_max = 0
-let lv_vmax = 0
+let vce_peak_v = 0
+let lv_peak_v = 0
 let isampler_ma = 0
 let tck = 0
 let tcq_ps = 0
@@ -93,6 +120,8 @@ let lo = 0
 let hi = 0
 let step = 0
 let tries = 0
+let first = 0
+let guess = 0
 let bad = 0
 let instant_ps = 0
 let inst = 0
@@ -110,90 +139,20 @@ let kk = 0
 let dir = 0
 let width = 0
 let iters = 0
-let lo0 = 0
-let hi0 = 0
 let done = 0
 let trim_min_mv = 0
 let trim_max_mv = 0
 let trim_step_mv = 0
 let trim_zero_mv = 0
 
-* Check limits at code 0 and both range ends
-echo "sampler: operating points"
-foreach codeval 0 -16 15
-  alterparam code = $codeval
-  reset
-  op
-  if $codeval = 0
-    let isampler_ma = -(i(vcc) + i(vdd))*1e3
-    let icc = -i(vcc)*1e3
-    let idd = -i(vdd)*1e3
-    echo "sampler: vcc current" $&icc "mA, vdd current" $&idd "mA"
-  end
-
-  * Collect every HBT collector to emitter
-  let vce = vector(24)
-  let vce[0] = v(xbuf.c1) - v(xbuf.e)
-  let vce[1] = v(xbuf.c2) - v(xbuf.e)
-  let vce[2] = v(xbuf.t) - v(xbuf.et)
-  let vce[3] = v(vcc) - v(mckp)
-  let vce[4] = v(vcc) - v(mckn)
-  let vce[5] = v(xbuf.f1) - v(xbuf.ef1)
-  let vce[6] = v(xbuf.f2) - v(xbuf.ef2)
-  let vce[7] = v(mqn) - v(xmas.ea)
-  let vce[8] = v(mqp) - v(xmas.ea)
-  let vce[9] = v(mqn) - v(xmas.eb)
-  let vce[10] = v(mqp) - v(xmas.eb)
-  let vce[11] = v(xmas.ea) - v(xmas.tail)
-  let vce[12] = v(xmas.eb) - v(xmas.tail)
-  let vce[13] = v(xmas.ref1) - v(xmas.er)
-  let vce[14] = v(qn) - v(xslv.ea)
-  let vce[15] = v(qp) - v(xslv.ea)
-  let vce[16] = v(qn) - v(xslv.eb)
-  let vce[17] = v(qp) - v(xslv.eb)
-  let vce[18] = v(xslv.ea) - v(xslv.tail)
-  let vce[19] = v(xslv.eb) - v(xslv.tail)
-  let vce[20] = v(mqp) - v(dp)
-  let vce[21] = v(mqn) - v(dn)
-  let vce[22] = v(qp) - v(mqp)
-  let vce[23] = v(qn) - v(mqn)
-  if vecmax(vce) gt vce_max
-    let vce_max = vecmax(vce)
-  end
-
-  * Check lv devices on every terminal pair
-  foreach dev xmas.xmt xmas.xmr4 xmas.xmc0 xmas.xmc1 xmas.xmc2 xmas.xmc3 xmas.xmc4 xmas.xmfn xmas.xmfp xmas.xmi0n xmas.xmi1n xmas.xmi2n xmas.xmi3n xmas.xmi4n xmas.xms0n xmas.xms0p xmas.xms1n xmas.xms1p xmas.xms2n xmas.xms2p xmas.xms3n xmas.xms3p xmas.xms4n xmas.xms4p xmas.xmfns xmas.xmfps xslv.xmt
-    let vds = @n.{$dev}.nsg13_lv_nmos[vds]
-    let vgs = @n.{$dev}.nsg13_lv_nmos[vgs]
-    let vsb = @n.{$dev}.nsg13_lv_nmos[vsb]
-    let pair = abs(vector(6))
-    let pair[0] = abs(vds)
-    let pair[1] = abs(vgs)
-    let pair[2] = abs(vsb)
-    let pair[3] = abs(vgs - vds)
-    let pair[4] = abs(vds + vsb)
-    let pair[5] = abs(vgs + vsb)
-    if vecmax(pair) gt lv_vmax
-      let lv_vmax = vecmax(pair)
-    end
-  end
-  foreach dev xmas.xmr2 xmas.xmr3 xmas.xmi0p xmas.xmi1p xmas.xmi2p xmas.xmi3p xmas.xmi4p
-    let vds = @n.{$dev}.nsg13_lv_pmos[vds]
-    let vgs = @n.{$dev}.nsg13_lv_pmos[vgs]
-    let vsb = @n.{$dev}.nsg13_lv_pmos[vsb]
-    let pair = abs(vector(6))
-    let pair[0] = abs(vds)
-    let pair[1] = abs(vgs)
-    let pair[2] = abs(vsb)
-    let pair[3] = abs(vgs - vds)
-    let pair[4] = abs(vds + vsb)
-    let pair[5] = abs(vgs + vsb)
-    if vecmax(pair) gt lv_vmax
-      let lv_vmax = vecmax(pair)
-    end
-  end
-end
-alterparam code = 0
+* Read the supply currents at code 0
+echo "sampler: operating point"
+reset
+op
+let isampler_ma = -(i(vcc) + i(vdd))*1e3
+let icc = -i(vcc)*1e3
+let idd = -i(vdd)*1e3
+echo "sampler: vcc current" $&icc "mA, vdd current" $&idd "mA"
 
 * Measure clock to output
 * A full-swing edge comes ahead of the second clock edge.
@@ -226,10 +185,10 @@ let tstop = tread + 5p
 * Find the sampling instant by bisection
 * A decision is the slave output 100 ps after the second clock edge.
 echo "sampler: sampling instant"
-let lo = tck - 80p
-let hi = tck + 60p
+let lo = tck - 50p
+let hi = tck + 40p
 let step = 0
-while step lt 16
+while step lt 12
   if step = 0
     let x = lo
   else
@@ -301,7 +260,7 @@ let tres = tck + tcq_ps*1e-12 + ui/4
 let lo = 0.05m
 let hi = 50m
 let step = 0
-while step lt 14
+while step lt 10
   if step = 0
     let x = lo
   else
@@ -324,7 +283,7 @@ while step lt 14
     if dec = 1
       echo "sampler: the smallest amplitude tried is resolved"
       let hi = lo
-      let step = 14
+      let step = 10
     end
   else
     if step = 1
@@ -396,11 +355,15 @@ let vlast = apv[12]*1e3
 echo "sampler: master output at" $&vfirst "and" $&vlast "mV at the sweep ends"
 
 * Find the trim thresholds
-* Each decision is taken on the first clock edge with a static input.
-* Codes run up from 0 and then down from -1. Each search starts on the line through the
-* last two thresholds, and a bracket end is checked only when the search never left it.
+* Each decision is taken on the first clock edge with a static input, which comes 40 ps
+* after the operating point here. Codes run up from 0 and then down from -1. A search
+* decides at a guess, then steps away from it by one width until the decision changes,
+* and halves the bracket it has found. The guess for the first code is 0, for the second
+* of each run the first threshold moved by 1.6 mV, and for every later code the line
+* through the last two thresholds, so that most codes take two decisions.
 echo "sampler: trim thresholds"
-let tread = tck - 250p + 100p
+alterparam ckdelay = 40p
+let tread = 40p + 12.5p + 100p
 let tstop = tread + 5p
 let kk = 0
 while kk lt 32
@@ -411,96 +374,99 @@ while kk lt 32
     let k = 31 - kk
     let dir = -1
   end
-  if kk = 0
-    let width = 3m
-    let x = 0
-    let iters = 8
-  else
-    let width = 0.25m
-    let iters = 4
-    if kk = 1
-      let x = -1.6m
-    else
-      if kk = 16
-        let x = th[16] + 1.6m
-      else
-        let x = 2*th[k-dir] - th[k-2*dir]
-      end
-    end
-  end
-  let lo0 = x - width
-  let hi0 = x + width
   let cval = k - 16
   alterparam code = $&cval
+
+  * Set the guess, the step width and the halvings
+  let x = 2*th[k-dir] - th[k-2*dir]
+  let width = 60u
+  let iters = 0
+  if kk = 0
+    let x = 0
+    let width = 3m
+    let iters = 7
+  end
+  if kk = 1
+    let x = th[16] - 1.6m
+    let width = 0.25m
+    let iters = 3
+  end
+  if kk = 16
+    let x = th[16] + 1.6m
+    let width = 0.25m
+    let iters = 3
+  end
+
+  * Decide at the guess and step until the decision changes
+  let guess = x
+  alterparam dlev0 = $&x
+  alterparam dlev1 = $&x
+  alterparam dlev2 = $&x
+  alterparam dlev3 = $&x
+  reset
+  tran 0.5p $&tstop 0 1p
+  let vq = v(qp) - v(qn)
+  meas tran dt_meas find vq at=$&tread > /dev/null
+  let first = dt_meas gt 0
+  let lo = guess
+  let hi = guess
   let tries = 0
   let done = 0
   while done = 0
-    let lo = lo0
-    let hi = hi0
-    let step = 0
-    while step lt iters
-      let x = (lo + hi)/2
-      alterparam dlev0 = $&x
-      alterparam dlev1 = $&x
-      alterparam dlev2 = $&x
-      alterparam dlev3 = $&x
-      reset
-      tran 0.5p $&tstop 0 1p
-      let vq = v(qp) - v(qn)
-      meas tran dt_meas find vq at=$&tread > /dev/null
-      let dec = dt_meas gt 0
-      if dec = 1
-        let hi = x
-      else
-        let lo = x
-      end
-      let step = step + 1
+    if first = 1
+      let hi = lo
+      let lo = lo - width
+      let x = lo
+    else
+      let lo = hi
+      let hi = hi + width
+      let x = hi
     end
-    let done = 1
-    if lo = lo0
-      let x = lo0
-      alterparam dlev0 = $&x
-      alterparam dlev1 = $&x
-      alterparam dlev2 = $&x
-      alterparam dlev3 = $&x
-      reset
-      tran 0.5p $&tstop 0 1p
-      let vq = v(qp) - v(qn)
-      meas tran dt_meas find vq at=$&tread > /dev/null
-      if dt_meas gt 0
-        let hi0 = lo0
-        let lo0 = lo0 - 4*width
-        let done = 0
-      end
-    end
-    if hi = hi0
-      let x = hi0
-      alterparam dlev0 = $&x
-      alterparam dlev1 = $&x
-      alterparam dlev2 = $&x
-      alterparam dlev3 = $&x
-      reset
-      tran 0.5p $&tstop 0 1p
-      let vq = v(qp) - v(qn)
-      meas tran dt_meas find vq at=$&tread > /dev/null
-      if dt_meas le 0
-        let lo0 = hi0
-        let hi0 = hi0 + 4*width
-        let done = 0
-      end
+    alterparam dlev0 = $&x
+    alterparam dlev1 = $&x
+    alterparam dlev2 = $&x
+    alterparam dlev3 = $&x
+    reset
+    tran 0.5p $&tstop 0 1p
+    let vq = v(qp) - v(qn)
+    meas tran dt_meas find vq at=$&tread > /dev/null
+    let dec = dt_meas gt 0
+    if dec ne first
+      let done = 1
     end
     let tries = tries + 1
-    if tries gt 6
+    if tries gt 12
       let bad = 1
       let done = 1
       echo "error: no trim threshold found at code" $&cval
     end
+  end
+
+  * Halve the bracket
+  let step = 0
+  while step lt iters
+    let x = (lo + hi)/2
+    alterparam dlev0 = $&x
+    alterparam dlev1 = $&x
+    alterparam dlev2 = $&x
+    alterparam dlev3 = $&x
+    reset
+    tran 0.5p $&tstop 0 1p
+    let vq = v(qp) - v(qn)
+    meas tran dt_meas find vq at=$&tread > /dev/null
+    if dt_meas gt 0
+      let hi = x
+    else
+      let lo = x
+    end
+    let step = step + 1
   end
   let th[k] = (lo + hi)/2
   let thmv = th[k]*1e3
   echo "sampler: code" $&cval "threshold" $&thmv "mV"
   let kk = kk + 1
 end
+alterparam ckdelay = 100p
 
 * Convert the thresholds to trim
 * The trim is the voltage it adds at the input, positive for positive codes.
@@ -517,22 +483,55 @@ while k lt 31
   let k = k + 1
 end
 
+* Stress the sampler across the trim range
+* The input swings the full CTLE2 output, 300 mV differential under a common mode of
+* VCC - 150 mV, and takes both signs while the clocks run. The code jumps from one end of
+* the range to the other after 300 ps, which leaves one trim cascode with its single
+* fixed unit and lets its source drift up while the master switches above it.
+echo "sampler: device stress from code +15 to -16 and back"
+alterparam cmdrop = 0.15
+alterparam dlev0 = 0
+alterparam dlev1 = 0.3
+alterparam dlev2 = -0.3
+alterparam dlev3 = 0.3
+alterparam dedge1 = 200p
+alterparam dedge2 = 700p
+alterparam dedge3 = 1.2n
+alterparam tswitch = 300p
+alterparam code = 15
+alterparam code2 = -16
+reset
+tran 0.5p 1.5n 0 1p
+.endc
+.include stress/sampler.cmd
+.control
+alterparam code = -16
+alterparam code2 = 15
+reset
+tran 0.5p 1.5n 0 1p
+.endc
+.include stress/sampler.cmd
+.control
+
 * Print the figures
 if bad = 0
-  print vce_max
-  print lv_vmax
-  print isampler_ma
-  print tcq_ps
-  print swing_mv
-  print instant_ps
-  print sensitivity_mv
-  print aperture_ps
-  print trim_min_mv
-  print trim_max_mv
-  print trim_step_mv
-  print trim_zero_mv
+  echo "isampler_ma = $&isampler_ma"
+  echo "tcq_ps = $&tcq_ps"
+  echo "swing_mv = $&swing_mv"
+  echo "instant_ps = $&instant_ps"
+  echo "sensitivity_mv = $&sensitivity_mv"
+  echo "aperture_ps = $&aperture_ps"
+  echo "trim_min_mv = $&trim_min_mv"
+  echo "trim_max_mv = $&trim_max_mv"
+  echo "trim_step_mv = $&trim_step_mv"
+  echo "trim_zero_mv = $&trim_zero_mv"
 else
   echo "error: a search failed, so no figures are printed"
 end
+echo "vce_peak_v = $&vce_peak_v"
+echo "lv_peak_v = $&lv_peak_v"
+
+* Read the simulator's CPU time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

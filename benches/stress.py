@@ -21,7 +21,6 @@ DECKS = {
     "rl": "benches/rl.sp",
     "sampler": "benches/sampler.sp",
     "phase": "benches/phase.sp",
-    "demux": "benches/demux.sp",
 }
 
 

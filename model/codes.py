@@ -7,6 +7,35 @@ from model.pulse import nrz_waveform, pulse_response, source_pad
 
 TIME_STEP = 0.25e-12
 
+# Clocking shared by the lane, the model and the logic
+UNIT_INTERVAL = 62.5e-12
+CLOCK_PERIOD = 4 * UNIT_INTERVAL
+CODE_STEP = UNIT_INTERVAL / 64
+CODE_COUNT = 256
+
+# The lane bench starts bit 0 at one UI and puts pair 0's rising crossings at half a clock
+# period plus whole periods, so at code 0 that crossing falls this long after a launch.
+FIRST_CROSSING_AFTER_LAUNCH = CLOCK_PERIOD / 2 - UNIT_INTERVAL
+
+# Data sampler trim
+TRIM_STEP = 1.5e-3
+TRIM_LOWEST = -16
+TRIM_HIGHEST = 15
+
+
+def code_delay(code):
+    """Delay of every sampling phase at rotator code c: c x UI/64, so code 256 is a clock period."""
+    if not 0 <= code < CODE_COUNT or int(code) != code:
+        raise ValueError(f"rotator code {code} is not an integer from 0 to {CODE_COUNT - 1}")
+    return int(code) * CODE_STEP
+
+
+def trim_voltage(code):
+    """Voltage a data sampler's trim adds at its input: t x 1.5 mV, a positive code giving more ones."""
+    if not TRIM_LOWEST <= code <= TRIM_HIGHEST or int(code) != code:
+        raise ValueError(f"trim code {code} is not an integer from {TRIM_LOWEST} to {TRIM_HIGHEST}")
+    return int(code) * TRIM_STEP
+
 
 class LinkEye:
     """Noise-free PRBS7 eye at the sampler inputs for one boost code."""
@@ -47,15 +76,3 @@ def best_boost(grid, channel, receiver_by_boost, unit_interval, edge, amplitude,
         eyes.append(LinkEye(boost, height, width, delay, peak))
     chosen = max(eyes, key=lambda eye: (eye.height > 0, eye.height * eye.width))
     return chosen, eyes
-
-
-def rotator_code(eye_delay, launch_start, instant_delay, first_clock_crossing, code_step,
-                 unit_interval):
-    """Code that puts every data instant on the eye centre, taken in the first UI of codes.
-
-    A data sampler samples at c0 + code x step + instant_delay + m UI, and bit k crosses the
-    sampler inputs at its best point at launch_start + k UI + eye_delay.
-    """
-    lag = (launch_start + eye_delay - first_clock_crossing - instant_delay) % unit_interval
-    codes_per_ui = int(round(unit_interval / code_step))
-    return int(round(lag / code_step)) % codes_per_ui

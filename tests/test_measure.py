@@ -3,7 +3,6 @@ import numpy as np
 import pytest
 
 from benches import measure
-from benches.lane import decide
 from benches.prbs import prbs
 
 UI = 62.5e-12
@@ -159,7 +158,7 @@ def test_energy_per_bit():
     ],
 )
 def test_phase_rule(votes, transitions, previous, call):
-    assert decide(votes, transitions, previous) == call
+    assert measure.decide(votes, transitions, previous) == call
 
 
 def test_prbs7_period_and_recurrence():
@@ -167,3 +166,43 @@ def test_prbs7_period_and_recurrence():
     assert np.array_equal(bits[:127], bits[127:])
     assert bits[:127].sum() == 64
     assert all(bits[n] == bits[n - 6] ^ bits[n - 7] for n in range(7, 254))
+
+
+def test_calls_against_rule_counts_each_wrong_call():
+    # group 1: D 0 1 1 0 0 with E equal to the earlier bit at both transitions, so up;
+    # group 2: no transition, so the opposite of group 1's call;
+    # group 3: one late vote, so down
+    groups = {
+        1: ([0, 1, 1, 0, 0], [0, 1, 1, 1]),
+        2: ([1, 1, 1, 1, 1], [0, 0, 0, 0]),
+        3: ([1, 0, 0, 0, 0], [0, 0, 0, 0]),
+    }
+    right = {0: 0, 1: 1, 2: 0, 3: 0}
+    assert measure.calls_against_rule(groups, right) == (0, 3, 1, 1)
+    # an early clock called down, the toggle missed and a late clock called up
+    wrong = {0: 0, 1: 0, 2: 0, 3: 1}
+    print("rule: every call of three wrong")
+    assert measure.calls_against_rule(groups, wrong)[0] == 3
+
+
+def test_calls_against_rule_needs_the_call_before():
+    groups = {5: ([0, 1, 0, 1, 0], [0, 1, 0, 1])}
+    with pytest.raises(measure.MeasurementError):
+        measure.calls_against_rule(groups, {5: 1})
+    with pytest.raises(measure.MeasurementError):
+        measure.calls_against_rule(groups, {4: 0, 5: 2})
+    with pytest.raises(measure.MeasurementError):
+        measure.calls_against_rule({5: ([0, 1, 0, 1], [0, 1, 0, 1])}, {4: 0, 5: 1})
+
+
+# crossings
+
+def test_rising_crossings_of_a_sine():
+    time = np.linspace(0, 1e-9, 20001)
+    wave = np.sin(2 * np.pi * 4e9 * time - 0.3)
+    found = measure.rising_crossings(time, wave)
+    expected = (0.3 / (2 * np.pi) + np.arange(4)) / 4e9
+    assert found == pytest.approx(expected, abs=1e-14)
+    assert measure.rising_crossings(time, -wave)[0] == pytest.approx(expected[0] + 125e-12, abs=1e-14)
+    with pytest.raises(measure.MeasurementError):
+        measure.rising_crossings(time, wave[:-1])

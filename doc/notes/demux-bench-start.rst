@@ -1,34 +1,34 @@
-Demultiplexer bench start-up and time step
-==========================================
+Demultiplexer bench start-up
+============================
 
-The first cut of the ``demux`` bench started from an operating point. With
-five ``cml_demux2``, the divider latches and the flip-flops of the CMOS part,
-gmin and source stepping failed at all four corners, also with node sets on
-vbh and vgn. The supplies now ramp from zero over 1 ns with ``uic``, so every
-latch starts in a state of its own, as the dividers must.
+Every deck of the ``demux`` bench starts from an operating point. The bench first runs the
+bias block alone and sets vbh and vgn as nodesets, so the tails start at their final current
+and the run needs no settling time. Each bench clock is a sum of sines that holds its value at
+t = 0, and all three pairs sit low there, as the lane's pulse clocks do.
 
-From zero, vgn of the ``bias`` block charges about 3 pF of tail gate area from
-its 0.1 mA mirror. Hand runs with the same load put vgn 12 to 33 mV below its
-final value after 20 ns and within 10 mV after 30 ns, at ss the slowest. A run
-at ss that compared words from 20 ns found no PRBS7 offset for its first word,
-so the words are now compared from 30 ns, the alignment is taken from the first
-two words, and delays, margins and power come from the last 32 ns of the
-107 ns run.
+The first cut started from zero supplies with ``uic`` instead, because no operating point
+converged with five ``cml_demux2`` and the CMOS flip-flops. From zero, vgn took 30 ns to come
+within 10 mV of its final value, which made the bench run 107 ns of CML at a 5 ps step and
+cost about 21 CPU minutes a corner. A run that set vgn and vbh as initial conditions failed,
+because the vgn diode pulled the line down again while the supplies ramped.
 
-With a maximum step of 8 ps or more, runs at tt stopped with "Timestep too
-small" at a clock edge, after the self-heating node of an npn13G2 had turned
-NaN. A deck with one ``cml_demux2`` and one ``cml2cmos`` shows the same stop,
-which moves with small changes of the tail current and goes away with an ideal
-tail. Neither the gear method nor a tighter truncation tolerance helped. The
-bench holds the step at 5 ps and takes about 15 CPU minutes at tt.
+Hand runs of the crossing deck found these conditions for an operating point at all four
+corners.
 
-The deck now solves with KLU, which in a 15 ns cut of the bench at tt took 158 CPU s
-against 186 s with the default solver. The bench also prints ``vgn_settle_mv``, the
-distance of vgn from its final value when the words start.
+- The converters, the CMOS divider chain and the flip-flops draw from a 1.2 V supply that
+  rises from 0 to its value between 0.05 and 0.35 ns. With that supply at its value the
+  operating point failed at ff in gmin and source stepping, even without the phase decision.
+- Samplers S4 and S6 keep only their slave latch, fed by a source of the master's impedance.
+  With ``samp_master`` and its trim in the deck, the first transient step failed on the trim
+  reference at tt.
+- KLU, 1000 iterations a step (``itl1``), ``noopiter`` and a 1 Gohm shunt on every node. After a
+  change to the bias block's vcm divider, the same deck without the shunt failed at tt in
+  dynamic and true gmin stepping, and so did the default solver with a 10 Mohm shunt.
 
-One attempt to shorten the run gave vgn and vbh initial conditions near their final
-values (0.55 V and 0.88 V) and started the words at 12 ns in a 93 ns run. It failed: while
-the supplies ramp, the vgn diode pulls the line down again, and at 12 ns vgn was still
-66 mV (tt) to 115 mV (ss) from its final value. At ss and ss_cold no word matched a PRBS7
-offset, so every bit counted as an error. The bench went back to the 107 ns run with words
-from 30 ns.
+With these, the operating point of the crossing deck takes 20 to 40 CPU s. It is the most
+fragile step of the bench: a change in any block can move it back to failure.
+
+The ladder deck at ss_cold stopped with "Timestep too small" at 10.06 ns, on the input pair of
+a converter, with the charge tolerance of 1e-15 C that every deck carries. A tolerance of
+1e-16 C, or a 4 ps maximum step, carried it to the end, and both CML decks now run with
+1e-16 C. With a 10 ps maximum step the crossing deck stopped at 0.1 ns, so it keeps 5 ps.

@@ -9,5 +9,8 @@ second bit of the counter never toggled at ss and ss_cold: its input comes
 through two transmission gates, and the master node rose only to 0.7 V against
 the keeper before the clock closed the master.
 
-The flip-flop is back to clocked feedback in both latches, so no write fights
-a keeper. The same hand run divides by eight at tt, ss, ss_cold and ff.
+The flip-flop went back to clocked feedback in both latches, so no write fights
+a keeper. The same hand run divided by eight at tt, ss, ss_cold and ff. Each
+latch now holds through an inverter and a transmission gate that opens while the
+latch is transparent, which keeps that property and drives every node (see
+``demux-cmos-stress.rst``).

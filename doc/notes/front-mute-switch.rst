@@ -17,3 +17,8 @@ tt and 210 fF at ss and ``rl.rl_db`` of 12.6 dB at tt and 9.5 dB at ss.
 
 The switch only has to hold ctle1's inputs together while the line is idle
 during offset calibration. The offset bench will show whether 75 ohm is enough.
+
+Once vcm moved to 0.37 V below VCC (``front-ctle-stress``), the pads lifted the
+switch's source and drain with it while its gate stays at vss. The switch now measures
+33 ohm at tt, 56 ohm at ss, 23 ohm at ff and 41 ohm at ss_cold (``rl`` bench,
+schematic, printed as ``mute_ohm``), with ``rl_db`` of 13.1 dB at tt and 9.9 dB at ss.

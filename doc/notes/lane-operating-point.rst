@@ -25,3 +25,21 @@ converge, but moved vcm by 44 mV, and giving KLU the whole solution of a default
 run as nodesets or as initial conditions still ended in gmin stepping that ran for more
 than ten CPU minutes. The default solver converges at tt (99 CPU s) and at ss (118 CPU s)
 through true gmin stepping, so the lane deck now uses it and keeps the 10 Mohm shunt.
+
+Once the front end moved the pads to VCC - 0.37 V, the tt lane found no operating point
+again: direct iteration, both gmin steppings, source stepping and the transient operating
+point all failed, the last on the bias block's xq1. ngspice's transient operating point
+with a supply ramp (``optran 0 0 0 100p 60n 10n`` and ``optran 0 0 0 20p 40n 5n``) failed
+the same way after about 540 CPU s. With the earlier bias block and the new CTLEs the
+lane converged in 31 CPU s, and with the new bias block and the earlier CTLEs in 27 CPU s.
+Nodesets for both CTLE stages' outputs and emitters let one tt deck converge (57 CPU s)
+but not the next, after other blocks had changed.
+
+The bench fed IREF from an ideal 100 uA source. On its own the bias block holds IREF near
+1.7 V, but during gmin stepping nothing bounds the node, and the 10 Mohm shunt alone
+would let 100 uA lift it by 1000 V. With IREF from a 7.95 kohm resistor to VCC the same
+deck converged in 33 CPU s. The lane deck now takes IREF from a 100 uA reference
+mirrored by two sg13_hv_pmos devices from VCC, as a chip's reference would deliver it,
+and converged in 57 CPU s with 99.7 uA out of the mirror at 1.71 V. The bench also runs
+the bias block, rx_term and both CTLE stages alone at the corner (``front_levels`` in
+benches/corner.py) and gives their levels to the lane deck as nodesets.

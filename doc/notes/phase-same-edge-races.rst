@@ -13,11 +13,13 @@ call latch closes on the edge that opens the comparators again, so its hold time
 delay of a comparator and the toggle gate. With 1.2 mA realign latches and an unloaded
 toggle gate, both delays were about 20 ps.
 
-The realign latches now run at 0.6 mA with 417 ohm loads and 38 fF on each output, and each
-toggle gate output carries 97 fF. Both paths had more than 50 ps of setup to spare. Hand runs
-of the split-clock searches then gave 34 ps for the comparators and 41 ps for the call latch.
-The hysteresis pair was given a 2 kohm and 19 fF low-pass on its call inputs in the same
-change. No run tested the low-pass on its own.
+The realign latches were then run at 0.6 mA with 417 ohm loads and 38 fF on each output, and
+each toggle gate output carries 97 fF. Both paths had more than 50 ps of setup to spare. Hand
+runs of the split-clock searches then gave 34 ps for the comparators and 41 ps for the call
+latch. The hysteresis pair was given a 2 kohm and 19 fF low-pass on its call inputs in the
+same change. No run tested the low-pass on its own. The comparator race came back at ff and
+was removed by realign flip-flops on pair 2 (phase-comparator-hold.rst), while the call latch
+keeps the slowed toggle gate.
 
 The first split-clock search of the call latch also failed with the latch clock 24 ps
 early. That failure was in the bench. It read the call at the fixed 1:2 demux capture times,

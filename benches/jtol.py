@@ -1,0 +1,376 @@
+#!/usr/bin/env python3
+# Jitter tolerance bench
+import argparse
+import json
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+import cocotb  # noqa: E402
+from cocotb.clock import Clock  # noqa: E402
+from cocotb.triggers import FallingEdge, RisingEdge, Timer  # noqa: E402
+
+from benches import spice  # noqa: E402
+from benches.corner import Corner, add_corner_arguments  # noqa: E402
+from model import codes, stat  # noqa: E402
+from model.link import LinkError  # noqa: E402
+from model.receiver import Receiver  # noqa: E402
+
+UI = codes.UNIT_INTERVAL
+FRAME = 16 * codes.CLOCK_PERIOD
+PPM = 200.0
+LOW_FREQUENCY = 0.3e6
+HIGH_FREQUENCIES = (10e6, 20e6, 50e6, 100e6)
+REQUIRED_UIPP = {LOW_FREQUENCY: 1.0, **{frequency: 0.1 for frequency in HIGH_FREQUENCIES}}
+
+# Amplitude search: a fixed count of trials a frequency, the first at the required
+# amplitude and each later one aimed by the margins before it. The instants move by half
+# the peak-to-peak jitter either way, so one UIpp more costs about half a UI of margin.
+TRIALS = 4
+MARGIN_SLOPE = -0.5
+AIM_UI = 0.01
+
+# CLK250 cycles: training from reset with no jitter (calibration and the pull-in to
+# 200 ppm), then for each trial SETTLE_PERIODS periods of the jitter (at least MIN_SETTLE
+# cycles) before a judged window of WINDOW_PERIODS periods (at least MIN_WINDOW). A trial
+# that loses track is followed by RECOVERY cycles with no jitter.
+TRAINING_CYCLES = 3500
+SETTLE_PERIODS = 1
+MIN_SETTLE = 200
+WINDOW_PERIODS = 2
+MIN_WINDOW = 400
+RECOVERY = 2000
+DEMUX_LATENCY = 2
+TRACKING = ("ACQUIRE", "CHECK", "READY")
+CHECKING = ("CHECK", "READY")
+
+PLAN_VARIABLE = "SAWREX_JTOL_PLAN"
+PLAN = "jtol_plan.json"
+RESULTS = "jtol.json"
+TRAINING = "training.npz"
+JTOL_PLOT = os.path.join(ROOT, "doc", "jtol.png")
+TRAINING_PLOT = os.path.join(ROOT, "doc", "training.png")
+
+
+def log(message):
+    print(f"jtol: {message}", flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def cycles_for(periods, frequency, least):
+    return max(least, int(math.ceil(periods / (frequency * FRAME))))
+
+
+def judge(states, errors, low_ui, high_ui, eye, tracking, checking):
+    """Margin of one amplitude in UI over a window of cycles, or None where the loop lost track.
+
+    Through the window the sequencer must stay in a tracking step (`tracking`, state
+    numbers) and, where its PRBS checker runs (`checking`), count no error. The margin is
+    the smaller distance from the span of every data instant (low_ui to high_ui of the eye
+    centre each cycle, the loop's tracking error and dither included) to a wall of the
+    1e-12 bathtub of the statistical eye at the same corner. That bathtub holds 0.6 ps rms
+    RJ and 1 mVrms at the pads, so neither is added again. The amplitude passes when the
+    margin is at least 0.
+    """
+    states = np.asarray(states)
+    if len(states) == 0 or not np.all(np.isin(states, tracking)):
+        return None, "the sequencer left its tracking steps"
+    counted = np.asarray(errors)[np.isin(states, checking)]
+    if len(counted) and counted[-1] != counted[0]:
+        return None, f"{int(counted[-1] - counted[0])} checker errors"
+    if math.isnan(eye.left_s):
+        return None, "the bathtub never opens at 1e-12"
+    earliest = eye.centre_s + np.min(low_ui) * UI
+    latest = eye.centre_s + np.max(high_ui) * UI
+    margin = min(earliest - eye.left_s, eye.right_s - latest) / UI
+    return margin, (f"instants {(earliest - eye.centre_s) / UI:+.3f} to {(latest - eye.centre_s) / UI:+.3f} UI "
+                    f"of the centre, margin {margin:+.3f} UI")
+
+
+def next_amplitude(tried):
+    """Amplitude aimed at AIM_UI of margin from the trials so far, (amplitude, margin) each.
+
+    It follows the secant through the last two trials where the margin falls with the
+    amplitude, else MARGIN_SLOPE, and stays between the highest pass and the lowest
+    failure, halving where a trial lost track.
+    """
+    amplitude, margin = tried[-1]
+    passes = [value for value, found in tried if found is not None and found >= 0]
+    failures = [value for value, found in tried if found is None or found < 0]
+    if margin is None:
+        aimed = amplitude / 2
+    else:
+        slope = MARGIN_SLOPE
+        if len(tried) > 1 and tried[-2][1] is not None and tried[-2][0] != amplitude:
+            secant = (margin - tried[-2][1]) / (amplitude - tried[-2][0])
+            if secant < 0:
+                slope = secant
+        aimed = amplitude + (AIM_UI - margin) / slope
+    aimed = min(4 * amplitude, max(amplitude / 4, aimed))
+    if passes and failures and not max(passes) < aimed < min(failures):
+        aimed = math.sqrt(max(passes) * min(failures))
+    return aimed
+
+
+def tolerance(tried):
+    """Highest amplitude tried that passed, 0 when none did."""
+    return max((value for value, margin in tried if margin is not None and margin >= 0), default=0.0)
+
+
+# Simulator side
+
+class JitterReceiver(Receiver):
+    """Receiver that keeps, for each cycle, the lowest and highest phase error of its data instants."""
+
+    def __init__(self, *arguments, **keywords):
+        super().__init__(*arguments, **keywords)
+        self.lowest = []
+        self.highest = []
+
+    def cycle(self, rotator_code, trims, mute):
+        result = super().cycle(rotator_code, trims, mute)
+        self.lowest.append(float(self.phase_errors_ui.min()))
+        self.highest.append(float(self.phase_errors_ui.max()))
+        return result
+
+
+async def clock_cycles(dut, feeder, count):
+    target = feeder.cycle + count
+    while feeder.cycle < target:
+        await FallingEdge(dut.CLK250)
+
+
+@cocotb.test()
+async def jitter_tolerance(dut):
+    """Training, then the amplitude search at every frequency, in one run of the RTL."""
+    from model import loop
+    from model.link import Link
+    from tb.registers import STATES
+
+    plan = json.loads(Path(os.environ[PLAN_VARIABLE]).read_text())
+    link = Link.load(plan["link"])
+    eye = stat.Eye(None, None, 0.0, plan["left_s"], plan["right_s"], plan["centre_s"], UI)
+    tracking = [value for value, name in STATES.items() if name in TRACKING]
+    checking = [value for value, name in STATES.items() if name in CHECKING]
+    receiver = JitterReceiver(link, pattern="prbs7", seed=plan["seed"], ppm=PPM)
+
+    # reset, then start the clock and the receiver as the loop driver does
+    dut.RESET.value = 1
+    dut.REG_WRITE.value = 0
+    dut.REG_ADDR.value = 0
+    dut.REG_WDATA.value = 0
+    dut.DATA.value = 0
+    dut.VOTE.value = 0
+    await Timer(10, unit="ns")
+    Clock(dut.CLK250, loop.CLK250_NS, unit="ns").start()
+    await Timer(5 * loop.CLK250_NS, unit="ns")
+    dut.RESET.value = 0
+    feeder = loop.Feeder(dut, receiver, DEMUX_LATENCY)
+    cocotb.start_soon(feeder.run())
+    for _ in range(4):
+        await RisingEdge(dut.CLK125)
+
+    # train with no jitter
+    await clock_cycles(dut, feeder, TRAINING_CYCLES)
+    print(f"jtol: trained, {feeder.cycle} cycles, code {dut.ROT.value.to_unsigned()}, "
+          f"state {STATES[dut.STATE.value.to_unsigned()]}", flush=True)
+
+    # search each frequency
+    trials = []
+    for frequency, required in plan["frequencies"]:
+        settle = cycles_for(SETTLE_PERIODS, frequency, MIN_SETTLE)
+        window = cycles_for(WINDOW_PERIODS, frequency, MIN_WINDOW)
+        tried = []
+        amplitude = required
+        for _ in range(TRIALS):
+            waiting = receiver.set_jitter(amplitude, frequency)
+            await clock_cycles(dut, feeder, waiting + settle + window)
+            end = len(receiver.lowest)
+            span = slice(end - window, end)
+            margin, reason = judge(feeder.trace["state"][span], feeder.trace["errors"][span],
+                                   receiver.lowest[span], receiver.highest[span], eye, tracking, checking)
+            passed = bool(margin is not None and margin >= 0)
+            print(f"jtol: {frequency / 1e6:g} MHz, {amplitude:.4g} UIpp: {'pass' if passed else 'fail'} "
+                  f"({reason}; cycles {end - window} to {end})", flush=True)
+            margin = None if margin is None else float(margin)
+            tried.append((amplitude, margin))
+            trials.append({"frequency_hz": frequency, "amplitude_uipp": amplitude, "passed": passed,
+                           "margin_ui": margin, "reason": reason, "end_cycle": end})
+            if margin is None:
+                waiting = receiver.set_jitter(0.0, 0.0)
+                await clock_cycles(dut, feeder, waiting + RECOVERY)
+            amplitude = float(next_amplitude(tried))
+        receiver.set_jitter(0.0, 0.0)
+
+    # store the trials and the trace
+    folder = Path(os.environ[PLAN_VARIABLE]).parent
+    (folder / RESULTS).write_text(json.dumps({"trials": trials, "cycles": feeder.cycle}, indent=1))
+    trace = feeder.trace
+    np.savez(folder / TRAINING, time_s=np.asarray(trace["time_s"]), code=np.asarray(trace["code"]),
+             trims=np.asarray(trace["trims"]), state=np.asarray(trace["state"]),
+             training_cycles=TRAINING_CYCLES)
+
+
+# Host side
+
+def run_search(folder, link_path, eye, seed=1):
+    """The simulation of training and trials; its trials and cycle count."""
+    from model import loop
+
+    folder = Path(folder).resolve()
+    run_folder = folder / "loop" / "jtol"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    for stale in (RESULTS, TRAINING):
+        (run_folder / stale).unlink(missing_ok=True)
+    plan = {"link": str(link_path), "seed": seed, "left_s": eye.left_s, "right_s": eye.right_s,
+            "centre_s": eye.centre_s,
+            "frequencies": [[frequency, REQUIRED_UIPP[frequency]] for frequency in (LOW_FREQUENCY,) + HIGH_FREQUENCIES]}
+    (run_folder / PLAN).write_text(json.dumps(plan, indent=1))
+    tests, failures = loop.simulate(folder / "loop", "benches.jtol", "jitter_tolerance", run_folder,
+                                    {PLAN_VARIABLE: str(run_folder / PLAN)})
+    if tests != 1 or failures:
+        raise loop.LoopError(f"the jitter run failed in the simulator; see {run_folder / 'sim.log'}")
+    results = run_folder / RESULTS
+    if not results.is_file() or not (run_folder / TRAINING).is_file():
+        raise loop.LoopError(f"the jitter run left no results in {run_folder}")
+    return json.loads(results.read_text()), run_folder
+
+
+def tolerances_of(trials):
+    """Tolerance at each frequency from the trial records."""
+    found = {}
+    for frequency in (LOW_FREQUENCY,) + HIGH_FREQUENCIES:
+        tried = [(trial["amplitude_uipp"], trial["margin_ui"]) for trial in trials
+                 if trial["frequency_hz"] == frequency]
+        if len(tried) != TRIALS:
+            raise RuntimeError(f"{len(tried)} trials at {frequency / 1e6:g} MHz, not {TRIALS}")
+        found[frequency] = tolerance(tried)
+    return found
+
+
+def draw(folder):
+    """doc/jtol.png and doc/training.png from the bench folder's run."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    run_folder = Path(folder) / "loop" / "jtol"
+    path = run_folder / RESULTS
+    if not path.is_file():
+        raise SystemExit(f"jtol: no results at {path}; run `make jtol` first")
+    trials = json.loads(path.read_text())["trials"]
+    corner = Path(folder).name
+
+    # tolerance against frequency
+    figure_, axes = plt.subplots(figsize=(6.4, 4.0))
+    for passed, marker, colour in ((True, "o", "tab:green"), (False, "x", "tab:red")):
+        points = [(trial["frequency_hz"], trial["amplitude_uipp"]) for trial in trials if trial["passed"] == passed]
+        if points:
+            axes.loglog(*zip(*points), marker, color=colour, label="trial passed" if passed else "trial failed")
+    found = sorted(tolerances_of(trials).items())
+    axes.loglog(*zip(*found), "-", color="tab:blue", label="tolerance")
+    axes.loglog([LOW_FREQUENCY], [REQUIRED_UIPP[LOW_FREQUENCY]], "s", color="black", fillstyle="none",
+                label="specification")
+    axes.loglog([HIGH_FREQUENCIES[0], HIGH_FREQUENCIES[-1]], [REQUIRED_UIPP[HIGH_FREQUENCIES[0]]] * 2, "--",
+                color="black")
+    axes.set_xlabel("jitter frequency (Hz)")
+    axes.set_ylabel("sinusoidal jitter (UIpp)")
+    axes.set_title(f"Jitter tolerance at 1e-12, model estimate, corner {corner}, {PPM:g} ppm", fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure_.tight_layout()
+    figure_.savefig(JTOL_PLOT, dpi=120)
+    plt.close(figure_)
+
+    # training from reset
+    with np.load(run_folder / TRAINING) as stored:
+        count = int(stored["training_cycles"])
+        time_us = stored["time_s"][:count] * 1e6
+        code = stored["code"][:count]
+        trims = stored["trims"][:count]
+    figure_, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.0))
+    top.plot(time_us, code, color="tab:blue", linewidth=0.8)
+    top.set_ylabel("rotator code")
+    for sampler in range(trims.shape[1]):
+        bottom.plot(time_us, trims[:, sampler], linewidth=0.8, label=f"TRIM{sampler}")
+    bottom.set_ylabel("trim code")
+    bottom.set_xlabel("time from reset (us)")
+    bottom.legend(fontsize=8)
+    top.set_title(f"Training on the model from reset, corner {corner}, PRBS7 at {PPM:g} ppm", fontsize=8)
+    for axes in (top, bottom):
+        axes.grid(True, linewidth=0.3)
+    figure_.tight_layout()
+    figure_.savefig(TRAINING_PLOT, dpi=120)
+    plt.close(figure_)
+    print(f"jtol: drew {os.path.relpath(JTOL_PLOT, ROOT)} and {os.path.relpath(TRAINING_PLOT, ROOT)}", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Sawrex jitter tolerance bench")
+    parser.add_argument("--plot", metavar="FOLDER", help="draw doc/jtol.png and doc/training.png and stop")
+    add_corner_arguments(parser, corner="ss", vcc="2.375", vdd="1.14")
+    arguments = parser.parse_args()
+    if arguments.plot:
+        draw(arguments.plot)
+        return 0
+    corner = Corner(arguments)
+    from model.link import at_corner
+
+    # block runs, the link and its bathtub
+    try:
+        link = at_corner(corner)
+    except (spice.SimulationError, LinkError) as error:
+        print(f"jtol: {error}", file=sys.stderr, flush=True)
+        return 1
+    eye = stat.link_eye(link)
+    log(f"link at {corner.name}: boost {link.boost}, bathtub at 1e-12 from "
+        f"{(eye.left_s - eye.centre_s) / UI:+.3f} to {(eye.right_s - eye.centre_s) / UI:+.3f} UI, "
+        f"eye centre at code {link.centre_code()}")
+    link_path = os.path.join(corner.folder, "link.npz")
+    link.save(link_path)
+
+    # training and the amplitude search in one run of the RTL on the model
+    try:
+        results, run_folder = run_search(corner.folder, link_path, eye)
+        tolerances = tolerances_of(results["trials"])
+    except (RuntimeError, OSError) as error:
+        print(f"jtol: {error}", file=sys.stderr, flush=True)
+        return 1
+    for trial in results["trials"]:
+        log(f"{trial['frequency_hz'] / 1e6:g} MHz, {trial['amplitude_uipp']:.4g} UIpp: "
+            f"{'pass' if trial['passed'] else 'fail'} ({trial['reason']})")
+
+    figure("sj_300k_uipp", tolerances[LOW_FREQUENCY])
+    for frequency in HIGH_FREQUENCIES:
+        figure(f"sj_{int(frequency / 1e6)}m_uipp", tolerances[frequency])
+    figure("sj_hf_uipp", min(tolerances[frequency] for frequency in HIGH_FREQUENCIES))
+    figure("stat_width_ui", eye.width_ui)
+    figure("loop_cycles", results["cycles"])
+    figure("vce_peak_v", link.block_figures["vce_peak_v"])
+    figure("lv_peak_v", link.block_figures["lv_peak_v"])
+    figure("cpu_s", cpu_seconds())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

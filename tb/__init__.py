@@ -1,0 +1,1 @@
+# Sawrex logic testbench

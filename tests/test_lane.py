@@ -1,0 +1,199 @@
+# Lane bench tests: clock codes, trims, the 1:2 word map and the pad
+import os
+import shutil
+import types
+
+import numpy as np
+import pytest
+
+from benches import lane, measure
+from model import codes
+
+UI = 62.5e-12
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice")
+
+
+# rotator code to delay
+
+def test_code_64_is_one_unit_interval():
+    assert lane.clock_shift(64) == UI
+    assert lane.CODE_STEP == UI / 64
+
+
+def test_256_codes_span_one_clock_period():
+    assert lane.clock_shift(255) + lane.CODE_STEP == pytest.approx(4 * UI, rel=1e-12)
+    assert lane.first_crossing(0) % lane.CLOCK_PERIOD == pytest.approx(
+        (lane.first_crossing(255) + lane.CODE_STEP) % lane.CLOCK_PERIOD, abs=1e-18)
+    with pytest.raises(ValueError):
+        lane.clock_shift(256)
+    with pytest.raises(ValueError):
+        lane.clock_shift(-1)
+
+
+@pytest.mark.parametrize("code", [0, 1, 64, 100, 255])
+def test_lane_clock_matches_the_model(code):
+    # the model puts pair 0's crossing FIRST_CROSSING_AFTER_LAUNCH + c x UI/64 after a launch
+    launch = UI
+    expected = (codes.FIRST_CROSSING_AFTER_LAUNCH + code * UI / 64) % lane.CLOCK_PERIOD
+    assert (lane.first_crossing(code) - launch) % lane.CLOCK_PERIOD == pytest.approx(expected, abs=1e-18)
+    assert lane.first_crossing(code) >= lane.CLOCK_START
+
+
+def test_raising_the_code_delays_the_clocks():
+    assert lane.first_crossing(11) - lane.first_crossing(10) == pytest.approx(UI / 64, rel=1e-9)
+
+
+# trims
+
+@pytest.mark.parametrize("code, bits", [(5, "10100"), (-1, "11111"), (-16, "00001"), (15, "11110")])
+def test_trim_bits_are_twos_complement_lsb_first(code, bits):
+    lines = lane.trim_sources([0, code, 0, 0], 1.2)
+    levels = "".join("1" if line.endswith(" 1.2") else "0" for line in lines[5:10])
+    assert [line.split()[1] for line in lines[5:10]] == [f"t1{bit}" for bit in range(5)]
+    assert levels == bits
+
+
+def test_trim_out_of_range_fails():
+    with pytest.raises(ValueError):
+        lane.trim_sources([0, 16, 0, 0], 1.2)
+    with pytest.raises(ValueError):
+        lane.trim_sources([0, 0, 0], 1.2)
+
+
+# words at the 1:2 outputs
+
+def synthetic_table(code, words, divider_delay=55e-12):
+    """Waveforms of the ÷2 and the ten 1:2 outputs, one word after each rising ÷2 edge.
+
+    words maps the group h of a rising edge to (earlier data, later data, earlier call,
+    later call); the outputs change 30 ps after the edge.
+    """
+    first = lane.first_crossing(code)
+    time = np.arange(0.0, first + 40 * lane.CLOCK_PERIOD, 0.5e-12)
+    div = np.full(len(time), -0.2)
+    table = {"time": time}
+    for name in [f"y{k}{j}" for k in range(5) for j in range(2)]:
+        table[name] = np.full(len(time), -0.2)
+    for group, (earlier, later, early_call, late_call) in sorted(words.items()):
+        edge = first + group * lane.CLOCK_PERIOD + divider_delay
+        high = (time >= edge) & (time < edge + lane.CLOCK_PERIOD)
+        div[high] = 0.2
+        change = time >= edge + 30e-12
+        for k in range(4):
+            table[f"y{k}0"][change] = 0.2 if earlier[k] else -0.2
+            table[f"y{k}1"][change] = 0.2 if later[k] else -0.2
+        table["y40"][change] = 0.2 if early_call else -0.2
+        table["y41"][change] = 0.2 if late_call else -0.2
+    table["div"] = div
+    return table
+
+
+def test_words_give_data_in_order_and_calls_by_group():
+    code = 30
+    words = {
+        4: ([1, 0, 0, 1], [0, 1, 1, 1], 1, 0),
+        6: ([0, 0, 1, 1], [1, 0, 1, 0], 0, 1),
+        8: ([1, 1, 1, 0], [0, 0, 0, 1], 1, 1),
+    }
+    table = synthetic_table(code, words)
+    bits, calls = lane.demux_words(table, code, settle_time=lane.first_crossing(code))
+    assert list(bits) == [1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 1, 1, 0, 1, 0, 1, 1, 1, 0, 0, 0, 0, 1]
+    # the word closed after group h's edge holds the calls of groups h-3 and h-2
+    assert calls == {1: 1, 2: 0, 3: 0, 4: 1, 5: 1, 6: 1}
+
+
+def test_sampler_groups_read_each_sampler_at_its_own_instant():
+    code = 0
+    first = lane.first_crossing(code)
+    time = np.arange(0.0, first + 4 * lane.CLOCK_PERIOD, 0.5e-12)
+    table = {"time": time}
+    # D1 of group 1 and E2 of group 2 are ones, everything else zero
+    for name in [f"d{k}" for k in range(4)] + [f"e{k}" for k in range(4)]:
+        table[name] = np.full(len(time), -0.2)
+    d1 = first + lane.CLOCK_PERIOD + UI
+    e2 = first + 2 * lane.CLOCK_PERIOD + 2.5 * UI
+    table["d1"][(time > d1 + 20e-12) & (time < d1 + lane.CLOCK_PERIOD)] = 0.2
+    table["e2"][(time > e2 + 20e-12) & (time < e2 + lane.CLOCK_PERIOD)] = 0.2
+    groups = lane.sampler_groups(table, code, settle_time=0.0)
+    assert sorted(groups) == [0, 1, 2]
+    assert groups[1] == ([0, 1, 0, 0, 0], [0, 0, 0, 0])
+    assert groups[2] == ([0, 0, 0, 0, 0], [0, 0, 1, 0])
+
+
+# pad capacitance
+
+def pad_corner(tmp_path, monkeypatch, capacitors="cap_typ"):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    header = tmp_path / "header.spice"
+    header.write_text(
+        f".lib {KIT}/models/cornerDIO.lib dio_tt\n"
+        f".lib {KIT}/models/cornerCAP.lib {capacitors}\n"
+        ".temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    shutil.copy(os.path.join(KIT, ".spiceinit"), tmp_path / ".spiceinit")
+    corner = types.SimpleNamespace(name="tt", header=str(header), netlist=str(netlist),
+                                   folder=str(tmp_path), vcc=2.5, vdd=1.2)
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    monkeypatch.setenv("PDK_ROOT", PDK_ROOT)
+    return corner
+
+
+def run_pad(tmp_path, monkeypatch, added):
+    corner = pad_corner(tmp_path, monkeypatch)
+    return lane.pad_capacitance(corner, added, f"pad_{int(added * 1e18)}")
+
+
+def test_pad_capacitance_adds_the_capacitor_exactly(tmp_path, monkeypatch):
+    bare = run_pad(tmp_path, monkeypatch, 0.0)
+    loaded = run_pad(tmp_path, monkeypatch, 100e-15)
+    print(f"pad: ESD alone {bare * 1e15:.2f} fF, with 100 fF {loaded * 1e15:.2f} fF")
+    # the reverse-biased diodes give tens of femtofarads, less than at zero bias
+    assert 20e-15 < bare < 63e-15
+    assert loaded - bare == pytest.approx(100e-15, rel=2e-3)
+
+
+@pytest.mark.parametrize("capacitors", ["cap_typ", "cap_wcs"])
+def test_pad_is_sized_to_200_ff_where_the_kit_scales_capacitors(tmp_path, monkeypatch, capacitors):
+    corner = pad_corner(tmp_path, monkeypatch, capacitors)
+    added, total = lane.size_pad(corner)
+    print(f"pad at {capacitors}: {added * 1e15:.1f} fF added, {total * 1e15:.2f} fF in all")
+    assert total == pytest.approx(200e-15, abs=0.2e-15)
+
+
+# lane deck
+
+def test_stress_probes_follow_the_run_netlist(tmp_path):
+    # the probes must name the devices of the cells that the deck includes
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cmos_dff d ck q vdd vss\n"
+                       "XMPROBE q d vss vss sg13_lv_nmos w=1u l=0.13u\n"
+                       ".ends cmos_dff\n")
+    corner = types.SimpleNamespace(name="tt", header="header.spice", netlist=str(netlist),
+                                   vcc=2.5, vdd=1.2)
+    levels = {"vbh": 0.89, "vgn": 0.55, "vcm": 1.76}
+    deck = lane.lane_deck(corner, 53, 7, [0, 0, 0, -1], np.array([0, 1, 1, 0]), UI, 10 * UI,
+                          "lane.tsv", levels, 150e-15, "prbs7")
+    print("deck: checking the probes of the load flip-flops")
+    # the probe cell has no inner nets, the cell in analog/ has
+    assert "v(xload0." not in deck
+    assert "abs(v(o0) - v(q0))" in deck
+    assert "let vce_peak_v = 0" in deck.split("\nrun\n")[0]
+
+
+# stress peaks
+
+@pytest.mark.parametrize("blocks, deck", [(1.2, 1.5), (1.5, 1.2)])
+def test_worst_peaks_take_the_higher_either_way(blocks, deck):
+    worst = lane.worst_peaks({"vce_peak_v": blocks, "lv_peak_v": deck - 0.3},
+                             {"vce_peak_v": deck, "lv_peak_v": blocks - 0.3})
+    assert worst == {"vce_peak_v": 1.5, "lv_peak_v": pytest.approx(1.2)}
+
+
+def test_worst_peaks_need_both_figures():
+    with pytest.raises(lane.spice.SimulationError):
+        lane.worst_peaks({"vce_peak_v": 1.0, "lv_peak_v": 1.0}, {"vce_peak_v": 1.1})
+    with pytest.raises(lane.spice.SimulationError):
+        lane.worst_peaks({"lv_peak_v": 1.0}, {"vce_peak_v": 1.1, "lv_peak_v": 1.0})
