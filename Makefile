@@ -9,7 +9,7 @@ CONFIG := signoff/sawrex.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check lane demux eye jtol channel channel-check stimulus-check stress stress-check tests signoff clean lint logic
+.PHONY: all check lane demux eye jtol channel channel-check stimulus-check stress stress-check tests signoff clean lint logic crossed
 
 all: check
 
@@ -22,12 +22,50 @@ $(VENV)/ready: requirements.txt
 
 # PRBS7 through the channel into the transistor receiver; PATTERN=prbs31 for a hand run
 PATTERN ?= prbs7
+# Check the corner and pattern first, because signoff clears the lane's last run before it
+# reads the corner.
 lane: $(VENV)/ready
+	LANE_PATTERN=$(PATTERN) $(PYTHON) -m benches.lane check --corner $(CORNER)
 	LANE_PATTERN=$(PATTERN) signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # CMOS 1:8 demux bench
 demux: $(VENV)/ready
 	signoff sim $(CONFIG) demux --corner $(CORNER)
+
+# each block's shortest bench at the crossed corners, outside check and CI
+CROSSED_CONFIG := corners/crossed.toml
+CROSSED_BENCHES ?= ctle rl sampler phase demux
+CROSSED_CORNERS ?= ss_cold_high ff_hot_low ss_fast_rc ff_slow_rc
+CROSSED_LOGS := build/crossed
+
+# Keep the printout and the logs of every run, because signoff clears a bench's folder on
+# each run. signoff sim also exits non-zero when a row is missed, so a run counts as run
+# only when it ends its report and every row it prints was measured, met or missed.
+# Anything else stops the target.
+crossed: $(VENV)/ready
+	@mkdir -p $(CROSSED_LOGS)
+	@missed=0; \
+	for bench in $(CROSSED_BENCHES); do \
+	  for corner in $(CROSSED_CORNERS); do \
+	    log=$(CROSSED_LOGS)/$$bench.$$corner.log; \
+	    echo "signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner > $$log"; \
+	    signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner > $$log 2>&1; \
+	    status=$$?; \
+	    mkdir -p $(CROSSED_LOGS)/$$bench.$$corner; \
+	    cp build/signoff/crossed.sim.$$bench/spec/$$bench/$$corner/*.log $(CROSSED_LOGS)/$$bench.$$corner/ 2>/dev/null; \
+	    grep "^row " $$log; \
+	    rows=$$(grep -c "^row " $$log); \
+	    measured=$$(grep -cE "^row [^,]+, (met|missed) on " $$log); \
+	    if [ $$status -ne 0 ] && { [ $$rows -eq 0 ] || [ $$rows -ne $$measured ] || ! grep -q "^Not a sign-off" $$log; }; then \
+	      tail -n 20 $$log; \
+	      echo "make crossed: $$bench at $$corner failed to run (status $$status), see $$log" >&2; \
+	      exit 1; \
+	    fi; \
+	    missed=$$((missed + $$(grep -cE "^row [^,]+, missed on " $$log))); \
+	  done; \
+	done; \
+	echo "make crossed: every run ran, $$missed rows missed"; \
+	echo "make crossed: printouts in $(CROSSED_LOGS)/BENCH.CORNER.log, each run's own logs in $(CROSSED_LOGS)/BENCH.CORNER/"
 
 # statistical eye and bathtub of the model at a corner, and doc/bathtub.png
 MODEL ?=

@@ -7,18 +7,27 @@ XRL1 vcc qn vss rsil w=0.5u l=14.1u                      ; 208 ohm, 250 mV at 1.
 XRL2 vcc qp vss rsil w=0.5u l=14.1u
 
 * Track the data
-XQ1 qn dp ea vss npn13G2 Nx=1                          ; smallest emitter, least load on the data net
+* Each side is two Nx=1 instances in parallel. The kit draws one area mismatch per instance,
+* whatever its size, so only parallel instances average it. One instance a side left the
+* trimmed codes 6 codes rms apart, and offsets beyond the trim range.
+XQ1 qn dp ea vss npn13G2 Nx=1                          ; smallest emitter, 0.3 mA each at balance
+XQ1B qn dp ea vss npn13G2 Nx=1
 XQ2 qp dn ea vss npn13G2 Nx=1
+XQ2B qp dn ea vss npn13G2 Nx=1
 
 * Neutralize the input pair
 * Base-collector dummies cross the input pair, so the output swing couples equally into
 * both inputs. Without them the output transition kicks the inputs toward the old state.
-XQ1D qp dp dp vss npn13G2 Nx=1
+XQ1D qp dp dp vss npn13G2 Nx=1                         ; one dummy for each input instance
+XQ1DB qp dp dp vss npn13G2 Nx=1
 XQ2D qn dn dn vss npn13G2 Nx=1
+XQ2DB qn dn dn vss npn13G2 Nx=1
 
 * Regenerate and hold
-XQ3 qn qp eb vss npn13G2 Nx=1
+XQ3 qn qp eb vss npn13G2 Nx=1                          ; two instances a side, as the input pair
+XQ3B qn qp eb vss npn13G2 Nx=1
 XQ4 qp qn eb vss npn13G2 Nx=1
+XQ4B qp qn eb vss npn13G2 Nx=1
 
 * Steer the tail, track while ckn is high
 XQ5 ea ckn tail vss npn13G2 Nx=1
@@ -27,14 +36,14 @@ XQ6 eb ckp tail vss npn13G2 Nx=1
 * Set the tail current
 XMT tail vgn vss vss sg13_lv_nmos w=4u l=0.5u m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 1.2 mA from the 0.1 mA unit
 
-* Make the trim unit, 5.6 uA
+* Make the trim unit, 7.7 uA
 * The reference runs through rsil on purpose. Its current falls at hot and slow corners by about
 * as much as the input pair's 2VT/I plus re rises, so the trim step holds over corners.
 XQR ref1 vbh er vss npn13G2 Nx=1                       ; 0.1 mA at tt, as the bias unit
 XRR er vss vss rsil w=0.5u l=72.9u                     ; 1 kohm
 XMR2 ref1 ref1 vdd vdd sg13_lv_pmos w=4u l=0.5u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; wide to leave XQR 0.5 V at ss_cold
 XMR3 vgt ref1 vdd vdd sg13_lv_pmos w=4u l=0.5u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMR4 vgt vgt vss vss sg13_lv_nmos w=1u l=0.5u m=18 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; eighteen units share the reference
+XMR4 vgt vgt vss vss sg13_lv_nmos w=1u l=0.5u m=13 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; thirteen units share the reference, a larger unit for the paired input devices
 
 * Weight the trim cells
 XMC0 s0 vgt vss vss sg13_lv_nmos w=1u l=0.5u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -45,7 +54,7 @@ XMC4 s4 vgt vss vss sg13_lv_nmos w=1u l=0.5u m=16 as=0.34p ad=0.34p ps=2.68u pd=
 
 * Balance code 0 with fixed cells
 * Seventeen units on qn and eighteen on qp cancel the odd sum of the bit cells at code 0
-* and keep each cascode at 95 uA or more at every code. With one unit, a cascode source
+* and keep each cascode at 130 uA or more at every code. With one unit, a cascode source
 * drifted up to 1.46 V while the master switched after a jump to code -16.
 XMFN sfn vgt vss vss sg13_lv_nmos w=1u l=0.5u m=17 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMFP sfp vgt vss vss sg13_lv_nmos w=1u l=0.5u m=18 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -42,11 +42,13 @@ SEARCH_LEAD = 2
 SEARCH_WINDOW = {"setup": (0.0, 135e-12), "hold": (-100e-12, 35e-12)}
 REFERENCE_STREAM = (0, 0)
 BITS_STREAMS = ((0, 0), (0, 1))
+LAUNCH_STREAMS = set(BITS_STREAMS) | {REFERENCE_STREAM}
 BITS_OFFSETS = (0, 64)
 BITS_STOP = 42.5e-9
 BITS_STEP = 40e-12
 WORD_READ = 1e-9
 PROBE_CURRENT = 20e-6
+FALLBACK_STEP = 2e-12
 
 # Streams of the 1:2 demuxes, as in rx_cml
 STREAMS = {
@@ -195,20 +197,98 @@ rusage time
 """
 
 
+def read_log(log_path):
+    if not os.path.isfile(log_path):
+        return ""
+    with open(log_path) as handle:
+        return handle.read()
+
+
+def operating_point_failed(log_text):
+    """True when a run's log shows gmin and source stepping both failing."""
+    return "gmin stepping failed" in log_text and "source stepping failed" in log_text
+
+
+def step_too_small(log_text):
+    return "timestep too small" in log_text.lower()
+
+
+def without_klu(text):
+    """The deck with KLU taken off its option line, or None when it has no KLU."""
+    found = re.search(r"^\.option klu\b.*$", text, re.MULTILINE)
+    if not found:
+        return None
+    options = found.group(0).replace(".option klu", ".option", 1)
+    if options.strip() == ".option":
+        options = "* the default solver"
+    return text.replace(found.group(0), options, 1)
+
+
+def shorter_step(text):
+    """The deck with its transient's maximum step cut to FALLBACK_STEP, or None when it is no longer."""
+    found = re.search(r"^tran (\S+) (\S+) (\S+) (\S+)$", text, re.MULTILINE)
+    if not found or spice_value(found.group(4)) <= FALLBACK_STEP:
+        return None
+    step, stop, start, _ = found.groups()
+    return text.replace(found.group(0), f"tran {step} {stop} {start} {FALLBACK_STEP:.1e}", 1)
+
+
+def spice_value(word):
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    if word[-1] in scales:
+        return float(word[:-1]) * scales[word[-1]]
+    return float(word)
+
+
+def run_with_fallback(deck, text, folder, expect=()):
+    """Write and run a deck; returns its log and the CPU time of every attempt.
+
+    KLU finds no operating point of the crossing deck at ss_cold_high, where the default
+    solver finds one after true gmin stepping, and at ff_hot_low the crossing deck stops
+    25 ps into its transient with "Timestep too small" at a 5 ps maximum step and passes
+    with 2 ps. A deck that fails either way is run again with that one change, at most
+    once for each, and the logs of the failed attempts are kept.
+    """
+    stem = os.path.splitext(os.path.basename(deck))[0]
+    log_path = os.path.join(folder, f"{stem}.log")
+    cpu = 0.0
+    for attempt in range(3):
+        with open(deck, "w") as handle:
+            handle.write(text)
+        try:
+            output = spice.run(deck, folder, expect=expect)
+            return output, cpu + spice.cpu_seconds(output)
+        except spice.SimulationError:
+            log_text = read_log(log_path)
+            if operating_point_failed(log_text):
+                changed, change = without_klu(text), "with the default solver"
+            elif step_too_small(log_text):
+                changed, change = shorter_step(text), f"with a {FALLBACK_STEP * 1e12:.0f} ps maximum step"
+            else:
+                changed = None
+            if changed is None or attempt == 2:
+                raise
+        # keep the failed attempt and its CPU time
+        failed_path = os.path.join(folder, f"{stem}.failed{attempt}.log")
+        os.replace(log_path, failed_path)
+        failed_cpu = spice.cpu_seconds(log_text)
+        cpu += failed_cpu
+        log(f"{stem}: failed after {failed_cpu:.1f} CPU s; running it again {change}")
+        text = changed
+
+
 def run_deck(corner, name, circuit, lets, analysis):
     """Write and run one deck; returns its table, its stress peaks and its CPU time."""
     table_name = f"{name}.tsv"
     names = list(lets)
     deck = os.path.join(corner.folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(circuit + "\n" + control(circuit, analysis, table_name, names, lets))
-    output = spice.run(deck, corner.folder, expect=[table_name])
+    output, cpu = run_with_fallback(deck, circuit + "\n" + control(circuit, analysis, table_name, names, lets),
+                                    corner.folder, expect=[table_name])
     found = spice.figures(output)
     missing = [key for key in ("vce_peak_v", "lv_peak_v") if key not in found]
     if missing:
         raise spice.SimulationError(f"{name} printed no {', '.join(missing)}")
     table = spice.read_table(os.path.join(corner.folder, table_name), ["time"] + names)
-    cpu = spice.cpu_seconds(output)
     log(f"{name}: {cpu:.1f} CPU s, VCE peak {found['vce_peak_v']:.3f} V, lv peak {found['lv_peak_v']:.3f} V")
     for vector, index in re.findall(r"worst (vce|lv) pair (\d+) at", output):
         pair = re.search(rf"let stress_{vector}\[{index}\] = vecmax\((.*)\)\s*$", open(deck).read(), re.MULTILINE)
@@ -425,7 +505,12 @@ def analyse_crossing(table, vdd):
             setup, _, hold, _ = capture_distances(edges, clock_rises)
             result["cmos"][(stream, "setup", branch)] = worst(setup)
             result["cmos"][(stream, "hold", branch)] = worst(hold)
-            # each edge against the converted clock edge nearest to it
+
+            # each edge against the converted clock edge nearest to it, for the sources of the CMOS decks
+            # The call streams carry few edges in the window, and their last edge can convert after the
+            # end of the run, so they are timed above but give no launch.
+            if (stream, branch) not in LAUNCH_STREAMS:
+                continue
             offsets = {}
             for direction in (1, -1):
                 offsets[direction] = [edge - launch_rises[np.argmin(np.abs(launch_rises - edge))]
@@ -581,8 +666,7 @@ def converter_ohms(corner, levels):
     The inputs sit at the demux levels behind the 500 ohm of a demux latch load.
     """
     deck = os.path.join(corner.folder, "converter.sp")
-    with open(deck, "w") as handle:
-        handle.write(f"""* Sawrex converter output resistance, corner {corner.name}
+    output, cpu = run_with_fallback(deck, f"""* Sawrex converter output resistance, corner {corner.name}
 {header(corner, levels)}
 .option klu itl1=1000 noopiter rshunt=1e9 chgtol=1e-16
 Vcc vcc 0 {corner.vcc}
@@ -611,8 +695,7 @@ echo "one_ohm = $&one_ohm"
 echo "zero_ohm = $&zero_ohm"
 .endc
 .end
-""")
-    output = spice.run(deck, corner.folder)
+""", corner.folder)
     found = spice.figures(output)
     missing = [name for name in ("one_v", "zero_v", "one_ohm", "zero_ohm") if name not in found]
     if missing:
@@ -620,7 +703,7 @@ echo "zero_ohm = $&zero_ohm"
     high, low = max(found["one_v"], found["zero_v"]), min(found["one_v"], found["zero_v"])
     if high < 0.9 * corner.vdd or low > 0.1 * corner.vdd:
         raise spice.SimulationError(f"the converter outputs sit at {low:.3f} and {high:.3f} V, not at the rails")
-    return 0.5 * (found["one_ohm"] + found["zero_ohm"]), spice.cpu_seconds(output)
+    return 0.5 * (found["one_ohm"] + found["zero_ohm"]), cpu
 
 
 # CMOS deck: the divider chain and the 1:8 demultiplexers alone

@@ -15,13 +15,11 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
 import cocotb  # noqa: E402
-from cocotb.clock import Clock  # noqa: E402
-from cocotb.triggers import FallingEdge, RisingEdge, Timer  # noqa: E402
+from cocotb.triggers import FallingEdge, RisingEdge  # noqa: E402
 
-from benches import spice  # noqa: E402
 from benches.corner import Corner, add_corner_arguments  # noqa: E402
 from model import codes, stat  # noqa: E402
-from model.link import LinkError  # noqa: E402
+from model.link import start_bench  # noqa: E402
 from model.receiver import Receiver  # noqa: E402
 
 UI = codes.UNIT_INTERVAL
@@ -38,11 +36,14 @@ TRIALS = 4
 MARGIN_SLOPE = -0.5
 AIM_UI = 0.01
 
-# CLK250 cycles: training from reset with no jitter (calibration and the pull-in to
-# 200 ppm), then for each trial SETTLE_PERIODS periods of the jitter (at least MIN_SETTLE
-# cycles) before a judged window of WINDOW_PERIODS periods (at least MIN_WINDOW). A trial
-# that loses track is followed by RECOVERY cycles with no jitter.
+# CLK250 cycles: training from reset with no jitter (calibration, the pull-in to 200 ppm
+# and the check) for at least TRAINING_CYCLES and until the sequencer is READY, at most
+# TRAINING_LIMIT, then for each trial SETTLE_PERIODS periods of the jitter (at least
+# MIN_SETTLE cycles) before a judged window of WINDOW_PERIODS periods (at least
+# MIN_WINDOW). A trial that loses track is followed by RECOVERY cycles with no jitter.
 TRAINING_CYCLES = 3500
+TRAINING_LIMIT = 16000
+TRAINING_STEP = 100
 SETTLE_PERIODS = 1
 MIN_SETTLE = 200
 WINDOW_PERIODS = 2
@@ -174,25 +175,20 @@ async def jitter_tolerance(dut):
     receiver = JitterReceiver(link, pattern="prbs7", seed=plan["seed"], ppm=PPM)
 
     # reset, then start the clock and the receiver as the loop driver does
-    dut.RESET.value = 1
-    dut.REG_WRITE.value = 0
-    dut.REG_ADDR.value = 0
-    dut.REG_WDATA.value = 0
-    dut.DATA.value = 0
-    dut.VOTE.value = 0
-    await Timer(10, unit="ns")
-    Clock(dut.CLK250, loop.CLK250_NS, unit="ns").start()
-    await Timer(5 * loop.CLK250_NS, unit="ns")
-    dut.RESET.value = 0
+    await loop.reset_and_clock(dut)
     feeder = loop.Feeder(dut, receiver, DEMUX_LATENCY)
     cocotb.start_soon(feeder.run())
     for _ in range(4):
         await RisingEdge(dut.CLK125)
 
-    # train with no jitter
+    # train with no jitter until READY, so that the checker judges every trial
     await clock_cycles(dut, feeder, TRAINING_CYCLES)
-    print(f"jtol: trained, {feeder.cycle} cycles, code {dut.ROT.value.to_unsigned()}, "
-          f"state {STATES[dut.STATE.value.to_unsigned()]}", flush=True)
+    while STATES[dut.STATE.value.to_unsigned()] != "READY" and feeder.cycle < TRAINING_LIMIT:
+        await clock_cycles(dut, feeder, TRAINING_STEP)
+    trained = feeder.cycle
+    state = STATES[dut.STATE.value.to_unsigned()]
+    print(f"jtol: trained, {trained} cycles, code {dut.ROT.value.to_unsigned()}, state {state}", flush=True)
+    assert state == "READY", f"the sequencer is in {state}, not READY, after {trained} cycles of training"
 
     # search each frequency
     trials = []
@@ -227,7 +223,7 @@ async def jitter_tolerance(dut):
     trace = feeder.trace
     np.savez(folder / TRAINING, time_s=np.asarray(trace["time_s"]), code=np.asarray(trace["code"]),
              trims=np.asarray(trace["trims"]), state=np.asarray(trace["state"]),
-             training_cycles=TRAINING_CYCLES)
+             training_cycles=trained)
 
 
 # Host side
@@ -334,20 +330,12 @@ def main():
         draw(arguments.plot)
         return 0
     corner = Corner(arguments)
-    from model.link import at_corner
 
     # block runs, the link and its bathtub
-    try:
-        link = at_corner(corner)
-    except (spice.SimulationError, LinkError) as error:
-        print(f"jtol: {error}", file=sys.stderr, flush=True)
+    started = start_bench(corner, "jtol")
+    if started is None:
         return 1
-    eye = stat.link_eye(link)
-    log(f"link at {corner.name}: boost {link.boost}, bathtub at 1e-12 from "
-        f"{(eye.left_s - eye.centre_s) / UI:+.3f} to {(eye.right_s - eye.centre_s) / UI:+.3f} UI, "
-        f"eye centre at code {link.centre_code()}")
-    link_path = os.path.join(corner.folder, "link.npz")
-    link.save(link_path)
+    link, eye, link_path = started
 
     # training and the amplitude search in one run of the RTL on the model
     try:

@@ -4,6 +4,7 @@ import argparse
 import os
 import resource
 import sys
+import tomllib
 
 import numpy as np
 
@@ -29,6 +30,7 @@ TX_SWING = 0.8
 TX_COMMON = 1.0
 CLOCK_SWING = 0.3
 PATTERNS = {"prbs7": 7, "prbs31": 31}
+LIMITS = os.path.join(ROOT, "signoff", "sawrex.limits.toml")
 
 # Bench transmitter pad: the added capacitor is sized at the corner so that the pad,
 # with its reverse-biased ESD diodes, measures this much at its bias.
@@ -257,7 +259,9 @@ Xdut rxp rxn ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n iref mute b0 b1 b2
 + {trim_nodes}
 + o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 ckc vcc vdd 0 rx_cml
 * The first stages of the 1:8 demuxes draw from their own supply, because the energy
-* figure takes the whole 1:8 demuxes from the demux run.
+* figure takes the whole 1:8 demuxes from the demux run. They are clocked from ckc, not
+* through the divider and the demux clock buffers as in rx_slice, because with the divider
+* in the deck the tt operating point was not found (lane-load-stress.rst).
 Vddl vddl 0 {corner.vdd}
 {chr(10).join(f'Xload{k} o{k} ckc q{k} vddl 0 cmos_dff' for k in range(10))}
 
@@ -494,6 +498,28 @@ def bench_cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def corner_names(limits=LIMITS):
+    """Corner names of the specification."""
+    try:
+        with open(limits, "rb") as handle:
+            corners = tomllib.load(handle)["corner"]
+        names = [entry["name"] for entry in corners]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SystemExit(f"cannot read the corners from {limits}: {error}") from None
+    if not names:
+        raise SystemExit(f"{limits} names no corner")
+    return names
+
+
+def check_request(corner, pattern, limits=LIMITS):
+    """Stop on a corner or pattern the lane cannot run, before anything is written."""
+    names = corner_names(limits)
+    if corner not in names:
+        raise SystemExit(f"there is no corner {corner!r}; the lane runs at {', '.join(names)}")
+    if pattern not in PATTERNS:
+        raise SystemExit(f"pattern {pattern!r} is none of {', '.join(sorted(PATTERNS))}")
+
+
 def parse_trims(text):
     try:
         trims = [int(value) for value in text.split(",")]
@@ -506,7 +532,8 @@ def parse_trims(text):
 
 def main():
     parser = argparse.ArgumentParser(description="Sawrex lane bench")
-    parser.add_argument("mode", choices=["lane"])
+    parser.add_argument("mode", choices=["lane", "check"],
+                        help="check only tests the corner and pattern, as make does before signoff")
     parser.add_argument("--pattern", choices=sorted(PATTERNS),
                         default=os.environ.get("LANE_PATTERN", "prbs7"),
                         help="transmitted pattern (or LANE_PATTERN); PRBS31 is for hand runs")
@@ -516,8 +543,18 @@ def main():
     add_corner_arguments(parser)
     parser.add_argument("--settle", type=float, default=3.2e-9, help="settling start for a hand run")
     arguments = parser.parse_args()
-    if arguments.pattern not in PATTERNS:
-        raise SystemExit(f"pattern {arguments.pattern!r} is none of {', '.join(sorted(PATTERNS))}")
+
+    # check the request before any folder is made
+    # Under signoff the corner is the configuration's own, which may hold more corners.
+    if arguments.mode == "check":
+        check_request(arguments.corner, arguments.pattern)
+        log(f"corner {arguments.corner} and pattern {arguments.pattern} can run")
+        return 0
+    if "SIGNOFF_CORNER" in os.environ:
+        if arguments.pattern not in PATTERNS:
+            raise SystemExit(f"pattern {arguments.pattern!r} is none of {', '.join(sorted(PATTERNS))}")
+    else:
+        check_request(arguments.corner, arguments.pattern)
     corner = Corner(arguments)
 
     # codes from the logic on the model, or by hand

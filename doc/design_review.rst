@@ -59,8 +59,8 @@ Findings on the plan
      - Breaks ``offset_trimmed``
      - MUTE shorts ctle1's inputs after the termination, calibration runs on an idle line,
        and the offset bench ramps at RXP and RXN with MUTE released.
-     - Offset bench with 10 mismatch samples. Not built yet; row ``offset_trimmed`` is
-       pending.
+     - Offset bench (``benches/offset.py``) with 10 mismatch samples at tt, row
+       ``offset_trimmed``.
    * - R6
      - A 0.3 mA trim spans only about ±13 mV on an undegenerated 1.2 mA pair, and injected at
        the loads it moves the common mode by 70 to 100 mV.
@@ -76,15 +76,14 @@ Findings on the plan
      - Degrades the ss eye
      - CTLE2 and latch loads are sized for speed at ss (about 64 Ω at tt for CTLE2).
      - CTLE bench prints the response at 8 GHz; rows ``eye_height`` and ``eye_width`` at ss.
-       Pending: the lane deck stops at ss on a NaN self-heating node before it reaches an eye.
    * - R8
      - A self-synchronising PRBS checker passes an all-zero stream, so a dead lane reads
        ready.
      - A dead lane reads ready
      - An all-zero or all-one word, or a run longer than the pattern allows, is loss of lock.
      - The lane bench counts a stream that never aligns as all errors (tests of
-       ``compare_bits`` with stuck and inverted streams). The logic's checker is not built
-       yet; its stuck-at cases stand in signoff/pending.
+       ``compare_bits`` with stuck and inverted streams). The logic bench's cases
+       ``stuck_at_zero_never_error_free`` and ``stuck_at_one_never_error_free``.
    * - R9
      - The CMOS first stage sampled a quarter of the way into the bit, about 60 ps of setup
        against up to 188 ps for a slow flip-flop, and no bench ran the CML to CMOS crossing.
@@ -128,8 +127,8 @@ Cases from the second review
      - Before the search, the calibration must see one-sided outputs of opposite value at the
        two end codes. Otherwise it keeps the previous trims, retries until its time-out and
        reports that calibration failed.
-     - The logic's self-checking bench, with a case on an active line. Not built yet; the
-       case stands in signoff/pending.
+     - Logic bench cases ``calibration_on_active_line_fails`` and ``calibration_beyond_range_fails``
+       and the loop case on an active line.
    * - S3
      - The sign of the offset trim was undefined between the sampler and the logic, so each
        side could converge in its own bench while the chip walked every trim to a limit.
@@ -137,5 +136,171 @@ Cases from the second review
      - A positive trim code adds positive differential voltage at the sampler input, so it
        gives more ones. The sampler bench shows the sign, and the offset bench must take its
        search decisions from the RTL or from vectors it produced.
-     - Sampler bench (``sampler.trim_max_mv`` positive at the most positive code). The offset
-       bench and the RTL are not built yet; the case stands in signoff/pending.
+     - Sampler bench (``sampler.trim_max_mv`` positive at the most positive code); the offset
+       bench, which takes its decisions from offset_cal in Icarus and fails a sample whose
+       sampler reads 1 at code -16 and 0 at +15; ``tests/test_logic.py``
+       (``test_trim_residual_follows_the_trim_sign``).
+
+Review of the first lane
+------------------------
+
+The first lane, as landed, was rerun on a clean clone at all four corners, its waveforms were
+plotted as eyes, and short cut decks were run at ss. Each finding below was shown on a run or
+worked through with the kit's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ``make check`` compared the regenerated channel netlist with the committed one byte for
+       byte. The vector fit was written to 9 digits, and on another host 110 lines differed by
+       up to 4e-6 relative, so CI stopped before ``signoff run``.
+     - Blocks every landing on another host
+     - The check compares the two netlists number by number within 1e-4 relative (every other
+       token equal), and the fit is written to 8 digits.
+     - ``tests/test_channel.py``: every value moved by 1e-6 relative passes, one value moved by
+       1% fails, a changed name or a missing line fails; ``make channel-check`` in
+       ``make check``; ``.ci/run`` on a clean clone.
+   * - L2
+     - ctle1's input pair reached 1.71 V collector to emitter at ss_cold and 1.61 V at tt in
+       PRBS7 traffic, while its operating point sat at 1.2 to 1.3 V. No bench judged the
+       device limits over a transient.
+     - Overstress at tt and ss_cold
+     - ctle1 was re-biased with its output common mode 0.37 V below VCC
+       (``doc/notes/front-ctle-stress.rst``). Every bench prints the peak VCE of every npn13G2
+       and the peak difference between any two terminals of every sg13_lv device over its
+       transients (``benches/stress.py``).
+     - Project rows ``vce_BENCH`` (at most 1.6 V) and ``lv_BENCH`` (at most 1.32 V) for the
+       lane, ctle, rl, sampler, offset, phase, demux, model and jtol benches at every corner;
+       ``tests/test_stress.py``. Rows ``lv_demux`` (every corner) and ``lv_lane`` (ff) are
+       unmet and pending (``doc/notes/demux-cmos-stress.rst``, ``doc/notes/lane-load-stress.rst``).
+   * - L3
+     - The lane and the first model used a rotator step of 2 UI/64, so a code from the logic
+       would land up to 0.39 UI off.
+     - Breaks the lane once the logic drives it
+     - One code is UI/64 (0.977 ps) in the lane, the model and the logic; 256 codes span the
+       250 ps clock period.
+     - ``tests/test_lane.py`` (code 64 is one UI, code 256 one clock period, the lane's clock
+       equals the model's, a higher code delays the clocks) and
+       ``tests/test_model_link.py``.
+   * - L4
+     - CTLE2 limited at about ±280 mV at the sampler inputs, so the linear model's eye was 13
+       to 18% above the transistor eye. The best boost sat at the top of the code range at
+       three corners.
+     - Uses most of a 20% row and degrades timing
+     - The CTLE gain was lowered (DC gain -14.8 dB at tt) and the boost capacitors rescaled to
+       300, 600 and 1200 fF, so the best boost lies inside the range at every corner
+       (``doc/notes/front-ctle-linearity.rst``, ``doc/notes/front-boost-range.rst``).
+     - Project row ``ctle_linear`` (largest PRBS7 output peak through the channel below the
+       1 dB output compression point, ctle bench) and rows ``model_eye_height`` and
+       ``model_eye_width`` at every corner (lane bench).
+   * - L5
+     - At ss the lane deck and the phase bench stopped with "Timestep too small" a few ps
+       after a bench clock ramp; at tt the same happened with PRBS31. Self-heating was ruled
+       out as the cause, and with a charge tolerance of 1e-15 the decks ran to the end.
+     - No row could be judged at ss
+     - ``chgtol=1e-15`` is set once for every deck in ``signoff/sawrex.toml`` ([spice]), and
+       the command benches include the same header (``doc/notes/lane-timestep-nan.rst``).
+     - Every bench runs to the end at every corner in ``signoff run``; the lane was run once
+       with PRBS31 at each corner outside CI (``doc/notes/lane-prbs31.rst``).
+   * - L6
+     - The demux bench read one branch of one stream, and no bench captured the phase call
+       through its 1:2 demux.
+     - A broken stream or call capture passes
+     - The demux bench compares every output of the CMOS 1:8 demux, and the lane reads the
+       calls after their 1:2 demux.
+     - Project rows ``demux_cml_setup``, ``demux_cml_hold``, ``demux_cmos_setup`` and
+       ``demux_cmos_hold`` (at least 30 ps) and rows ``demux`` and ``demux_bits`` at every
+       corner; ``lane.rule_errors`` in ``lane.errors``; ``tests/test_lane.py``
+       (``test_words_give_data_in_order_and_calls_by_group``).
+   * - L7
+     - The window comparators captured on the pair-3 edge that also opens the realign
+       latches, so their hold was only the realign and decoder delay, 22 ps at ff.
+     - A race at the fast corner
+     - The realign latches became master-slave flip-flops that launch on pair 2's falling edge,
+       which gives the comparators a full path of hold (``doc/notes/phase-comparator-hold.rst``).
+     - Row ``capture_hold`` at every corner (phase bench).
+   * - L8
+     - The phase bench drove the decision from ideal edges at a fixed clock-to-output delay,
+       while a real slave drives 208 ohm into up to nine bases.
+     - Margins not proven
+     - The phase bench is driven by transistor samplers with their real fan-out, in one
+       transient (``doc/notes/phase-bench-run-time.rst``).
+     - Rows ``capture_setup`` and ``capture_hold`` and ``phase_rule`` from the loaded bench;
+       ``tests/test_phase_check.py``.
+   * - L9
+     - The bench transmitter's pad was 183 fF at its bias, because the reverse-biased ESD
+       diodes give 46 fF, while the model used 200 fF.
+     - Optimistic bench
+     - The lane bench sizes the added capacitor from an ac run of the pad at its bias and gives
+       the model the same figure (``doc/notes/lane-transmitter-pad.rst``).
+     - ``lane.pad_capacitance_ff`` (at least 200 fF) at every corner;
+       ``tests/test_lane.py`` (pad sizing cases).
+   * - L10
+     - The lane deck took 595 to 899 CPU s a corner, the demux and full phase benches about
+       21 CPU minutes a corner each, and ``.ci/run`` 47 minutes.
+     - CI near its limit
+     - The demux bench runs a short crossing deck with the whole CMOS clock path and then the
+       CMOS 1:8 demux alone; the phase bench runs one transient; the lane deck runs under KLU.
+     - Every bench prints ``cpu_s``; the README's run-time table. Benches still over their
+       budget stand in ``signoff/pending``.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The logic's flow was to be timed at 125 MHz, while widen registers DATA and VOTE on
+       CLK250 every 4 ns, and the hold side had no input delays.
+     - The flow rows pass on the wrong clock
+     - CLK250 is a 4 ns clock with the 125 MHz domain generated from it; input delays come from
+       the demux bench's DATA-after-CLK250 at ss and ff.
+     - Rows ``flow_setup_slack`` and ``flow_hold_slack``. The flow is not built yet; the rows
+       stand in ``signoff/pending``.
+   * - P2
+     - A crossing bench without the CMOS clock driver captured about 220 ps early, and a
+       CMOS-alone bench with separate data and clock sources judged its own phase.
+     - The demux rows judge the bench
+     - The demux bench first runs the crossing with the whole CMOS clock path and prints every
+       capture margin, then runs the CMOS 1:8 demux alone with the delays it measured
+       (``doc/notes/demux-capture-margins.rst``).
+     - Rows ``demux`` and ``demux_bits`` and the four capture-margin rows at every corner;
+       ``tests/test_demux.py``.
+   * - P3
+     - The CPU caps added to about 300 CPU minutes once the offset, jitter and fault runs
+       joined, so CI could land at 60 to 80 minutes.
+     - CI at risk
+     - The energy figure's CMOS run is made at tt only; the offset search is a bisection in
+       the logic's offset_cal; every bench prints its CPU time.
+     - The README's run-time table from the CI run.
+   * - P4
+     - With about 5 mVrms of noise at the sampler, an idle-line check that needs all 256
+       samples alike rejected a sampler that code -9 would trim to 0.8 mV.
+     - Working samplers fail calibration
+     - One-sided means at least 240 of 256 samples alike; an active line through MUTE still
+       reads near half and is refused.
+     - Logic bench case with offsets at 0.6 of the trim range and the model's noise
+       (``tb/bench.py``, ``noisy_offsets``), and the active-line case; rows
+       ``logic_failures`` and ``logic_reset_unknowns``.
+   * - P5
+     - A boost bit left open inside ctle2 moves the model and the lane together, so no model
+       row moves.
+     - The model-row fault cannot be caught
+     - The fault is planted where the model and the lane part: BOOST[2] open in rx_cml, while
+       the model picks its boost from the intact ctle2 block.
+     - ``tests/faults/boost2_open.patch`` with ``fails = "spec:model_eye_height"``
+       (``signoff run``, faults check).

@@ -12,10 +12,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-from benches import spice  # noqa: E402
 from benches.corner import Corner, add_corner_arguments  # noqa: E402
 from model import codes, stat  # noqa: E402
-from model.link import LinkError, at_corner  # noqa: E402
+from model.link import start_bench  # noqa: E402
 
 UI = codes.UNIT_INTERVAL
 BATHTUB_TABLE = "bathtub.tsv"
@@ -118,7 +117,7 @@ def print_bathtub(eye):
             log(f"bathtub {position:+.3f} UI: BER {ber:.2e}")
 
 
-def loop_spread(link, folder):
+def loop_spread(link, link_path, folder):
     """Earliest and latest data instants of the RTL loop on the model, on the bathtub's scale.
 
     The loop runs from reset while it tracks LOOP_PPM. Each data instant of its last
@@ -128,8 +127,6 @@ def loop_spread(link, folder):
     from model import loop
     from model.receiver import replay
 
-    link_path = os.path.join(folder, "link.npz")
-    link.save(link_path)
     result = loop.run(os.path.join(folder, "loop"), {"name": "dither", "link": link_path,
                                                      "cycles": LOOP_CYCLES, "ppm": LOOP_PPM})
     trace = result["trace"]
@@ -151,20 +148,11 @@ def main():
         return 0
     corner = Corner(arguments)
 
-    # block runs at the corner and the link
-    try:
-        link = at_corner(corner)
-    except (spice.SimulationError, LinkError) as error:
-        print(f"model: {error}", file=sys.stderr, flush=True)
+    # block runs, the link and its statistical eye
+    started = start_bench(corner, "model")
+    if started is None:
         return 1
-    for eye in link.boost_eyes:
-        log(f"noise-free eye at boost {eye.boost}: {eye.height * 1e3:.1f} mV, {eye.width:.3f} UI")
-    log(f"sampler: instant {link.instant_s * 1e12:.2f} ps, aperture {link.aperture_s * 1e12:.2f} ps, "
-        f"sensitivity {link.sensitivity_v * 1e3:.3f} mV; noise at the samplers {link.noise_v * 1e3:.2f} mVrms")
-    log(f"pulse kept from {link.start_s * 1e9:.3f} to {link.stop_s * 1e9:.3f} ns after the launch")
-
-    # statistical eye and bathtub
-    eye = stat.link_eye(link)
+    link, eye, link_path = started
     write_bathtub(os.path.join(corner.folder, BATHTUB_TABLE), eye, link)
     print_bathtub(eye)
     if math.isnan(eye.left_s):
@@ -172,7 +160,7 @@ def main():
 
     # clock recovery on the model
     try:
-        earliest, latest, final = loop_spread(link, corner.folder)
+        earliest, latest, final = loop_spread(link, link_path, corner.folder)
     except (RuntimeError, OSError, ValueError) as error:
         print(f"model: the loop on the model failed: {error}", file=sys.stderr, flush=True)
         return 1

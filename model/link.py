@@ -1,5 +1,7 @@
 # Link model at the sampler inputs
 import math
+import os
+import sys
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -26,21 +28,23 @@ GRID_TOP = 100e9
 # The pulse is kept where it is above this fraction of its peak, and one UI either side.
 PULSE_FLOOR = 5e-4
 
-# Front end fitted to the schematic's ac at tt, boost 7, from the model bench's block run
-# (model/blocks.py front_end_ac, fit_front_end). Over 10 MHz to 40 GHz the fit stays within
-# 0.25 dB and 1.5 degrees of the run. The pad-referred gain at 8 GHz and the sampler
-# figures come from the model bench's block runs at tt.
-TYPICAL_BOOST = 7
+# Front end fitted to the schematic's ac at tt, boost 3, from the model bench's block run at tt
+# (model/blocks.py front_end_ac, fit_front_end), the run that also gave the sampler figures
+# and the pad-referred gain at 8 GHz below. Over 10 MHz to 40 GHz the fit stays within
+# 0.44 dB and 2.9 degrees of the run. Through the channel its noise-free eye is 125.9 mV and
+# 0.831 UI, centred on code 49, against 121.7 mV and 0.817 UI on code 48 from the run's own
+# response.
+TYPICAL_BOOST = 3
 TYPICAL_FRONT_END = {
-    "gain": 0.9199,
-    "zero_hz": 1.890e9,
-    "pole_hz": 40.09e9,
-    "peak_hz": 12.49e9,
-    "quality": 0.6767,
-    "delay_s": 1.503e-12,
+    "gain": 0.1858,
+    "zero_hz": 1.116e9,
+    "pole_hz": 65.30e9,
+    "peak_hz": 12.07e9,
+    "quality": 0.6967,
+    "delay_s": 1.863e-12,
 }
-TYPICAL_NOISE_GAIN = 3.598
-TYPICAL_SAMPLER = {"instant_ps": 6.494, "sensitivity_mv": 0.48233, "aperture_ps": 16.289}
+TYPICAL_NOISE_GAIN = 1.2478
+TYPICAL_SAMPLER = {"instant_ps": 4.4793, "sensitivity_mv": 0.42146, "aperture_ps": 19.233}
 
 SAVED = ("corner", "boost", "time_step_s", "start_s", "pulse_v", "sampled_v", "instant_s",
          "sensitivity_v", "aperture_s", "noise_v", "jitter_s", "clock_offset_s",
@@ -272,13 +276,51 @@ def typical():
     """Nominal tt link for the logic bench, with no ngspice run.
 
     The channel is the scikit-rf network behind channel/channel.sp. The front end is
-    TYPICAL_FRONT_END, a fit to the schematic's tt ac at boost 7, and the sampler figures
-    and the pad-referred gain at 8 GHz are those of the tt block runs. Boost is held at 7.
+    TYPICAL_FRONT_END, fitted to the schematic's front-end ac at boost 3, the boost the model
+    picks at tt, from the block run of `make eye MODEL=stat CORNER=tt` (the model bench at
+    tt) on 2026-12-20, with the re-biased ctle1, boost capacitors of 300, 600 and 1200 fF
+    and the sampler master with two instances a side. The fit stays within 0.44 dB and 2.9
+    degrees of that run from 10 MHz to 40 GHz. The sampler figures and the pad-referred
+    gain at 8 GHz come from the same run. Boost is held at 3.
     """
     grid = frequency_grid()
     front_end = front_end_form(grid, **TYPICAL_FRONT_END)
     return build("tt", grid, channel_response(grid), [front_end], [TYPICAL_NOISE_GAIN],
                  TYPICAL_SAMPLER, boost_codes=[TYPICAL_BOOST])
+
+
+def start_bench(corner, tag):
+    """Block runs, link and statistical eye at a bench's corner, the link saved in its folder.
+
+    Returns the link, its eye and the saved file's path, or None once it has printed why the
+    block runs or the link failed. tag starts every line it prints.
+    """
+    from benches import spice
+    from model import stat
+
+    print(f"{tag}: block runs at {corner.name}", flush=True)
+    try:
+        link = at_corner(corner)
+    except (spice.SimulationError, LinkError) as error:
+        print(f"{tag}: {error}", file=sys.stderr, flush=True)
+        return None
+    for eye in link.boost_eyes:
+        print(f"{tag}: noise-free eye at boost {eye.boost}: {eye.height * 1e3:.1f} mV, {eye.width:.3f} UI",
+              flush=True)
+    print(f"{tag}: sampler: instant {link.instant_s * 1e12:.2f} ps, aperture {link.aperture_s * 1e12:.2f} ps, "
+          f"sensitivity {link.sensitivity_v * 1e3:.3f} mV; noise at the samplers {link.noise_v * 1e3:.2f} mVrms",
+          flush=True)
+    print(f"{tag}: pulse kept from {link.start_s * 1e9:.3f} to {link.stop_s * 1e9:.3f} ns after the launch",
+          flush=True)
+
+    # bathtub and the link file for the loop
+    eye = stat.link_eye(link)
+    print(f"{tag}: link at {corner.name}: boost {link.boost}, bathtub at 1e-12 from "
+          f"{(eye.left_s - eye.centre_s) / UNIT_INTERVAL:+.3f} to {(eye.right_s - eye.centre_s) / UNIT_INTERVAL:+.3f} UI, "
+          f"eye centre at code {link.centre_code()}", flush=True)
+    link_path = os.path.join(corner.folder, "link.npz")
+    link.save(link_path)
+    return link, eye, link_path
 
 
 def at_corner(corner):

@@ -283,6 +283,20 @@ class Feeder:
             self.cycle += 1
 
 
+async def reset_and_clock(dut):
+    """Hold RESET with every input low, start CLK250 and release RESET five cycles later."""
+    dut.RESET.value = 1
+    dut.REG_WRITE.value = 0
+    dut.REG_ADDR.value = 0
+    dut.REG_WDATA.value = 0
+    dut.DATA.value = 0
+    dut.VOTE.value = 0
+    await Timer(10, unit="ns")
+    Clock(dut.CLK250, CLK250_NS, unit="ns").start()
+    await Timer(5 * CLK250_NS, unit="ns")
+    dut.RESET.value = 0
+
+
 @cocotb.test()
 async def closed_loop(dut):
     """One scenario from the file named by SAWREX_SCENARIO."""
@@ -300,16 +314,7 @@ async def closed_loop(dut):
                         mute_leak=scenario["mute_leak"])
 
     # Reset, then start the clock and the receiver
-    dut.RESET.value = 1
-    dut.REG_WRITE.value = 0
-    dut.REG_ADDR.value = 0
-    dut.REG_WDATA.value = 0
-    dut.DATA.value = 0
-    dut.VOTE.value = 0
-    await Timer(10, unit="ns")
-    Clock(dut.CLK250, CLK250_NS, unit="ns").start()
-    await Timer(5 * CLK250_NS, unit="ns")
-    dut.RESET.value = 0
+    await reset_and_clock(dut)
     feeder = Feeder(dut, receiver, scenario["demux_latency"])
     cocotb.start_soon(feeder.run())
     for _ in range(4):

@@ -16,7 +16,10 @@ module cdr_filter (
 
     localparam int FRACTION = 16;
     localparam logic [3:0] PATH_OFF = 4'd15;
-    localparam int LOCK_LIMIT = 256;
+    // Once locked, the loop on the typical link kept every window sum within 52 of its 2048.
+    // While it still slips cycles in pull-in, two windows in a row can fall within 256.
+    localparam int LOCK_LIMIT = 96;
+    localparam logic [1:0] QUIET_BEFORE_LOCK = 2'd3;
 
     logic signed [7:0]  balance;
     logic [23:0]        phase;
@@ -28,7 +31,8 @@ module cdr_filter (
     logic [5:0]         window_count;
     logic signed [12:0] window_sum;
     logic signed [12:0] window_total;
-    logic               quiet_before;
+    logic [1:0]         quiet_windows;
+    logic               quiet;
 
     // Count the calls, up +1 and down -1
     function automatic logic signed [7:0] call_balance(input logic [31:0] word);
@@ -76,27 +80,30 @@ module cdr_filter (
 
     assign code = phase[23:16];
 
-    // Detect lock: two windows of 64 cycles in a row whose call balance stays small
+    // Detect lock: four windows of 64 cycles in a row whose call balance stays small
     assign window_total = window_sum + 13'(balance);
+    assign quiet = (window_total <= LOCK_LIMIT) && (window_total >= -LOCK_LIMIT);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            window_count <= '0;
-            window_sum   <= '0;
-            quiet_before <= 1'b0;
-            locked       <= 1'b0;
+            window_count  <= '0;
+            window_sum    <= '0;
+            quiet_windows <= '0;
+            locked        <= 1'b0;
         end else if (!enable) begin
-            window_count <= '0;
-            window_sum   <= '0;
-            quiet_before <= 1'b0;
-            locked       <= 1'b0;
+            window_count  <= '0;
+            window_sum    <= '0;
+            quiet_windows <= '0;
+            locked        <= 1'b0;
         end else begin
             window_count <= window_count + 6'd1;
             if (window_count == 6'd63) begin
-                window_sum   <= '0;
-                quiet_before <= (window_total <= LOCK_LIMIT) && (window_total >= -LOCK_LIMIT);
-                locked       <= quiet_before
-                                && (window_total <= LOCK_LIMIT) && (window_total >= -LOCK_LIMIT);
+                window_sum <= '0;
+                if (!quiet)
+                    quiet_windows <= '0;
+                else if (quiet_windows != QUIET_BEFORE_LOCK)
+                    quiet_windows <= quiet_windows + 2'd1;
+                locked <= quiet && (quiet_windows == QUIET_BEFORE_LOCK);
             end else begin
                 window_sum <= window_total;
             end

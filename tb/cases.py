@@ -8,6 +8,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+from model.loop import reset_and_clock
 from tb.registers import (CLEAR_ERROR, HOLD, LOOPBACK, PRBS31, REGISTERS, START, STATES,
                           STATUS_CODES, RegisterError, RegisterPort, decode_status, decode_trim)
 from tb.synthetic import SyntheticLane
@@ -38,16 +39,7 @@ async def start(dut, lane=None, writes=(), control=0, hold=False):
     The sequencer is held in its reset step while the writes are made, and released with
     CONTROL = control unless hold is set.
     """
-    dut.RESET.value = 1
-    dut.REG_WRITE.value = 0
-    dut.REG_ADDR.value = 0
-    dut.REG_WDATA.value = 0
-    dut.DATA.value = 0
-    dut.VOTE.value = 0
-    await Timer(10, unit="ns")
-    Clock(dut.CLK250, 4, unit="ns").start()
-    await Timer(20, unit="ns")
-    dut.RESET.value = 0
+    await reset_and_clock(dut)
     if lane is not None:
         cocotb.start_soon(lane.run())
     for _ in range(4):
@@ -319,6 +311,27 @@ async def filter_gains_known_answer(dut):
         log(f"calls {votes}, Ki 2^-10: frequency from {before} to {after}, {rate:.2f} a cycle, "
             f"{expected} expected")
         assert abs(rate - expected) <= 1
+
+
+@cocotb.test()
+async def lock_needs_four_quiet_windows(dut):
+    """Lock takes four windows of 64 cycles within a call balance of 96, and never comes at 128."""
+    # Up calls a frame, in turn; every 128 frames (one window) sum to the balance named.
+    patterns = [("balance 0", [8], True), ("balance +96", [9, 8, 9, 8, 9, 8, 8, 8], True),
+                ("balance +128", [9, 8], False)]
+    lane = SyntheticLane(dut, line="prbs7", votes=patterns[0][1])
+    port = await start(dut, lane, writes=FAST + [("ACQUIRE_TIME", 600)], hold=True)
+    for label, pattern, locks in patterns:
+        lane.votes = pattern
+        await port.write("CONTROL", START)
+        await wait_state(dut, {"ACQUIRE"}, 2000)
+        length = await step_length(dut, "ACQUIRE", 2000)
+        log(f"{label} a window: acquire lasted {length} cycles, ended {state_name(dut)} {status_name(dut)}")
+        if locks:
+            assert state_name(dut) == "CHECK", f"{label}: no lock"
+            assert 255 <= length <= 260, f"{label}: lock after {length} cycles, not four windows"
+        else:
+            assert (state_name(dut), status_name(dut)) == ("FAIL", "ACQUIRE_TIMEOUT"), f"{label}: locked"
 
 
 def contains(sequence, part):

@@ -14,7 +14,8 @@ class SyntheticLane:
 
     With MUTE asserted, data sampler k reads one where offset + trim x 1.5 mV is above zero
     (plus Gaussian noise when noise_mv is set); an active line keeps sending the pattern.
-    With MUTE released it sends the line pattern.
+    With MUTE released it sends the line pattern. votes is up, down, balanced, or a list of
+    up-call counts (0 to 16) that the frames take in turn.
     """
 
     def __init__(self, dut, offsets_mv=(0.0, 0.0, 0.0, 0.0), line="prbs7", votes="balanced",
@@ -72,6 +73,8 @@ class SyntheticLane:
         return frame
 
     def vote_frame(self):
+        if isinstance(self.votes, (list, tuple)):
+            return (1 << self.votes[self.cycle % len(self.votes)]) - 1
         if self.votes == "up":
             return 0xFFFF
         if self.votes == "down":

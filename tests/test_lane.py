@@ -1,6 +1,8 @@
 # Lane bench tests: clock codes, trims, the 1:2 word map and the pad
 import os
 import shutil
+import subprocess
+import sys
 import types
 
 import numpy as np
@@ -197,3 +199,62 @@ def test_worst_peaks_need_both_figures():
         lane.worst_peaks({"vce_peak_v": 1.0, "lv_peak_v": 1.0}, {"vce_peak_v": 1.1})
     with pytest.raises(lane.spice.SimulationError):
         lane.worst_peaks({"lv_peak_v": 1.0}, {"vce_peak_v": 1.1, "lv_peak_v": 1.0})
+
+
+# corner and pattern checks
+
+def run_bench(arguments):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment.pop("LANE_PATTERN", None)
+    return subprocess.run([sys.executable, "-m", "benches.lane", *arguments], cwd=lane.ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def test_specification_corners_pass_the_check():
+    print("check: the four corners of the specification")
+    assert lane.corner_names() == ["tt", "ss", "ff", "ss_cold"]
+    for name in ("tt", "ss", "ff", "ss_cold"):
+        lane.check_request(name, "prbs7")
+        lane.check_request(name, "prbs31")
+
+
+def test_unknown_corner_or_pattern_fails_the_check():
+    print("check: nokit, TT and prbs15")
+    with pytest.raises(SystemExit, match="no corner 'nokit'.*tt, ss, ff, ss_cold"):
+        lane.check_request("nokit", "prbs7")
+    with pytest.raises(SystemExit, match="no corner 'TT'"):
+        lane.check_request("TT", "prbs7")
+    with pytest.raises(SystemExit, match="pattern 'prbs15'"):
+        lane.check_request("tt", "prbs15")
+
+
+@pytest.mark.parametrize("text", ["[[corner]]\nname = ", "[[corner]]\nprocess = \"tt\"\n", "kind = \"models\"\n"])
+def test_garbled_corner_list_fails(tmp_path, text):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    print(f"check: corner list {text!r}")
+    with pytest.raises(SystemExit, match="cannot read the corners"):
+        lane.check_request("tt", "prbs7", str(limits))
+    with pytest.raises(SystemExit, match="cannot read the corners"):
+        lane.check_request("tt", "prbs7", str(tmp_path / "missing.toml"))
+
+
+def test_lane_at_unknown_corner_stops_and_writes_nothing(tmp_path):
+    folder = tmp_path / "run"
+    print("bench: lane --corner nokit")
+    finished = run_bench(["lane", "--corner", "nokit", "--folder", str(folder),
+                          "--header", str(tmp_path / "header.spice"),
+                          "--netlist", str(tmp_path / "cells.spice")])
+    assert finished.returncode != 0
+    assert "no corner 'nokit'" in finished.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_check_mode_passes_a_corner_and_fails_nokit():
+    print("bench: check --corner ss_cold, then nokit")
+    passed = run_bench(["check", "--corner", "ss_cold", "--pattern", "prbs31"])
+    assert passed.returncode == 0, passed.stderr
+    assert "corner ss_cold and pattern prbs31 can run" in passed.stdout
+    failed = run_bench(["check", "--corner", "nokit"])
+    assert failed.returncode != 0
+    assert "no corner 'nokit'" in failed.stderr

@@ -1,5 +1,4 @@
 # Phase bench check tests
-import os
 
 import numpy as np
 import pytest

@@ -46,8 +46,37 @@ VCE peak   1.520 V  1.446 V  1.566 V  1.599 V
 
 These come from ``signoff sim signoff/sawrex.toml demux`` at each corner, on the schematics.
 In the runs of the CMOS blocks alone, the flip-flop nodes came next after d1, at 1.33 V at tt
-and 1.39 V at ff. Row ``lv_demux`` stays unmet. A next-state gate whose selects switch
-together, or a counter on a slower clock, are the changes left to try.
+and 1.39 V at ff. A next-state gate whose selects switch together, or a counter on a
+slower clock, were the changes left to try.
+
+Later attempts
+--------------
+
+Four more changes were tried in a copy of the tree. Each was first run as a probe of the
+divider, one demux and nine clock buffers at ff, and of ten flip-flops on one clock with a
+97 ps edge, as the lane hangs them. The best went through the demux bench.
+
+5. The synchronous counter was replaced by a ripple counter. Three flip-flops each toggle
+   through an inverter on their own output and clock the next, and a fourth flip-flop on
+   ``ckn`` retimes bit 2 for CLK250. Node d1 and every other divider node left the worst
+   pairs, and the peak moved to s1 of the flip-flops at 1.41 V at ff.
+6. Every clocked transmission gate got a PMOS as wide as its NMOS. The probe peak at ff
+   fell to 1.365 V, on m1, and the divider still counted at ss_cold. Gate capacitors on m1
+   and s1 brought ff to 1.314 V, but the divider then stopped at ss_cold, because the master
+   node no longer reached the rail within half a period.
+7. The flip-flop took ``ckp`` from ``ck`` through an always-on transmission gate, so that
+   both clock phases lag ``ck`` by one stage, with gate capacitors on mf, sf, m2 and ckb.
+   The probe gave 1.322 V at ff. The demux bench gave 1.353 V at ff and 1.302 V at tt, and
+   0 errors in 128 bits at ff, tt and ss_cold, but the CMOS hold margin fell to 27.6 ps at
+   ss_cold, and at ss the first-stage search found captures failing at alternate distances
+   and gave no requirement.
+8. A stronger local clock inverter, larger capacitors on ckb and a narrower master gate
+   brought the bench's search deck at ff to 1.324 V on ckb of the first stage, but the
+   divider stopped at ss_cold.
+
+The remaining overshoot, 30 to 50 mV on inverter outputs (ckb, mf, m2), comes with clock and
+data switching together, and every change that added enough capacitance to hold it stopped
+the divider at ss_cold. None of these changes is in the design. Row ``lv_demux`` stays unmet.
 
 The VCE peak belongs to the input pair of the clock converter, whose inputs sit at clock level.
 At ss_cold it lies 1 mV under the 1.6 V that row ``vce_demux`` allows.

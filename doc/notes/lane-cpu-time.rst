@@ -1,11 +1,57 @@
-Lane deck over its time budget
-==============================
+Lane deck CPU time
+==================
 
 The lane deck runs the transistor receiver for 224 UI (14.06 ns) with the bench
 transmitter, the channel, four pulse clock pairs through 50 ohm and a cmos_dff on each
-converter output. Its operating point uses the default (SPARSE) solver with gmin stepping
-from the bias block's levels (lane-operating-point.rst). The deck is allowed 8 CPU
-minutes at tt.
+converter output, under KLU with gmin stepping from the bias block's levels
+(lane-operating-point.rst). The deck is allowed 8 CPU minutes at tt. The whole lane bench
+also runs the front end and a sampler for the model, the RTL on the model, the pad sizing
+and, at tt, the CMOS demux power run.
+
+Runs on the schematics of 2026-12-20
+------------------------------------
+
+Each figure is from one ``signoff sim signoff/sawrex.toml lane --corner C`` run with PRBS7
+and the codes from the RTL, taken beside the simulations of other benches on the eight
+cores. The bench figure includes the deck. The two runs that finished at 15:39 UTC shared the
+cores with a third lane run and took about a quarter longer for a deck of the same size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - run finished, UTC
+     - lane deck, CPU s
+     - lane bench, CPU s
+   * - tt
+     - 13:43
+     - 350
+     - 648
+   * - ss
+     - 13:55
+     - 378
+     - 727
+   * - ff
+     - 14:40
+     - 360
+     - 624
+   * - ff
+     - 15:39
+     - 455
+     - 755
+   * - ss_cold
+     - 14:52
+     - 383
+     - 621
+   * - ss_cold
+     - 15:39
+     - 456
+     - 733
+
+The tt deck meets its budget of 480 CPU s. The PRBS31 runs took 301 to 342 CPU s a deck
+(lane-prbs31.rst). A deck with the divider chain and the demux clock buffers as loads took
+563 CPU s at ff (lane-load-stress.rst). The sections below record how the deck came down
+from more than 480 CPU s at tt.
 
 Where the time goes
 -------------------

@@ -24,7 +24,16 @@ clock edges that the latches see are then resolved by error control alone.
 
 Fix: the lane deck is back on pulse clocks through 50 ohm with 20 ps edges.
 
-Still open: at ss the lane deck with pulse clocks and the leaky channel stopped in the same
-way at 2.41 ns, and the full phase-decision bench, which has always used pulse clocks and a
-4 ps maximum step, stops at ss in one of its margin trials at 0.31 ns. signoff/pending lists
-what this leaves unmeasured.
+At ss the lane deck with pulse clocks and the leaky channel still stopped in the same way
+at 2.41 ns, and the full phase-decision bench stopped at ss in one of its margin trials at
+0.31 ns. These stops also came with pulse clocks, so the harmonic sources were not their
+only cause. With selft=0 on every HBT the ss lane still stopped, so the self-heating node is
+where the failure shows, not where it starts. gmin, xmu, gear, KLU, nodesets and 1 pF on
+IREF only moved the stop. With a charge tolerance of 1e-15 C (``chgtol=1e-15``) the whole
+ss lane ran to the end, and so did the tt lane with PRBS31, which had stopped at 2.28 ns
+with the default tolerance.
+
+The charge tolerance is now set once for every deck in ``signoff/sawrex.toml`` ([spice]),
+and the command benches include the same header. Every bench ran to the end at all four
+corners on the schematic with it, and the lane ran with PRBS31 at each corner
+(``lane-prbs31.rst``).

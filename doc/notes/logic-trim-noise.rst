@@ -20,3 +20,7 @@ way or misses a bit by a factor of two (the planted fault leaves 26 to 37 mV). T
 first bound of 2.0 mV stays in the bench as a listed miss (figure ``listed_misses``), which
 fails no row. The specification's limit on the trimmed offset (5 mV) is judged by the
 offset bench, not here.
+
+On the typical link refitted to the re-biased front end (boost 3, 1.25 mV rms of noise at
+the sampler) the same case left at most 1.5 mV at every sampler, within the first bound,
+so the logic bench reported no listed miss on that run. The bench keeps both bounds.

@@ -29,50 +29,46 @@ ramp covered, a lower bound.
 Results
 -------
 
-Ten samples at tt (schematic, the offset bench run by hand with signoff's sample
-headers, seeds 1 to 10):
+Ten samples at tt (schematic, ``signoff sim signoff/sawrex.toml offset --samples 10 -j 2``,
+with the master's input and regeneration pairs built from two instances a side):
 
 =====  ===================  =================================  ==========  ======
 seed   codes D0 to D3       thresholds at the inputs, mV       trimmed_mv  CPU s
 =====  ===================  =================================  ==========  ======
-1      -7, -8, +6, 0        +2.18, +2.91, +0.75, +1.46         2.91        343
-2      +6, -4, +6, +8       +1.16, +1.31, -0.40, +0.37         1.31        391
-3      +9, +9, -4, -10      +1.10, +0.65, +1.41, +0.95         1.41        355
-4      -1, +6, +3, -5       +1.21, +1.37, +0.23, +2.37         2.37        518
-5      +4, -6, +4, -4       +0.58, +2.13, +0.92, +1.78         2.13        418
-6      -4, -5, -2, +1       +1.88, +2.72, +1.55, +0.39         2.72        438
-7      refused              none                               none        81
-8      -11, 0, -4, +6       +2.73, +0.05, +1.31, -0.22         2.73        386
-9      -4, -8, +7, -4       +2.62, +2.80, -0.43, +1.76         2.80        354
-10     +2, -5, -3, +12      +1.06, +2.37, +1.35, +0.34         2.37        353
+1      -1, +4, +3, -3       -0.09, +1.27, +0.81, +0.96         1.27        503
+2      +3, +2, -1, +1       +1.91, +0.73, +1.57, +1.07         1.91        721
+3      -1, +1, -2, -2       +2.01, +0.07, +0.24, +0.42         2.01        507
+4      -1, 0, +3, +4        -0.10, +0.70, +0.22, +0.38         0.70        498
+5      +3, 0, -1, -3        -0.11, +0.79, +1.70, +0.43         1.70        638
+6      +2, -4, +1, -1       +1.16, +0.69, +0.22, +0.37         1.16        415
+7      -1, -5, -6, 0        +0.57, +0.74, +1.60, +0.40         1.60        436
+8      -3, -6, -6, -9       +0.64, +1.59, +1.02, +1.98         1.98        425
+9      -1, -3, -2, -2       -0.08, +0.05, +0.76, +1.47         1.47        482
+10     -2, +5, 0, +1        -0.11, +0.07, +0.25, +0.42         0.42        359
 =====  ===================  =================================  ==========  ======
 
-Each threshold is known to about 0.3 mV, half a ramp step times the gain. The gain from
-the pads to the sampler inputs over the ramp was 0.189 to 0.195. Seed 4 took the
-fallback deck described below. The peaks over the whole transient were 1.434 to
-1.446 V collector to emitter and 1.258 to 1.270 V across lv terminals.
+Row offset_trimmed is met with 2.01 mV at worst. Each threshold is known to about 0.3 mV,
+half a ramp step times the gain. The gain from the pads to the sampler inputs over the
+ramp was 0.189 to 0.195. Seeds 2, 7 and 9 took the fallback deck described below. The
+peaks over the whole transient were 1.428 to 1.445 V collector to emitter and 1.265 to
+1.269 V across lv terminals.
 
-In seed 7, D3 read 1 at code -16 with MUTE set, so offset_cal refused to search, as it
-must, and the sample has no trimmed offset. A separate run of the same sample with MUTE
-released from the start and D3 at -16 found D3's threshold at +1.3 mV, so its offset
-lies at the end of the trim range (about 26 mV at the sampler input), and with MUTE set
-it lies just beyond. The codes found in the other nine samples spread by 6.0 codes rms,
-about 10 mV at the sampler inputs, so the range of -25.3 to +23.6 mV at tt is about 2.4
-sigma, and a run of 40 data samplers will often hold one beyond it. Row offset_trimmed
-is not met. The trim step (1.68 to 1.77 mV over the corners) leaves room in its row for
-a unit about 6% larger, or the input pairs can be built from parallel instances.
+The codes spread by 3.2 codes rms, 2.4 codes within a sample and 2.3 codes between the
+sample means, and the largest is -9 of the 16 that the range allows on that side. With one
+instance a side, the same bench had found 6.0 codes rms, and seed 7 refused because D3 lay
+beyond code -16 (see the note on the offset spread). Note that the front end's own offset,
+about 3 mV rms at ctle2's output, is now a large part of what the codes correct.
 
-The thresholds after trim are positive in 33 of the 36 samplers and average +1.3 mV.
+The thresholds after trim are positive in 35 of the 40 samplers and average +0.7 mV.
 The search ends at the highest code that reads 0 with MUTE set, which alone leaves 0 to 1
-step (0.85 mV on average); the rest is the change from MUTE set to MUTE released and the
-self-heating below.
+step; the rest is the change from MUTE set to MUTE released and the self-heating below.
 
 Self-heating across trials
 --------------------------
 
 A trial lasts about 0.6 ns where offset_cal waits 32 ns and samples for 64 ns, and the
 latches' self-heating has a time constant of about 5 ns, so part of one trial's decisions
-carries into the next. In seed 2, D1 read 0 at code -4 in the third search trial and 1 at
+carries into the next. In seed 2 of an earlier run, D1 read 0 at code -4 in the third search trial and 1 at
 the same code in the last. An earlier version of the bench failed such a run because the
 result did not agree with every answer. The bench now checks the rule against the
 answers in the order offset_cal saw them.
@@ -89,7 +85,8 @@ Run time
 --------
 
 The architecture allows 10 CPU minutes for the ten samples together. A sample that ran
-to the end took 343 to 518 CPU s, and the ten took 61 CPU minutes. Most of it is the
+to the end took 359 to 721 CPU s in the run above, and the ten took 83 CPU minutes (61
+before the input and regeneration pairs were doubled, with fewer simulations beside them). Most of it is the
 transient of about 12 ns of the front end, the bank and its loads, at about 25 CPU s a
 nanosecond. Runs at tt, one sample each (hand runs):
 

@@ -15,3 +15,7 @@ and the slave input now add.
 
 The first cut leaves this open. The model should take the printed aperture rather than the
 5 ps of the plan, and the timing margin at 1e-12 has to be checked with it.
+
+With the input and regeneration pairs built from two instances a side (see the note on the
+offset spread), the sampler testbench prints aperture_ps = 19.2 at tt, 22.7 at ss, 16.5
+at ff and 20.2 at ss_cold.

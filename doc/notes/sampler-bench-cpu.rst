@@ -37,3 +37,7 @@ default solver. The runs with signoff sim after the trim cascode fix took 412, 4
 and 399 CPU s at tt, ff, ss and ss_cold, while other simulations shared the machine.
 The bench misses its 5 CPU minutes at every corner. Most of the remaining time is the
 operating point that each of the 120 or so decisions repeats.
+
+With the input and regeneration pairs built from two instances a side, the bench took
+595, 478, 580 and 452 CPU s at tt, ff, ss and ss_cold (signoff sim, two corners at a time
+beside other simulations).

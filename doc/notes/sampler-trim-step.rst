@@ -22,3 +22,7 @@ tt        -25.5        23.8         1.74            -0.04
 ss        -26.2        24.5         1.76            -0.01
 ss_cold   -26.6        24.9         1.85            -0.01
 ========  ===========  ===========  ==============  ==============
+
+The input and regeneration pairs are now two instances a side, which lowered the step to
+about 1.19 mV at 5.6 uA. The unit is now 7.7 uA, thirteen units on the reference (see the
+note on the offset spread).
