@@ -16,7 +16,9 @@ schematic, printed as the mute switch on-resistance), with 192 fF at each pad at
 tt and 210 fF at ss and ``rl.rl_db`` of 12.6 dB at tt and 9.5 dB at ss.
 
 The switch only has to hold ctle1's inputs together while the line is idle
-during offset calibration. The offset bench will show whether 75 ohm is enough.
+during offset calibration. In the offset bench, which searches with MUTE set on a silent
+line, every data sampler of the ten mismatch samples trimmed to 2.01 mV or less
+(offset-bench.rst).
 
 Once vcm moved to 0.37 V below VCC (``front-ctle-stress``), the pads lifted the
 switch's source and drain with it while its gate stays at vss. The switch now measures

@@ -18,106 +18,213 @@ calls up, down or hold. CML 1:2 demuxes and an sg13_lv CMOS 1:8 demux at 1.2 V l
 
 ## Results
 
-## Results
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 83e114a
+(2026-12-20), in which `signoff run signoff/sawrex.toml` ran every bench at every corner that
+its rows name, on the hand-written schematics. No layout is drawn or extracted yet. Corners:
+tt (2.5 V and 1.2 V, 27 °C), ss (2.375 V and 1.14 V, 105 °C), ff (2.625 V and 1.26 V, 0 °C),
+ss_cold (2.375 V and 1.14 V, 0 °C). A blank cell was not run, because the row is set at
+other corners. Figures marked "model" come from the statistical model, fed by block runs
+at the corner. CPU times were taken with all eight cores busy.
 
-Every figure below is from a transistor-level run of the hand-written schematics (no layout is
-drawn or extracted yet), made on 2026-12-20 with `signoff sim signoff/sawrex.toml BENCH --corner C`
-(one bench at one corner), or from the full specification that `signoff run` simulated as the
-reference of its fault check on the same day. Corners: tt (2.5 V / 1.2 V, 27 °C), ss (2.375 V /
-1.14 V, 105 °C), ff (2.625 V / 1.26 V, 0 °C), ss_cold (2.375 V / 1.14 V, 0 °C).
+Rows lv_lane (ff) and lv_demux (every corner) are missed, and stand with the parts that are
+not built yet in `signoff/pending`. That run ended in SIGNOFF FAIL on one stale row of the
+pending list, which has since been removed (see Run time).
 
-| figure | tt | ss | ff | ss_cold | limit | run |
-|---|---|---|---|---|---|---|
-| lane errors, PRBS7 at 16 Gb/s through the channel (SDD21 −15 dB at 8 GHz) | 0 | stops ¹ | 0 | 0 | 0 | lane bench |
-| lane bits compared | 144 | | 144 | 144 | ≥ 127 | lane bench |
-| lane phase calls that differ from the rule (groups) | 0 (39) | | 0 (39) | 0 (39) | 0, counted in the errors | lane bench |
-| eye at the sampler inputs, mVppd / UI | 444 / 0.898 | | 0YE | 461 / 0.884 | ≥ 70 / ≥ 0.40, at ss | lane bench |
-| pads' DC difference, mV | 2.8 | | 2.5 | 2.9 | ≤ 10 | lane bench |
-| energy, lane plus ten CMOS 1:8 and the ÷8 chain, pJ/bit | 13.9 | | 0N | 12.6 | ≤ 22, at tt | lane bench |
-| model eye against the transistor eye, height / width, % | 18.2 / 0.02 | | 13.1 / 7.1 | 16.9 / 0.52 | ≤ 20 / ≤ 20 | lane bench |
-| first model's choice, BOOST / rotator code | 7 / 25 | 6 / 26 | 7 / 24 | 7 / 25 | | lane bench, model part |
-| lane deck CPU time, s | 540 ² | | 888 | 722 | ≤ 480, at tt | lane bench |
-| demux errors / bits (CMOS 1:8, 2 Gb/s a stream) | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / ≥ 127 | demux bench |
-| demux CML capture setup / hold, ps | 75.0 / 79.6 | 77.9 / 74.8 | 72.2 / 82.1 | 76.6 / 77.5 | | demux bench |
-| demux CMOS first-stage setup / hold, ps | 230.7 / 260.6 | 327.2 / 142.1 | 149.6 / 326.8 | 315.8 / 157.2 | | demux bench |
-| phase decision: calls against the rule (48 groups) | 0 | 0 | 0 | 0 | 0 | phase bench, rule part |
-| phase decision: worst capture setup / hold, ps | 60 / 34 | stops ³ | 60 / 22 | 60 / 33 | ≥ 30 / ≥ 30 | phase bench |
-| sampler offset trim at code −16 / +15, mV | −25.5 / +23.8 | −26.2 / +24.5 | −24.7 / +22.9 | −26.6 / +24.9 | ≤ −24 / ≥ 22.5 | sampler bench |
-| sampler trim step farthest from 1.5 mV, mV | 1.74 | 1.76 | 1.69 | 1.85 | 1.05 to 1.95 | sampler bench |
-| sampler clock-to-output, ps | 18.8 | 27.3 | 14.1 | 21.2 | | sampler bench |
-| sampler aperture, ps | 16.2 | 20.4 | 12.9 | 17.3 | | sampler bench |
-| differential return loss, 50 MHz to 8 GHz, dB | 12.6 | 9.5 | 12.9 | 12.1 | ≥ 8 | rl bench |
-| CTLE peaking over DC, BOOST 0 to 7, dB | 4.0 to 12.7 | | | | | ctle bench |
+### Lane (`make lane`, PRBS7 through the channel into the transistor receiver)
 
-¹ At ss the lane deck stops at 2.41 ns with "Timestep too small" after a self-heating node
-of an npn13G2 turns NaN (`doc/notes/lane-timestep-nan.rst`).
+| figure | tt | ss | ff | ss_cold | limit |
+|---|---|---|---|---|---|
+| errors, data and phase calls | 0 | 0 | 0 | 0 | 0 |
+| bits compared | 144 | 144 | 136 | 144 | at least 127 |
+| calls that differ from the vote rule (groups) | 0 (40) | 0 (40) | 0 (40) | 0 (40) | counted in the errors |
+| eye at the sampler inputs, mVppd | 116.6 | 108.0 | 112.1 | 102.7 | at least 70, at ss |
+| eye width, UI | 0.816 | 0.838 | 0.842 | 0.850 | at least 0.40, at ss |
+| pads' DC difference, mV | 2.8 | 3.3 | 2.5 | 2.9 | at most 10 |
+| pad capacitance at its bias, fF | 200.1 | 200.0 | 200.0 | 200.1 | at least 200 |
+| energy, lane, ten CMOS 1:8 and the ÷8 chain, pJ/bit | 14.4 | | | | at most 22, at tt |
+| model eye against the transistor eye, height / width, % | 4.4 / 0.2 | 10.5 / 3.0 | 2.7 / 0.2 | 8.3 / 1.7 | at most 20 / 20 |
+| peak VCE of any npn13G2, V | 1.515 | 1.439 | 1.568 | 1.592 | at most 1.6 |
+| peak across any sg13_lv device, V | 1.309 | 1.256 | **1.367** | 1.294 | at most 1.32 |
+| BOOST / rotator code / trims D0 to D3 | 3 / 238 / 0 0 0 −1 | 1 / 247 / −1 0 −1 0 | 4 / 235 / 0 0 0 −1 | 1 / 243 / −1 0 −1 −1 | |
+| lane deck / whole bench CPU, s | 405 / 747 | 390 / 693 | 434 / 700 | 449 / 734 | deck at most 480, at tt |
 
-² Measured with seven other simulations on the eight cores; the deck misses the 8 CPU minutes
-it is allowed (`signoff/pending`, key `lane-cpu`).
+The bench runs the model's block runs at the corner, lets the RTL close its calibration and
+CDR loops on the model in Icarus, and runs the transistor lane for 224 UI at the codes the
+RTL found. It counts the bits at the CML 1:2 outputs and applies the vote rule to the
+transistor samples of every group, reading the calls after their 1:2 demux. These are 136 to
+144 bits a corner, far too few to say anything about a low error rate. The ff miss of the lv
+row is on the lane's cmos_dff loads (`doc/notes/lane-load-stress.rst`). Outside CI the lane
+also ran once with PRBS31 at each corner, with 0 errors (`doc/notes/lane-prbs31.rst`).
 
-³ The full phase bench stops at ss in one of its margin searches with "Timestep too small"
-after a self-heating node of an npn13G2 turned NaN (`doc/notes/lane-timestep-nan.rst`). The
-searches that finished before the stop gave 66 / 84 ps (realign) and 54 / 66 ps (window
-comparator) of setup / hold.
+### Demux (`make demux`)
 
-Runs: the demux bench at tt, ff and ss_cold ran before the deck was switched to KLU, at ss
-after; the phase, sampler and rl figures come from the reference run of the fault check; the
-ctle figure from its own run at tt. Blank cells were not run.
+| figure | tt | ss | ff | ss_cold | limit |
+|---|---|---|---|---|---|
+| CMOS 1:8 errors / bits, 2 Gb/s a stream | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / at least 127 |
+| CML 1:2 capture, worst setup / hold, ps | 73.8 / 65.6 | 78.6 / 55.8 | 72.2 / 71.0 | 76.7 / 60.5 | at least 30 each |
+| CMOS first stage, worst setup / hold, ps | 189.3 / 268.4 | 277.1 / 91.3 | 134.4 / 308.8 | 259.9 / 88.4 | at least 30 each |
+| peak VCE, V | 1.520 | 1.446 | 1.566 | 1.599 | at most 1.6 |
+| peak across any sg13_lv device, V | **1.396** | **1.327** | **1.426** | **1.365** | at most 1.32 |
+| CPU, s | 345 | 299 | 376 | 327 | at most 300 |
 
-The lane bench (`make lane`, or `signoff sim signoff/sawrex.toml lane --corner tt`) first runs
-the front end and one sampler at the corner, lets the first model (`model/`) choose BOOST and
-the rotator code from the channel and the CTLE responses, then runs the whole transistor lane
-for 224 UI: a PRBS7 transmitter through 50 Ω a side and the generated channel
-(`channel/channel.sp`) into `rx_cml`, with four 4 GHz clock pairs through 50 Ω and one CMOS
-flip-flop on each converter output. It compares the bits at the CML 1:2 outputs with the
-bits sent, applies the vote rule to the transistor samples of every group and counts each
-call that differs, and measures the eye at the sampler inputs, the pads' DC level and the
-power. These are schematic figures from 144 bits a corner, far too few to say anything about
-a low error rate.
+The lv row is missed on node d1 of `cmos_div8` (`doc/notes/demux-cmos-stress.rst`).
 
-Not built yet, and listed in `signoff/pending`: the SystemVerilog logic (so the lane's boost and
-rotator codes come from the first model, not from loops closed by the logic), the statistical
-model, the IBIS-AMI models, the drawn sampler bank and its extraction, the logic's flow, the
-datasheet, and the benches for trimmed offset, sampling instants and jitter tolerance.
+### Phase decision (phase bench, driven by eight transistor samplers)
+
+| figure | tt | ss | ff | ss_cold | limit |
+|---|---|---|---|---|---|
+| calls that differ from the vote rule | 0 | 0 | 0 | 0 | 0 |
+| worst capture setup / hold, ps | 73.8 / 42.5 | 73.7 / 51.3 | 73.8 / 42.5 | 73.7 / 42.5 | at least 30 each |
+| peak VCE / lv, V | 1.424 / 1.201 | 1.343 / 1.141 | 1.553 / 1.261 | 1.248 / 1.141 | 1.6 / 1.32 |
+| CPU, s | 212 | 314 | 293 | 264 | at most 300 |
+
+The margin trials stop at 73.75 ps, so a setup of 73.75 ps is a lower bound.
+
+### Front end (ctle and rl benches)
+
+| figure | tt | ss | ff | ss_cold | limit |
+|---|---|---|---|---|---|
+| return loss, 50 MHz to 8 GHz, dB | 13.1 | 9.9 | 13.2 | 12.6 | at least 8 |
+| DC gain of the front end, dB | −14.8 | −15.5 | −14.5 | −14.9 | |
+| gain at 8 GHz over DC, BOOST 0 to 7, dB | 7.6 to 18.8 | 8.1 to 18.0 | 6.7 to 18.6 | 8.3 to 19.3 | |
+| output peak below the 1 dB compression point, PRBS7 through the channel at BOOST 7, dB | 1.66 | 1.47 | 2.03 | 1.68 | at least 0 |
+| MUTE switch, ohm | 33 | 56 | 23 | 41 | |
+| peak VCE / lv, ctle bench, V | 1.372 / 1.201 | 1.383 / 1.141 | 1.414 / 1.260 | 1.438 / 1.141 | 1.6 / 1.32 |
+| CPU, ctle bench, s | 214 | 319 | 214 | 224 | at most 300 |
+
+### Sampler (sampler bench) and offset after trim (offset bench)
+
+| figure | tt | ss | ff | ss_cold | limit |
+|---|---|---|---|---|---|
+| trim at code −16 / +15, mV at the sampler input | −26.1 / +24.3 | −26.1 / +24.4 | −26.3 / +24.4 | −25.9 / +24.1 | at most −24 / at least +22.5 |
+| trim step farthest from 1.5 mV, mV | 1.79 | 1.71 | 1.91 | 1.76 | 1.05 to 1.95 |
+| clock-to-output, ps | 23.5 | 34.6 | 17.5 | 26.6 | |
+| aperture, ps | 19.2 | 22.7 | 16.5 | 20.2 | |
+| peak VCE / lv, V | 1.417 / 1.257 | 1.332 / 1.205 | 1.548 / 1.304 | 1.239 / 1.232 | 1.6 / 1.32 |
+| CPU, s | 589 | 575 | 531 | 518 | at most 300 |
+
+The offset bench holds 10 fixed-seed mismatch samples at tt. offset_cal searches in Icarus
+with MUTE set, and each data sampler's threshold is then found by a ramp at the pads. The
+worst data sampler after trim was 0.42 to 2.01 mV (limit 5 mV) over the ten samples, with
+trim codes from −9 to +5. The samples took 365 to 665 CPU s each.
+
+### Model and jitter tolerance (model and jtol benches, model estimates)
+
+| figure | tt | ss | ff | ss_cold | limit |
+|---|---|---|---|---|---|
+| boost / rotator code the model picks | 3 / 48 | 1 / 56 | 4 / 45 | 1 / 52 | |
+| statistical eye at 1e-12, mV / UI | 92.4 / 0.653 | 85.8 / 0.677 | 88.9 / 0.683 | 81.8 / 0.692 | |
+| timing margin, UI | 0.508 | 0.593 | 0.564 | 0.596 | at least 0.22, at tt (stretch) |
+| CPU, s | 314 | 307 | 267 | 277 | at most 300 |
+
+The statistical figures are estimates with 0.6 ps rms random jitter and 1 mVrms of noise at
+the pads. The jitter bench at ss closes the RTL's loops on the model and tracks 200 ppm: it
+tolerated 1.198 UIpp of sinusoidal jitter at 0.3 MHz (limit 1.0) and at least 0.568 UIpp
+from 10 to 100 MHz (limit 0.1), in 350 CPU s. `doc/bathtub.png`, `doc/jtol.png` and
+`doc/training.png` are drawn by `make eye MODEL=stat` and `make jtol`.
+
+### Logic (logic bench)
+
+The cocotb bench runs 32 cases in Icarus, with the loops closed on the typical link of the
+model: 0 failures (row logic_failures) and 0 unknown outputs after reset (row
+logic_reset_unknowns), in 65 CPU s. Two planted faults are caught: a decoder with its up and
+down branches swapped (phase bench, row phase_rule) and a successive-approximation search
+that decides the wrong way (logic bench, row logic_failures). A third, BOOST[2] left open
+in rx_cml, is caught by row model_eye_height at the corners where the picked boost has bit 2
+set.
+
+### Crossed corners
+
+Outside CI, `make crossed` runs the ctle, rl, sampler, phase and demux benches at four
+crossings of the specification's ranges. At ss_fast_rc the demux and sampler benches give no
+figure, and at ss_cold_high and ff_slow_rc the sampler's lv peak or trim range and the demux
+lv peak are missed (`doc/notes/corners-crossed.rst`, `signoff/pending`).
+
+### Run time
+
+`.ci/run` on a clean clone with an empty HOME took 59 minutes 46 seconds on 8 cores, against 30 aimed at
+ and 60 at most. Its `signoff run` spent 2037 s on the specification and 1467 s
+on the three faults, whose lane reruns take 10 to 13 CPU minutes a corner. All three faults
+were caught. The run failed on one item only: the pending list still held row prbs, which
+that run met on the schematic at every corner, and a row under which nothing fails must go.
+The row was removed, and the list now also names the run time (key `ci-time`).
 
 ### Deviations from the plan
 
 - The channel netlist is a vector fit of each mode around a lossless delay line, not an RLGC
   ladder: the ladder met the accuracy checks but cost about 900 CPU s per 15 ns
-  (`doc/notes/channel-ladder-cost.rst`). Its DC value is pinned to the line's own
-  (`doc/notes/channel-dc-shunt.rst`).
+  (`doc/notes/channel-ladder-cost.rst`).
 - `rx_cml` is the parent of everything down to the converters, and `rx_slice` adds the CMOS
   ÷8 chain and the ten 1:8 demuxes. The lane deck runs `rx_cml` with one CMOS flip-flop on
   each converter output; no bench runs the whole `rx_slice` yet.
-- The CMOS first stage captures on the converted ÷2 edge, delayed by the CMOS clock drivers to
-  mid-bit (`doc/notes/demux-cmos-capture.rst`).
-- The MUTE switch measures 40 Ω at tt and 75 Ω at ss, not the planned 20 Ω
+- The MUTE switch measures 23 to 56 Ω over the corners, not the planned 20 Ω
   (`doc/notes/front-mute-switch.rst`).
-- The sampler aperture is 13 to 20 ps over the corners, against 5 ps in the plan
+- The sampler aperture is 16.5 to 22.7 ps over the corners, against 5 ps in the plan
   (`doc/notes/sampler-aperture.rst`).
+- The realign stage is four master-slave flip-flops on pair 2's falling edge, not latches
+  (`doc/notes/phase-comparator-hold.rst`).
+- Each sampler master takes its input and regeneration pairs from two parallel instances,
+  to halve the mismatch spread (`doc/notes/offset-spread.rst`).
 
-### Run time
+## Logic
 
-The lane deck's CPU time at each corner is in the table above, from runs beside other
-simulations. In the CI run of commit dffbd0c on a clean clone with an empty HOME (`.ci/run`,
-2026-12-20), with all eight cores busy, the lane deck took 852 CPU s at tt, 1213 s at ff and
-907 s at ss_cold, and stopped at ss; the tt deck is allowed 480 CPU s. That `.ci/run` took
-2816 s (47 minutes) on 8 cores, of which `signoff run` spent 2594 s on the specification and
-168 s on the fault; the target is 30 minutes. The demux bench (about 21 minutes a corner) and
-the full phase bench (up to 21 minutes a corner) are the longest runs. Its verdict was
-SIGNOFF OPEN: row prbs_tt met, and every failure on the pending list.
+`rtl/` holds the receiver's logic in synthesisable SystemVerilog, one module a file: `widen`
+(64 data bits and 16 calls at 250 MHz to 128 and 32 at 125 MHz), `cdr_filter` (second-order
+loop filter and the 8-bit rotator code), `offset_cal` (a successive-approximation search per
+data sampler with the idle-line check), `prbs` (PRBS7 and PRBS31 generator and checker),
+`sequencer`, `regs` and the top, `sawrex_logic`. It lints clean in Icarus (`-g2012`) and in
+Yosys with `read_slang` (`make lint`).
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| CLK250 | in | 1 | demux clock, 250 MHz |
+| RESET | in | 1 | asynchronous reset, released on each clock |
+| DATA | in | 64 | UI n of the 4 ns frame, oldest first |
+| VOTE | in | 16 | call of group k (1 means up) |
+| REG_ADDR, REG_WDATA, REG_WRITE | in | 5, 16, 1 | register write port |
+| REG_RDATA | out | 16 | read data, one CLK125 cycle after the address |
+| REG_ERROR | out | 1 | the last write was refused |
+| CLK125 | out | 1 | CLK250 divided by 2 |
+| ROT | out | 8 | rotator code, one code is UI/64 |
+| TRIM0 to TRIM3 | out | 5 each | data sampler trims, two's complement, a positive code gives more ones |
+| BOOST | out | 3 | CTLE boost code |
+| MUTE | out | 1 | shorts ctle1's inputs during reset and calibration |
+| STATE | out | 3 | 0 reset, 1 calibrate, 2 acquire, 3 check, 4 ready, 5 fail |
+| STATUS | out | 3 | 0 running, 1 done, 2 calibration time-out, 3 acquire time-out, 4 check time-out |
+
+| address | register | bits |
+|---|---|---|
+| 0x00 | CONTROL | 0 start (strobe), 1 hold, 2 PRBS31, 3 loopback, 4 take the counters, 5 clear the counters (strobe), 6 clear the sticky error |
+| 0x01 | BOOST | 2:0, reset value 4 |
+| 0x02 to 0x05 | TRIM0 to TRIM3 | 4:0; calibration writes over them |
+| 0x06 | GAINS | 3:0 Kp shift (reset 6), 7:4 Ki shift (reset 13) |
+| 0x07 | ROTATOR | 7:0; a write loads the code |
+| 0x08 | STATUS | 2:0 state, 5:3 status, 6 CDR locked, 7 PRBS locked, 11:8 trim range flags, 12 calibration refused, 13 sticky error (read only) |
+| 0x09 | FREQUENCY | frequency register, bits 19:4 (read only) |
+| 0x0a, 0x0b | ERRORS | error count taken by CONTROL bit 4, low and high halves (read only) |
+| 0x0c, 0x0d | BITS | bits checked, taken with the errors (read only) |
+| 0x0e to 0x11 | RESET_TIME, CALIBRATE_TIME, ACQUIRE_TIME, CHECK_TIME | time-out of each step in CLK125 cycles (64, 4096, 8192, 2048) |
+| 0x12 | CHECK_WORDS | error-free words that make the check pass (64) |
+
+A write to an unmapped or read-only address, or with a reserved bit set, changes nothing and
+sets REG_ERROR.
 
 ## Using it
 
-You need the tools of this machine on PATH: ngspice 45, Python 3.11 and `signoff`, the project's
-sign-off command. The Makefile makes a virtual environment in `.venv` from `requirements.txt` on first
-use.
+You need the tools of this machine on PATH: ngspice 45, Icarus Verilog, Yosys with the slang
+plugin, Python 3.11 and `signoff`, the project's sign-off command. The Makefile makes a
+virtual environment in `.venv` from `requirements.txt` on first use.
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: the tests of the benches' measurement code and of the channel |
-| `make lane CORNER=tt` | PRBS7 through the channel into the transistor receiver; prints the errors and the bits compared at the CML 1:2 outputs |
-| `make demux CORNER=tt` | the CML ÷2, a CML 1:2, the converters, the CMOS ÷8 chain and one CMOS 1:8 with PRBS at 2 Gb/s a stream |
+| `make check` | the test command: the tests of the project's measurement code, the channel check, the generated-file checks and the RTL lint |
+| `make lane CORNER=tt` | PRBS7 through the channel into the transistor receiver at the codes the RTL finds on the model; `PATTERN=prbs31` for a hand run |
+| `make demux CORNER=tt` | the CML-to-CMOS crossing with the whole CMOS clock path, then the CMOS 1:8 demux alone |
+| `make eye MODEL=stat CORNER=tt` | the statistical eye and bathtub of the model, and `doc/bathtub.png` |
+| `make jtol` | jitter tolerance at ss, `doc/jtol.png` and `doc/training.png` |
+| `make logic` | the RTL's cocotb bench and reset test |
+| `make lint` | the RTL in Icarus and in Yosys (slang) |
+| `make crossed` | each block's shortest bench at the crossed corners, outside CI |
 | `make channel` | rebuilds `channel/channel.sp` from `channel/make_channel.py`, checks it and draws `doc/channel_loss.png` |
 | `make signoff` | `signoff run` on each configuration in `signoff/` |
 
@@ -130,9 +237,12 @@ use.
 | folder | contents |
 |---|---|
 | `analog/` | one subcircuit a block, hand-written for ngspice; `sampler_bank`, `phase_decision`, `rx_cml` and `rx_slice` are the parents |
-| `benches/` | block benches (ngspice decks) and `lane.py`, which serves as bench `model` and bench `lane` |
+| `benches/` | block benches (ngspice decks and short scripts), the lane bench and their measurement code |
 | `channel/` | the channel generator and its generated netlist |
-| `model/` | the link model |
+| `model/` | the link, the receiver model, the statistical eye, the model bench and the RTL loop driver |
+| `rtl/` | the receiver's logic in SystemVerilog |
+| `tb/` | the logic's cocotb bench |
+| `corners/` | the crossed corners, run outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the project's own measurement code |
+| `tests/` | tests of the project's own code, and the planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
