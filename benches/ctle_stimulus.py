@@ -28,10 +28,10 @@ LEVEL = 0.4
 PATHS = {"a": ("delay_a", 0), "b": ("delay_b", 24)}
 
 
-def bits(lead):
-    """The pattern sent: the last `lead` bits of PRBS7, then one whole period."""
+def bits(lead_in):
+    """The pattern sent: the last `lead_in` bits of PRBS7, then one whole period."""
     period = [int(bit) for bit in prbs(7, 127)]
-    return period[len(period) - lead:] + period
+    return period[len(period) - lead_in:] + period
 
 
 def points(pattern, sign):
@@ -59,8 +59,8 @@ def source(name, plus, minus, corners, delay):
 def sources():
     """PWL lines of both transmitters, each pin in series with its sine source."""
     lines = []
-    for path, (delay, lead) in PATHS.items():
-        pattern = bits(lead)
+    for path, (delay, lead_in) in PATHS.items():
+        pattern = bits(lead_in)
         for pin, sign in (("p", 1.0), ("n", -1.0)):
             name = f"VTX{path.upper()}{pin.upper()}"
             lines += source(name, f"tx{path}{pin}_source", f"tx{path}{pin}_sine",

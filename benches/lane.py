@@ -511,13 +511,17 @@ def corner_names(limits=LIMITS):
     return names
 
 
+def check_pattern(pattern):
+    if pattern not in PATTERNS:
+        raise SystemExit(f"pattern {pattern!r} is none of {', '.join(sorted(PATTERNS))}")
+
+
 def check_request(corner, pattern, limits=LIMITS):
     """Stop on a corner or pattern the lane cannot run, before anything is written."""
     names = corner_names(limits)
     if corner not in names:
         raise SystemExit(f"there is no corner {corner!r}; the lane runs at {', '.join(names)}")
-    if pattern not in PATTERNS:
-        raise SystemExit(f"pattern {pattern!r} is none of {', '.join(sorted(PATTERNS))}")
+    check_pattern(pattern)
 
 
 def parse_trims(text):
@@ -551,8 +555,7 @@ def main():
         log(f"corner {arguments.corner} and pattern {arguments.pattern} can run")
         return 0
     if "SIGNOFF_CORNER" in os.environ:
-        if arguments.pattern not in PATTERNS:
-            raise SystemExit(f"pattern {arguments.pattern!r} is none of {', '.join(sorted(PATTERNS))}")
+        check_pattern(arguments.pattern)
     else:
         check_request(arguments.corner, arguments.pattern)
     corner = Corner(arguments)

@@ -30,7 +30,7 @@ NAMES = ["d0", "e0", "d1", "e1", "d2", "e2", "d3", "e3"]
 # transition. Group 0 only sets the first call.
 RULE = "EEEE LLLL NNNN ELNN NNNN LENN NNNE NNNL EEEN NNLE LLNL NNEN".split()
 
-# Margin trials follow the rule groups and one lead group. A trial moves the capturing
+# Margin trials follow the rule groups and one leading group. A trial moves the capturing
 # edge of one clock in one group, earlier for setup and later for hold: the realign
 # flip-flops (R), the comparators (C) or the call latch (L). Each shift is tried once for
 # each capture, two groups a shift. The shifts put at least one corner of a moved edge on
@@ -54,7 +54,7 @@ def rule_groups():
     """Data and edge samples of the rule groups; an edge with no transition is random.
 
     The first bit is chosen so that the bit after the last group is 0, the first bit
-    of the lead group.
+    of the leading group.
     """
     for first in (0, 1):
         draw = random.Random(7)
@@ -106,7 +106,7 @@ def margin_trials():
 
 
 def groups():
-    """Samples of every group: the rule groups, the lead group, the trial groups and
+    """Samples of every group: the rule groups, the leading group, the trial groups and
     one more for the last decoder 3."""
     result = [(list(data), list(edges)) for data, edges in rule_groups()]
     last = max(group for group, _, _, _ in margin_trials())

@@ -32,11 +32,11 @@ def test_deck_holds_the_generated_sources():
     assert old == ctle_stimulus.sources()
 
 
-@pytest.mark.parametrize("path, lead", [("a", 0), ("b", 24)])
-def test_pins_carry_prbs7_at_400_mv(path, lead):
-    print(f"path {path}: PRBS7 after {lead} lead bits")
+@pytest.mark.parametrize("path, lead_in", [("a", 0), ("b", 24)])
+def test_pins_carry_prbs7_at_400_mv(path, lead_in):
+    print(f"path {path}: PRBS7 after {lead_in} lead_in bits")
     period = prbs(7, 127)
-    expected = np.concatenate([period[127 - lead:], period]) if lead else period
+    expected = np.concatenate([period[127 - lead_in:], period]) if lead_in else period
     positive = sampled_bits(path, "p", len(expected))
     negative = sampled_bits(path, "n", len(expected))
     assert np.array_equal(positive > 0, expected == 1)
