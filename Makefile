@@ -32,6 +32,25 @@ lane: $(VENV)/ready
 demux: $(VENV)/ready
 	signoff sim $(CONFIG) demux --corner $(CORNER)
 
+# draw the sampler bank front into build/gds/samp_bank_front.gds, and for layout also sign it
+# off, extract it, run the lane at CORNER on it and write doc/layout.png
+.PHONY: gds extracted layout
+BANK_CONFIG := signoff/bank.toml
+DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/samp_bank_front.py
+
+gds:
+	$(DRAW)
+
+# Magic's extraction, then one line with m for each set of parallel sg13_lv devices
+extracted: gds $(VENV)/ready
+	signoff extract $(BANK_CONFIG) samp_bank_front
+	$(PYTHON) layout/merge_devices.py build/extracted/samp_bank_front.spice build/extracted/samp_bank_front.merged.spice
+
+layout: extracted
+	signoff run $(BANK_CONFIG)
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+	$(DRAW) -rd png=1
+
 # each block's shortest bench at the crossed corners, outside check and CI
 CROSSED_CONFIG := corners/crossed.toml
 CROSSED_BENCHES ?= ctle rl sampler phase demux
@@ -125,7 +144,7 @@ logic: $(VENV)/ready
 check: tests channel-check stimulus-check stress-check lint
 
 # whole sign-off, every configuration
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready extracted
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \

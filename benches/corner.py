@@ -33,10 +33,10 @@ class Corner:
         os.makedirs(self.folder, exist_ok=True)
 
 
-def includes(corner):
-    """Model and block includes of every deck."""
+def includes(corner, loads=()):
+    """Model and block includes of every deck, with schematic loads that are no cell of the run."""
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
-    lines += [f".include {ROOT}/analog/{name}.sp" for name in PARENTS]
+    lines += [f".include {ROOT}/analog/{name}.sp" for name in list(PARENTS) + list(loads)]
     return "\n".join(lines)
 
 
@@ -45,12 +45,12 @@ def pwl(times, values):
     return f"PWL({points})"
 
 
-def bias_levels(corner):
+def bias_levels(corner, loads=()):
     """Bias lines and pad level from the bias block alone, as nodesets for the lane."""
     deck = os.path.join(corner.folder, "bias_levels.sp")
     with open(deck, "w") as handle:
         handle.write(f"""* Sawrex bias levels, corner {corner.name}
-{includes(corner)}
+{includes(corner, loads)}
 Vcc vcc 0 {corner.vcc}
 Iref 0 iref 100u
 Xbias iref vbh vgn vcm vcc 0 bias

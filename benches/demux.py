@@ -48,7 +48,6 @@ BITS_STOP = 42.5e-9
 BITS_STEP = 40e-12
 WORD_READ = 1e-9
 PROBE_CURRENT = 20e-6
-FALLBACK_STEP = 2e-12
 
 # Streams of the 1:2 demuxes, as in rx_cml
 STREAMS = {
@@ -197,93 +196,18 @@ rusage time
 """
 
 
-def read_log(log_path):
-    if not os.path.isfile(log_path):
-        return ""
-    with open(log_path) as handle:
-        return handle.read()
-
-
-def operating_point_failed(log_text):
-    """True when a run's log shows gmin and source stepping both failing."""
-    return "gmin stepping failed" in log_text and "source stepping failed" in log_text
-
-
-def step_too_small(log_text):
-    return "timestep too small" in log_text.lower()
-
-
-def without_klu(text):
-    """The deck with KLU taken off its option line, or None when it has no KLU."""
-    found = re.search(r"^\.option klu\b.*$", text, re.MULTILINE)
-    if not found:
-        return None
-    options = found.group(0).replace(".option klu", ".option", 1)
-    if options.strip() == ".option":
-        options = "* the default solver"
-    return text.replace(found.group(0), options, 1)
-
-
-def shorter_step(text):
-    """The deck with its transient's maximum step cut to FALLBACK_STEP, or None when it is no longer."""
-    found = re.search(r"^tran (\S+) (\S+) (\S+) (\S+)$", text, re.MULTILINE)
-    if not found or spice_value(found.group(4)) <= FALLBACK_STEP:
-        return None
-    step, stop, start, _ = found.groups()
-    return text.replace(found.group(0), f"tran {step} {stop} {start} {FALLBACK_STEP:.1e}", 1)
-
-
-def spice_value(word):
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    if word[-1] in scales:
-        return float(word[:-1]) * scales[word[-1]]
-    return float(word)
-
-
-def run_with_fallback(deck, text, folder, expect=()):
-    """Write and run a deck; returns its log and the CPU time of every attempt.
-
-    KLU finds no operating point of the crossing deck at ss_cold_high, where the default
-    solver finds one after true gmin stepping, and at ff_hot_low the crossing deck stops
-    25 ps into its transient with "Timestep too small" at a 5 ps maximum step and passes
-    with 2 ps. A deck that fails either way is run again with that one change, at most
-    once for each, and the logs of the failed attempts are kept.
-    """
-    stem = os.path.splitext(os.path.basename(deck))[0]
-    log_path = os.path.join(folder, f"{stem}.log")
-    cpu = 0.0
-    for attempt in range(3):
-        with open(deck, "w") as handle:
-            handle.write(text)
-        try:
-            output = spice.run(deck, folder, expect=expect)
-            return output, cpu + spice.cpu_seconds(output)
-        except spice.SimulationError:
-            log_text = read_log(log_path)
-            if operating_point_failed(log_text):
-                changed, change = without_klu(text), "with the default solver"
-            elif step_too_small(log_text):
-                changed, change = shorter_step(text), f"with a {FALLBACK_STEP * 1e12:.0f} ps maximum step"
-            else:
-                changed = None
-            if changed is None or attempt == 2:
-                raise
-        # keep the failed attempt and its CPU time
-        failed_path = os.path.join(folder, f"{stem}.failed{attempt}.log")
-        os.replace(log_path, failed_path)
-        failed_cpu = spice.cpu_seconds(log_text)
-        cpu += failed_cpu
-        log(f"{stem}: failed after {failed_cpu:.1f} CPU s; running it again {change}")
-        text = changed
-
-
 def run_deck(corner, name, circuit, lets, analysis):
-    """Write and run one deck; returns its table, its stress peaks and its CPU time."""
+    """Write and run one deck; returns its table, its stress peaks and its CPU time.
+
+    The deck is retried without KLU and with a 2 ps step, because KLU finds no operating
+    point of the crossing deck at ss_cold_high and at ff_hot_low the crossing deck stops
+    25 ps into its transient with "Timestep too small" at a 5 ps maximum step.
+    """
     table_name = f"{name}.tsv"
     names = list(lets)
     deck = os.path.join(corner.folder, f"{name}.sp")
-    output, cpu = run_with_fallback(deck, circuit + "\n" + control(circuit, analysis, table_name, names, lets),
-                                    corner.folder, expect=[table_name])
+    output, cpu = spice.run_with_fallback(deck, circuit + "\n" + control(circuit, analysis, table_name, names, lets),
+                                          corner.folder, expect=[table_name], log=log)
     found = spice.figures(output)
     missing = [key for key in ("vce_peak_v", "lv_peak_v") if key not in found]
     if missing:
@@ -666,7 +590,7 @@ def converter_ohms(corner, levels):
     The inputs sit at the demux levels behind the 500 ohm of a demux latch load.
     """
     deck = os.path.join(corner.folder, "converter.sp")
-    output, cpu = run_with_fallback(deck, f"""* Sawrex converter output resistance, corner {corner.name}
+    output, cpu = spice.run_with_fallback(deck, f"""* Sawrex converter output resistance, corner {corner.name}
 {header(corner, levels)}
 .option klu itl1=1000 noopiter rshunt=1e9 chgtol=1e-16
 Vcc vcc 0 {corner.vcc}
@@ -695,7 +619,7 @@ echo "one_ohm = $&one_ohm"
 echo "zero_ohm = $&zero_ohm"
 .endc
 .end
-""", corner.folder)
+""", corner.folder, log=log)
     found = spice.figures(output)
     missing = [name for name in ("one_v", "zero_v", "one_ohm", "zero_ohm") if name not in found]
     if missing:

@@ -2,6 +2,7 @@
 # Lane bench
 import argparse
 import os
+import re
 import resource
 import sys
 import tomllib
@@ -267,14 +268,12 @@ Vddl vddl 0 {corner.vdd}
 
 .tran 0.5p {stop:.5e} 0 10p
 """
-    # probe the cells as this run's netlist holds them, not as analog/ may hold them by now
-    with open(corner.netlist) as handle:
-        cells = handle.read()
+    # probe the cells as this run's netlist holds them, extracted or not
     return circuit + f""".control
 let vce_peak_v = 0
 let lv_peak_v = 0
 run
-{chr(10).join(stress.control_lines(cells + circuit))}
+{chr(10).join(stress.control_lines(circuit, netlist=corner.netlist))}
 echo "vce_peak_v = $&vce_peak_v"
 echo "lv_peak_v = $&lv_peak_v"
 {lets}
@@ -296,14 +295,108 @@ def run_lane(corner, code, boost, trims, pattern, pad_added):
     stop = start + LANE_UI * UI
     table_name = "lane.tsv"
     deck = os.path.join(corner.folder, "lane.sp")
-    with open(deck, "w") as handle:
-        handle.write(lane_deck(corner, code, boost, trims, bits, start, stop, table_name, levels,
-                               pad_added, pattern))
+    text = lane_deck(corner, code, boost, trims, bits, start, stop, table_name, levels, pad_added, pattern)
     log(f"running the lane deck at {corner.name}: {pattern.upper()}, {LANE_UI} UI, rotator code {code}, "
         f"boost {boost}, trims {' '.join(str(t) for t in trims)}")
-    output = spice.run(deck, corner.folder, expect=[table_name])
+
+    output, cpu = run_deck_with_nodesets(deck, text, corner.folder, table_name)
     table = spice.read_table(os.path.join(corner.folder, table_name), ["time"] + list(PROBES))
-    return bits, start, table, output
+    return bits, start, table, output, cpu
+
+
+def operating_point_deck(text, raw_name):
+    """The lane deck cut to its operating point under the default solver, writing every node."""
+    circuit = text.split("\n.control\n", 1)[0]
+    circuit = re.sub(r"^\.tran .*$", "", circuit, flags=re.MULTILINE)
+    circuit = spice.without_klu(circuit)
+    if circuit is None:
+        raise spice.SimulationError("the lane deck has no KLU option line to take off")
+    return circuit + f""".control
+op
+set filetype=ascii
+write {raw_name}
+.endc
+.end
+"""
+
+
+def read_operating_point(path):
+    """Node voltages of an ASCII raw file of one operating point, without the devices' inner nodes."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().split("\n")
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        variables = [lines[first + index].split() for index in range(count)]
+        values = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise spice.SimulationError(f"cannot read the operating point {path}: {error}") from None
+    if len(values) != count + 1 or any(len(variable) != 3 for variable in variables):
+        raise spice.SimulationError(f"the operating point {path} holds {len(values) - 1} values "
+                                    f"for {count} variables, or a garbled variable line")
+    try:
+        numbers = [float(value) for value in values[1:]]
+    except ValueError as error:
+        raise spice.SimulationError(f"the operating point {path} holds a value that is no number: {error}") from None
+    voltages = {}
+    for (_, name, kind), value in zip(variables, numbers):
+        if kind == "voltage" and "#" not in name:
+            if not np.isfinite(value):
+                raise spice.SimulationError(f"the operating point {path} gives {name} = {value}")
+            voltages[name] = value
+    if not voltages:
+        raise spice.SimulationError(f"the operating point {path} holds no node voltage")
+    return voltages
+
+
+def with_nodesets(text, voltages):
+    """The deck with a nodeset on every node, after its own nodeset line."""
+    found = re.search(r"^\.nodeset .*$", text, re.MULTILINE)
+    if not found:
+        raise spice.SimulationError("the lane deck has no nodeset line to follow")
+    lines = [f".nodeset {name}={value:.6g}" for name, value in sorted(voltages.items())]
+    return text.replace(found.group(0), found.group(0) + "\n" + "\n".join(lines), 1)
+
+
+def run_deck_with_nodesets(deck, text, folder, table_name):
+    """Run the lane deck; if its operating point fails under KLU, help it with nodesets.
+
+    At ff with the extracted bank front, KLU found no operating point (gmin and source
+    stepping both failed), while the default solver found one in about a minute. The
+    whole transient without KLU took twice the CPU time, so only the operating point is
+    taken from the default solver: every node voltage goes into the deck as a nodeset, and
+    the deck runs again under KLU. Returns the log and the CPU time of every run.
+    """
+    with open(deck, "w") as handle:
+        handle.write(text)
+    log_path = os.path.join(folder, "lane.log")
+    try:
+        output = spice.run(deck, folder, expect=[table_name])
+        return output, spice.cpu_seconds(output)
+    except spice.SimulationError:
+        failed = spice.read_log(log_path)
+        if not spice.operating_point_failed(failed):
+            raise
+    os.replace(log_path, os.path.join(folder, "lane.failed0.log"))
+    cpu = spice.cpu_seconds(failed)
+    log(f"the lane deck found no operating point under KLU after {cpu:.1f} CPU s; "
+        "taking one from the default solver as nodesets")
+
+    # operating point alone under the default solver
+    raw_name = "lane_op.raw"
+    op_deck = os.path.join(folder, "lane_op.sp")
+    with open(op_deck, "w") as handle:
+        handle.write(operating_point_deck(text, raw_name))
+    op_output = spice.run(op_deck, folder, expect=[raw_name])
+    cpu += spice.cpu_seconds(op_output)
+    voltages = read_operating_point(os.path.join(folder, raw_name))
+    log(f"the default solver's operating point gives {len(voltages)} nodesets "
+        f"in {spice.cpu_seconds(op_output):.1f} CPU s")
+
+    with open(deck, "w") as handle:
+        handle.write(with_nodesets(text, voltages))
+    output = spice.run(deck, folder, expect=[table_name])
+    return output, cpu + spice.cpu_seconds(output)
 
 
 def sampler_groups(table, code, settle_time):
@@ -584,8 +677,7 @@ def main():
     pad_added, pad_total = size_pad(corner)
     figure("pad_capacitance_ff", pad_total * 1e15)
 
-    bits, start, table, output = run_lane(corner, code, boost, trims, arguments.pattern, pad_added)
-    cpu = spice.cpu_seconds(output)
+    bits, start, table, output, cpu = run_lane(corner, code, boost, trims, arguments.pattern, pad_added)
     log(f"the lane deck took {cpu:.1f} CPU seconds")
     peaks = worst_peaks(peaks, spice.figures(output))
     for line in output.splitlines():

@@ -350,6 +350,33 @@ Xdm3 d3p d3n hp hn y30p y30n y31p y31n vbh vgn vcc vdd 0 cml_demux2
 """
 
 
+# Input devices of the data samplers
+
+def input_devices(deck_text, netlist):
+    """HBTs of the data samplers' input pairs, as the run's netlist holds them.
+
+    They are the devices with a base on the bank's input (sp, sn), a collector on a data
+    master's output and an emitter of their own. The neutralizing dummies, whose emitter is
+    their base, are left out. An extracted bank renames the devices, so they are found by
+    their nets, not by their names.
+    """
+    try:
+        found = stress.devices(deck_text, netlist)
+    except stress.StressError as error:
+        raise BenchError(f"cannot read the bank's devices: {error}") from None
+    inputs = []
+    for sampler, (net, _, _) in enumerate(DATA_SAMPLERS):
+        outputs = {f"xbank.m{2 * sampler}p", f"xbank.m{2 * sampler}n"}
+        paths = sorted(path for path, model, nets in found
+                       if model in stress.HBT_MODELS and nets[0] in outputs
+                       and nets[1] in ("sp", "sn") and nets[2] != nets[1])
+        sides = {nets[1] for path, model, nets in found if path in paths}
+        if sides != {"sp", "sn"}:
+            raise BenchError(f"data sampler {net.upper()} has no input pair on both sp and sn in the netlist")
+        inputs += paths
+    return inputs
+
+
 # ngspice session
 
 class Session:
@@ -417,10 +444,14 @@ class Bench:
     operating point of this circuit failed at some codes.
     """
 
-    def __init__(self, deck, fallback, folder, corner_vdd):
+    def __init__(self, deck, fallback, folder, corner_vdd, netlist=None):
+        self.netlist = netlist or os.environ.get("OFFSET_NETLIST")
+        if not self.netlist:
+            raise BenchError("no cell netlist for the stress probes; give netlist or OFFSET_NETLIST")
+        self.deck_text = open(deck).read()
+        self.inputs = input_devices(self.deck_text, self.netlist)
         self.session = Session(deck, folder)
         self.fallback = fallback
-        self.deck_text = open(deck).read()
         self.folder = folder
         self.vdd = corner_vdd
         self.time = 0.0
@@ -470,8 +501,7 @@ class Bench:
 
     def areas(self):
         """Emitter areas of the data samplers' input pairs, which the mismatch sample sets."""
-        names = [f"@q.xbank.xm{2 * sampler}.{device}.qnpn13g2[area]"
-                 for sampler in range(4) for device in ("xq1", "xq2")]
+        names = [f"@q.{path}.qnpn13g2[area]" for path in self.inputs]
         lines = self.session.send([f"print {name}" for name in names])
         values = []
         for name in names:
@@ -518,8 +548,16 @@ class Bench:
         return answers
 
     def pad_waveform(self, points):
-        """Bench source following points (time, volts a side, opposite on the n side) from now on."""
-        values = [(0.0, 0.0), (self.time, 0.0)] + list(points)
+        """Bench source following points (time, volts a side, opposite on the n side).
+
+        The source stays at 0 V until one edge before the first point. Later calls repeat the
+        earlier points, so the waveform must not restart at the present time, which would put
+        its time points out of order.
+        """
+        points = list(points)
+        if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+            raise BenchError("the pad waveform's time points must rise")
+        values = [(0.0, 0.0), (points[0][0] - PAD_EDGE, 0.0)] + points
         positive = " ".join(f"{time:.6e} {voltage:.6e}" for time, voltage in values)
         negative = " ".join(f"{time:.6e} {-voltage:.6e}" for time, voltage in values)
         self.session.send([f"alter @vtxp[pwl] = [ {positive} ]", f"alter @vtxn[pwl] = [ {negative} ]"])
@@ -587,7 +625,7 @@ class Bench:
 
     def probe_stress(self):
         """Raise vce_peak_v and lv_peak_v to the peaks of the whole transient."""
-        for line in self.session.send(stress.control_lines(self.deck_text)):
+        for line in self.session.send(stress.control_lines(self.deck_text, netlist=self.netlist)):
             if line.strip().startswith("stress:"):
                 log(line.strip())
 
@@ -657,7 +695,7 @@ def run_search(corner, deck, result_path):
                  build_args=["-g2012"], timescale=("1ns", "1ps"), always=True,
                  log_file=os.path.join(corner.folder, "rtl_build.log"))
     environment = {"OFFSET_DECK": deck, "OFFSET_FOLDER": corner.folder, "OFFSET_RESULT": result_path,
-                   "OFFSET_VDD": str(corner.vdd)}
+                   "OFFSET_VDD": str(corner.vdd), "OFFSET_NETLIST": corner.netlist}
     log("running offset_cal against the transistors")
     results = runner.test(test_module="benches.offset_search", hdl_toplevel="offset_cal", build_dir=build,
                           test_dir=corner.folder, extra_env=environment,

@@ -85,3 +85,92 @@ def figures(log):
         except ValueError:
             raise SimulationError(f"figure {name} has no number: {value}") from None
     return found
+
+
+# Retry of a failed deck
+
+FALLBACK_STEP = 2e-12
+
+
+def read_log(log_path):
+    if not os.path.isfile(log_path):
+        return ""
+    with open(log_path) as handle:
+        return handle.read()
+
+
+def operating_point_failed(log_text):
+    """True when a run's log shows gmin and source stepping both failing."""
+    return "gmin stepping failed" in log_text and "source stepping failed" in log_text
+
+
+def step_too_small(log_text):
+    return "timestep too small" in log_text.lower()
+
+
+def without_klu(text):
+    """The deck with KLU taken off its option line, or None when it has no KLU."""
+    found = re.search(r"^\.option klu\b.*$", text, re.MULTILINE)
+    if not found:
+        return None
+    options = found.group(0).replace(".option klu", ".option", 1)
+    if options.strip() == ".option":
+        options = "* the default solver"
+    return text.replace(found.group(0), options, 1)
+
+
+def shorter_step(text):
+    """The deck with its transient's maximum step cut to FALLBACK_STEP, or None when it is no longer."""
+    found = re.search(r"^tran (\S+) (\S+) (\S+) (\S+)$", text, re.MULTILINE)
+    if not found or spice_value(found.group(4)) <= FALLBACK_STEP:
+        return None
+    step, stop, start, _ = found.groups()
+    return text.replace(found.group(0), f"tran {step} {stop} {start} {FALLBACK_STEP:.1e}", 1)
+
+
+def spice_value(word):
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    try:
+        if word[-1].lower() in scales:
+            return float(word[:-1]) * scales[word[-1].lower()]
+        return float(word)
+    except (IndexError, ValueError):
+        raise SimulationError(f"{word!r} is no SPICE number") from None
+
+
+def run_with_fallback(deck, text, folder, expect=(), log=print):
+    """Write and run a deck; returns its log and the CPU time of every attempt.
+
+    A deck whose operating point fails under KLU (gmin and source stepping both failed) is
+    run again with the default solver, and one that stops with "Timestep too small" again
+    with a FALLBACK_STEP maximum step in its tran line. Each change is made at most once,
+    any other failure stops at once, and the logs of the failed attempts are kept as
+    DECK.failedN.log.
+    """
+    stem = os.path.splitext(os.path.basename(deck))[0]
+    log_path = os.path.join(folder, f"{stem}.log")
+    cpu = 0.0
+    for attempt in range(3):
+        with open(deck, "w") as handle:
+            handle.write(text)
+        try:
+            output = run(deck, folder, expect=expect)
+            return output, cpu + cpu_seconds(output)
+        except SimulationError:
+            log_text = read_log(log_path)
+            if operating_point_failed(log_text):
+                changed, change = without_klu(text), "with the default solver"
+            elif step_too_small(log_text):
+                changed, change = shorter_step(text), f"with a {FALLBACK_STEP * 1e12:.0f} ps maximum step"
+            else:
+                changed = None
+            if changed is None or attempt == 2:
+                raise
+
+        # keep the failed attempt and its CPU time
+        failed_path = os.path.join(folder, f"{stem}.failed{attempt}.log")
+        os.replace(log_path, failed_path)
+        failed_cpu = cpu_seconds(log_text)
+        cpu += failed_cpu
+        log(f"{stem}: failed after {failed_cpu:.1f} CPU s; running it again {change}")
+        text = changed

@@ -14,6 +14,7 @@ LV_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 VCE_LIMIT = 1.6
 LV_LIMIT = 1.32
 GROUNDS = {"0", "gnd"}
+INLINE_DOLLAR = re.compile(r"[ \t]\$")
 
 # Benches whose decks carry a generated probe file, with the deck it is made from
 DECKS = {
@@ -36,10 +37,14 @@ class Subcircuit:
 
 
 def logical_lines(text):
-    """Netlist lines with comments dropped and continuations joined, lower case."""
+    """Netlist lines with comments dropped and continuations joined, lower case.
+
+    Both of ngspice's inline comments go: from a semicolon, and from a dollar sign after a
+    space or tab, which extracted netlists use.
+    """
     lines = []
     for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
+        line = INLINE_DOLLAR.split(raw.split(";", 1)[0], 1)[0].rstrip()
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue
@@ -91,6 +96,8 @@ def parse(text, subcircuits, top):
             continue
         if line.startswith("x"):
             (stack[-1].instances if stack else top).append(instance(line))
+    if stack:
+        raise StressError(f"subcircuit {stack[-1].name} has no .ends")
 
 
 def read_analog(subcircuits):
@@ -100,10 +107,56 @@ def read_analog(subcircuits):
                 parse(handle.read(), subcircuits, [])
 
 
-def devices(deck_text):
-    """Every HBT and sg13_lv device of a deck, flattened: (path, model, nets)."""
+def kinds(name, subcircuits, seen=()):
+    """Which of the probed kinds (hbt, lv) a subcircuit holds, at any depth."""
+    found = set()
+    for _, _, model in subcircuits[name].instances:
+        if model in HBT_MODELS:
+            found.add("hbt")
+        elif model in LV_MODELS:
+            found.add("lv")
+        elif model in subcircuits and model not in seen:
+            found |= kinds(model, subcircuits, seen + (name,))
+    return found
+
+
+def read_netlist(path, subcircuits):
+    """Subcircuits of the cell netlist that a run simulates, over those of analog/.
+
+    A cell that the netlist replaces must still hold every kind of probed device that its
+    schematic holds, so that a device line this parser does not know fails here rather
+    than going unprobed.
+    """
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise StressError(f"cannot read the run's netlist {path}: {error}") from None
+    schematic = dict(subcircuits)
+    replaced = {}
+    top = []
+    parse(text, replaced, top)
+    if top:
+        raise StressError(f"the run's netlist {path} holds instances outside any subcircuit: {top[0][0]}")
+    subcircuits.update(replaced)
+    for name in sorted(set(replaced) & set(schematic)):
+        lost = kinds(name, schematic) - kinds(name, subcircuits)
+        if lost:
+            raise StressError(f"{name} in the run's netlist holds no {' and no '.join(sorted(lost))} device, "
+                              "which its schematic holds")
+
+
+def devices(deck_text, netlist=None):
+    """Every HBT and sg13_lv device of a deck, flattened: (path, model, nets).
+
+    netlist names the cell netlist that the run includes (signoff's, with any extracted
+    cell). Its subcircuits stand in for those of analog/, so that the probes follow the
+    devices and nets that are simulated.
+    """
     subcircuits = {}
     read_analog(subcircuits)
+    if netlist is not None:
+        read_netlist(netlist, subcircuits)
     top = []
     parse(deck_text, subcircuits, top)
     found = []
@@ -146,14 +199,14 @@ def pairs(found):
     return collector_emitter, terminals
 
 
-def control_lines(deck_text):
+def control_lines(deck_text, netlist=None):
     """ngspice lines that raise vce_peak_v and lv_peak_v to the peaks of the last analysis.
 
     The deck must set both to 0 before its first analysis, so that they live in the
     constant plot, and print them at its end. The worst pair is named by its index, which
-    is the index in the line that measures it.
+    is the index in the line that measures it. netlist is as for devices().
     """
-    collector_emitter, terminals = pairs(devices(deck_text))
+    collector_emitter, terminals = pairs(devices(deck_text, netlist))
     if not collector_emitter and not terminals:
         raise StressError("the deck holds no HBT and no sg13_lv device")
     lines = []

@@ -304,3 +304,66 @@ Review of the changed plan
        the model picks its boost from the intact ctle2 block.
      - ``tests/faults/boost2_open.patch`` with ``fails = "spec:model_eye_height"``
        (``signoff run``, faults check).
+
+Findings of the drawn sampler bank
+----------------------------------
+
+These came up while the sampler bank front was drawn, extracted and put back into the
+benches. Each was shown on a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Magic's extraction of the block holds one sg13_lv device for every unit of every m
+       (1648 against about 45 lines with m a master). The lane deck took 803 CPU s at tt
+       instead of 386, and an offset sample no longer finished within its 30 minutes.
+     - CI time, offset row unmeasured
+     - Benches simulate the extraction with exactly parallel sg13_lv devices merged into one
+       line with m; every npn13G2 instance stays, because only separate instances average
+       the kit's area mismatch. The lane deck took 454 CPU s at tt on it.
+     - ``tests/test_merge_devices.py``; signoff's LVS of the merged netlist in
+       ``signoff/bank.toml``; the lane's CPU figure.
+   * - D2
+     - The clock inputs were estimated at 20 fF for 50 um to each of two buffers. The drawn
+       block runs each pair 402 um across all eight buffers, 75.0 fF a line.
+     - Wrong clock load in the schematic
+     - The extraction supplies the drawn route; ``sampler_bank`` keeps a 10 fF estimate for
+       the 50 um stub to the block's edge.
+     - The instants bench on the extracted block; ``doc/notes/lane-extracted.rst``.
+   * - D3
+     - A bench that starts with each clock pair held one side on heats one transistor of the
+       pair (a thermal time constant near 5 ns, longer than the run) and put S4 to S7 0.55 to
+       1.5 ps early.
+     - Spacing error from the bench, not the block
+     - Both sides of each bench clock start at the same level; where that finds no operating
+       point (the extracted slice at ss and ff) the bench says which start it used.
+     - Row ``instant_spacing``; ``doc/notes/instants.rst``.
+   * - D4
+     - The bank's own configuration listed its slaves and the bias block as cells with no
+       layout, so its rows counted as failed although met.
+     - The drawn block could not pass on its own
+     - The bench includes those two from ``analog/`` as its own schematic loads; the drawn
+       block is the only cell of ``signoff/bank.toml``.
+     - ``signoff run signoff/bank.toml``.
+   * - D5
+     - The offset bench's second pad waveform (the ramp) restarted at the present time ahead of
+       the gain step's points, so its time points fell out of order and ngspice warned.
+     - Ramp not as written
+     - The waveform starts one edge before its first point, and points out of order are
+       refused.
+     - ``tests/test_offset.py``.
+   * - D6
+     - The rsil PCell draws no bends, and three 24.3 um segments in series gave 1035 ohm
+       instead of 999 for the trim reference, which would cut the trim step by about 3.6%.
+     - Trim step off in the extraction
+     - The reference resistor is one straight 72.9 um bar up the master's left edge, the one
+       part of the master off its symmetry axis.
+     - LVS of the block, which compares the bar's length within 1%. The sampler bench and its
+       trim rows run the schematic master, not the extraction.

@@ -67,7 +67,7 @@ Xbank dp dn ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n {' '.join(['trim'] * 20)}
 
 """
     # peaks at the operating point, which is all an ac run stresses
-    probes = stress.control_lines(body)
+    probes = stress.control_lines(body, netlist=corner.netlist)
     return body + f""".control
 set wr_singlescale
 set wr_vecnames
@@ -145,8 +145,8 @@ def sampler_model_deck(corner, text):
     kept = "\n".join(line for line in kept.split("\n")
                      if not re.match(r"\s*\.include\s+\S*stress/", line, re.IGNORECASE))
     kept = kept.replace("../analog/", f"{ROOT}/analog/")
-    netlist = kept.split(".control\n")[0]
-    probes = stress.control_lines(netlist)
+    circuit = kept.split(".control\n")[0]
+    probes = stress.control_lines(circuit, netlist=corner.netlist)
     lines = []
     for line in kept.split("\n"):
         lines.append(line)

@@ -185,6 +185,111 @@ def test_stress_probes_follow_the_run_netlist(tmp_path):
     assert "let vce_peak_v = 0" in deck.split("\nrun\n")[0]
 
 
+RAW = """Title: * op
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(vcc)\tvoltage
+\t1\tv(xdut.xbank.xfront.xm0_ea)\tvoltage
+\t2\tv(n.xdut.x1.nr1#i1)\tvoltage
+\t3\ti(vcc)\tcurrent
+Values:
+ 0\t2.625000e+00
+\t1.500000e+00
+\t1.400000e+00
+\t-8.000000e-02
+"""
+
+
+def test_operating_point_is_read_as_node_voltages(tmp_path):
+    print("op raw file: node voltages kept, inner device nodes and currents left out")
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    assert lane.read_operating_point(str(path)) == {"v(vcc)": 2.625, "v(xdut.xbank.xfront.xm0_ea)": 1.5}
+
+
+@pytest.mark.parametrize("text", [
+    RAW.replace("No. Variables: 4", "No. Variables: 5"),
+    RAW.replace("\t-8.000000e-02\n", ""),
+    RAW.replace("1.500000e+00", "1.5e+zz"),
+    RAW.replace("1.500000e+00", "nan"),
+    RAW.replace("Values:", "Numbers:"),
+    "",
+])
+def test_garbled_operating_point_fails(tmp_path, text):
+    path = tmp_path / "op.raw"
+    path.write_text(text)
+    with pytest.raises(lane.spice.SimulationError):
+        lane.read_operating_point(str(path))
+
+
+def test_missing_operating_point_fails(tmp_path):
+    with pytest.raises(lane.spice.SimulationError):
+        lane.read_operating_point(str(tmp_path / "none.raw"))
+
+
+def fake_lane_runs(monkeypatch, tmp_path, first_log):
+    """Replace the bias run and ngspice: the first lane run fails with first_log, the rest pass."""
+    monkeypatch.setattr(lane, "bias_levels", lambda corner: {"vbh": 0.89, "vgn": 0.55, "vcm": 1.76})
+    decks = []
+
+    def run(deck, folder, log_name=None, expect=()):
+        name = os.path.basename(deck)
+        decks.append((name, open(deck).read()))
+        log_path = tmp_path / (name[:-3] + ".log")
+        if len(decks) == 1:
+            log_path.write_text(first_log + "\nCPU seconds of this run = 120.00\n")
+            raise lane.spice.SimulationError("ngspice exited 1")
+        if name == "lane_op.sp":
+            (tmp_path / "lane_op.raw").write_text(RAW)
+            return "CPU seconds of this run = 60.00\n"
+        columns = ["time"] + list(lane.PROBES)
+        rows = [" ".join(f"{index * 1e-12 + value:g}" for value in range(len(columns))) for index in range(3)]
+        (tmp_path / "lane.tsv").write_text(" ".join(columns) + "\n" + "\n".join(rows) + "\n")
+        return "CPU seconds of this run = 900.00\n"
+
+    monkeypatch.setattr(lane.spice, "run", run)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no extracted cell\n")
+    corner = types.SimpleNamespace(name="ff", header="header.spice", netlist=str(netlist),
+                                   folder=str(tmp_path), vcc=2.625, vdd=1.26)
+    return corner, decks
+
+
+def test_lane_deck_whose_operating_point_fails_under_klu_gets_nodesets(monkeypatch, tmp_path):
+    print("lane: a failed KLU operating point is taken from the default solver as nodesets")
+    failed = "Warning: True gmin stepping failed\nWarning: source stepping failed\n"
+    corner, decks = fake_lane_runs(monkeypatch, tmp_path, failed)
+    bits, start, table, output, cpu = lane.run_lane(corner, 236, 4, [0, 0, 0, -1], "prbs7", 170e-15)
+    assert [name for name, _ in decks] == ["lane.sp", "lane_op.sp", "lane.sp"]
+    first, operating_point, again = (text for _, text in decks)
+
+    # the operating point runs alone, without KLU
+    assert ".option rshunt=1e7" in operating_point and "klu" not in operating_point
+    assert ".tran" not in operating_point and "\nop\n" in operating_point
+    assert "write lane_op.raw" in operating_point
+
+    # the transient runs again under KLU with a nodeset on every node
+    assert ".option klu rshunt=1e7" in again
+    assert ".nodeset v(vcc)=2.625\n" in again and ".nodeset v(xdut.xbank.xfront.xm0_ea)=1.5\n" in again
+    assert "#" not in "".join(line for line in again.split("\n") if line.startswith(".nodeset"))
+    assert again.replace(".nodeset v(vcc)=2.625\n", "").replace(
+        ".nodeset v(xdut.xbank.xfront.xm0_ea)=1.5\n", "") == first
+    assert cpu == pytest.approx(1080.0)
+    assert (tmp_path / "lane.failed0.log").is_file()
+    assert len(table["time"]) == 3
+
+
+def test_lane_deck_that_fails_otherwise_stops(monkeypatch, tmp_path):
+    print("lane: a failure other than the operating point is not retried")
+    corner, decks = fake_lane_runs(monkeypatch, tmp_path, "Error: no such vector xdut.sp\n")
+    with pytest.raises(lane.spice.SimulationError):
+        lane.run_lane(corner, 236, 4, [0, 0, 0, -1], "prbs7", 170e-15)
+    assert len(decks) == 1
+
+
 # stress peaks
 
 @pytest.mark.parametrize("blocks, deck", [(1.2, 1.5), (1.5, 1.2)])

@@ -117,13 +117,25 @@ def test_lane_clock_constant():
 
 # block runs
 
+# a flat samp_master as an extraction writes it, with one device on a net of its own
+EXTRACTED_MASTER = """.subckt samp_master dp dn ckp ckn qp qn t0 t1 t2 t3 t4 vbh vgn vcc vdd vss
+XQ7 qp dp xq1_e vss npn13g2 nx=1
+X3 xq1_e vgn vss vss sg13_lv_nmos w=4u l=0.5u
+Cw0 qp xq1_e 1.2e-16
+.ends samp_master
+"""
+
+
 def test_sampler_deck_stops_before_the_trim_search_with_probes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED_MASTER)
+
     class Corner:
         name = "tt"
         header = "header.spice"
-        netlist = "cells.spice"
         folder = str(tmp_path)
 
+    Corner.netlist = str(netlist)
     with open(f"{blocks.ROOT}/benches/sampler.sp") as handle:
         text = handle.read()
     deck = blocks.sampler_model_deck(Corner, text)
@@ -132,6 +144,11 @@ def test_sampler_deck_stops_before_the_trim_search_with_probes(tmp_path):
     print(f"{transients} transients, {probes} probe blocks")
     assert "trim thresholds" not in deck
     assert transients > 0 and probes == transients
+
+    # the master's probes are those of the run's netlist, not of analog/
+    print("deck: checking that the master is probed as the run's netlist holds it")
+    assert "v(mqp) - v(xmas.xq1_e)" in deck
+    assert "v(xmas.ea)" not in deck and "v(xmas.tail)" not in deck
     for name in blocks.SAMPLER_FIGURES + ("vce_peak_v", "lv_peak_v"):
         assert f'echo "{name} = $&{name}"' in deck
 

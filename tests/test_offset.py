@@ -381,3 +381,106 @@ def test_sample_with_a_search_fault_prints_no_trimmed_offset(capsys):
     printed = capsys.readouterr().out
     assert "trimmed_mv =" not in printed
     assert "search rule: D2 ended" in printed
+
+
+# input devices of the data samplers
+
+class DeckCorner:
+    name = "tt"
+    header = "header.spice"
+    netlist = "cells.spice"
+    vcc = 2.5
+    vdd = 1.2
+
+
+def flat_front(drop=None):
+    """A flat front as an extraction writes it, with an input pair and a dummy on every master."""
+    lines = [".subckt samp_bank_front inp inn ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n",
+             "+ " + " ".join(f"t{s}{b}" for s in range(4) for b in range(5)),
+             "+ " + " ".join(f"m{k}{side}" for k in range(8) for side in "pn"),
+             "+ " + " ".join(f"c{k}{side}" for k in range(8) for side in "pn") + " vbh vgn vcc vdd vss"]
+    number = 0
+    for master in range(8):
+        for collector, base in ((f"m{master}n", "inp"), (f"m{master}p", "inn")):
+            number += 1
+            if (master, base) != drop:
+                lines.append(f"XQ{number} {collector} {base} xm{master}_ea vss npn13g2 nx=1")
+        number += 1
+        lines.append(f"XQ{number} m{master}p inp inp vss npn13g2 nx=1")
+    lines.append("X99 xm0_tail vgn vss vss sg13_lv_nmos w=4u l=0.5u")
+    lines.append("Cw0 inp vss 1.1e-15")
+    lines.append(".ends samp_bank_front")
+    return "\n".join(lines) + "\n"
+
+
+def test_input_devices_of_the_schematic_bank(tmp_path):
+    progress("the schematic bank gives XQ1, XQ1B, XQ2 and XQ2B of each data master")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no extracted cell\n")
+    found = offset.input_devices(offset.deck_text(DeckCorner), str(netlist))
+    expected = [f"xbank.xfront.xm{master}.{device}" for master in (0, 2, 4, 6)
+                for device in ("xq1", "xq1b", "xq2", "xq2b")]
+    assert found == expected
+
+
+def test_input_devices_of_an_extracted_bank(tmp_path):
+    progress("an extracted bank's input devices are found by their nets, dummies and edge masters left out")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(flat_front())
+    found = offset.input_devices(offset.deck_text(DeckCorner), str(netlist))
+    # masters 0, 2, 4 and 6 hold XQ1-2, XQ7-8, XQ13-14 and XQ19-20
+    assert found == [f"xbank.xfront.xq{number}" for number in (1, 2, 7, 8, 13, 14, 19, 20)]
+
+
+def test_input_devices_missing_a_side_fail(tmp_path):
+    progress("a data master with no input device on sn fails")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(flat_front(drop=(4, "inn")))
+    with pytest.raises(offset.BenchError, match="D2 has no input pair"):
+        offset.input_devices(offset.deck_text(DeckCorner), str(netlist))
+
+
+def test_input_devices_of_an_unreadable_netlist_fail(tmp_path):
+    with pytest.raises(offset.BenchError, match="cannot read the bank"):
+        offset.input_devices(offset.deck_text(DeckCorner), str(tmp_path / "none.spice"))
+
+
+# Pad waveform of the gain step and the ramp
+
+class RecordingSession:
+    def __init__(self):
+        self.commands = []
+
+    def send(self, commands):
+        self.commands += commands
+        return []
+
+
+def pwl_times(command):
+    values = command.split("= [", 1)[1].rsplit("]", 1)[0].split()
+    return [float(value) for value in values[0::2]]
+
+
+def test_pad_waveform_keeps_time_order_after_the_transient_moved_on():
+    print("pad waveform: a second call after the step keeps its time points rising")
+    bench = offset.Bench.__new__(offset.Bench)
+    bench.session = RecordingSession()
+    bench.time = 5e-9
+    steps = [(5.02e-9, 0.01), (5.27e-9, 0.01), (5.29e-9, -0.01), (5.54e-9, -0.01)]
+    bench.pad_waveform(steps)
+    bench.time = 5.54e-9
+    bench.pad_waveform(steps + [(5.56e-9, -0.02), (5.76e-9, -0.02), (9e-9, 0.02)])
+    for command in bench.session.commands:
+        times = pwl_times(command)
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), command
+    assert pwl_times(bench.session.commands[-1])[1] == pytest.approx(5.0e-9)
+
+
+def test_pad_waveform_refuses_points_out_of_order():
+    print("pad waveform: points out of order fail")
+    bench = offset.Bench.__new__(offset.Bench)
+    bench.session = RecordingSession()
+    bench.time = 1e-9
+    with pytest.raises(offset.BenchError):
+        bench.pad_waveform([(2e-9, 0.01), (1.5e-9, 0.01)])
+    assert bench.session.commands == []

@@ -52,8 +52,87 @@ def test_lane_parent_flattens():
             + " o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 ckc vcc vdd 0 rx_cml\n")
     found = stress.devices(deck)
     hbts = [path for path, model, _ in found if model == "npn13g2"]
-    assert "xdut.xbank.xm0.xq1" in hbts
+    assert "xdut.xbank.xfront.xm0.xq1" in hbts
+    assert "xdut.xbank.xfront.xb7.xq1" in hbts
     assert len(hbts) > 400
+
+
+# the run's netlist, with an extracted cell
+
+# A flat front as an extraction writes it: renumbered devices, inner nets named x1_n for
+# x1/n, wire capacitors and dollar comments.
+EXTRACTED_FRONT = """* samp_bank_front, extracted
+.subckt samp_bank_front inp inn ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n
++ t00 t01 t02 t03 t04 t10 t11 t12 t13 t14 t20 t21 t22 t23 t24 t30 t31 t32 t33 t34
++ m0p m0n m1p m1n m2p m2n m3p m3n m4p m4n m5p m5n m6p m6n m7p m7n
++ c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n c6p c6n c7p c7n vbh vgn vcc vdd vss
+XQ1 m0n inp xm0_ea vss npn13g2 nx=1 $ input device
+XQ2 m0p inn xm0_ea vss npn13g2 $ **FLOATING
+XM1 xm0_tail vgn vss vss sg13_lv_nmos w=4u l=0.5u m=12
+Cw0 inp xm0_ea 1.2e-16
+Cw1 m0n vss 3.4e-16 $ **FLOATING
+.ends samp_bank_front
+"""
+
+BANK = ("Xbank sp sn ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n "
+        + " ".join(f"t{s}{b}" for s in range(4) for b in range(5))
+        + " d0p d0n d1p d1n d2p d2n d3p d3n e0p e0n e1p e1n e2p e2n e3p e3n vbh vgn vcc vdd 0 sampler_bank\n")
+
+
+def test_extracted_cell_in_the_run_netlist_replaces_the_schematic(tmp_path):
+    print("the run's netlist holds an extracted front, which must replace analog/'s")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED_FRONT)
+    found = {path: (model, nets) for path, model, nets in stress.devices(BANK, str(netlist))}
+    front = sorted(path for path in found if path.startswith("xbank.xfront."))
+    assert front == ["xbank.xfront.xm1", "xbank.xfront.xq1", "xbank.xfront.xq2"]
+    assert found["xbank.xfront.xq1"] == ("npn13g2", ["xbank.m0n", "sp", "xbank.xfront.xm0_ea", "0"])
+    assert found["xbank.xfront.xq2"] == ("npn13g2", ["xbank.m0p", "sn", "xbank.xfront.xm0_ea", "0"])
+    assert found["xbank.xfront.xm1"][1] == ["xbank.xfront.xm0_tail", "vgn", "0", "0"]
+
+    # the slaves still come from analog/
+    assert "xbank.xs0.xq1" in found
+    lines = "\n".join(stress.control_lines(BANK, netlist=str(netlist)))
+    assert "vecmax(v(xbank.m0n) - v(xbank.xfront.xm0_ea))" in lines
+    assert "xbank.xfront.xm0." not in lines
+
+
+def test_without_the_run_netlist_the_schematic_front_is_probed():
+    found = {path for path, _, _ in stress.devices(BANK)}
+    assert "xbank.xfront.xm0.xq1" in found and "xbank.xfront.xb0.xq1" in found
+    assert not any(path.startswith("xbank.xfront.xq") for path in found)
+
+
+def test_dollar_comments_are_dropped_and_dollar_names_kept():
+    lines = stress.logical_lines("XQ1 c b e vss npn13g2 $ **FLOATING\nXQ2 c$1 b e vss npn13g2\n")
+    assert lines == ["xq1 c b e vss npn13g2", "xq2 c$1 b e vss npn13g2"]
+
+
+def test_missing_run_netlist_fails(tmp_path):
+    with pytest.raises(stress.StressError, match="cannot read the run's netlist"):
+        stress.devices(BANK, str(tmp_path / "none.spice"))
+
+
+def test_run_netlist_with_loose_instances_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED_FRONT + "XQ9 a b c 0 npn13g2\n")
+    with pytest.raises(stress.StressError, match="outside any subcircuit"):
+        stress.devices(BANK, str(netlist))
+
+
+@pytest.mark.parametrize("text, message", [
+    (EXTRACTED_FRONT.replace(".ends samp_bank_front\n", ""), "samp_bank_front has no .ends"),
+    (EXTRACTED_FRONT.replace("XM1 xm0_tail", "M1 xm0_tail"), "samp_bank_front in the run's netlist holds no lv"),
+    (EXTRACTED_FRONT.replace("XQ1 ", "Q1 ").replace("XQ2 ", "Q2 "), "holds no hbt device"),
+    (".ends samp_bank_front\n" + EXTRACTED_FRONT, "no .subckt"),
+    (EXTRACTED_FRONT.replace("XQ1 m0n inp xm0_ea vss npn13g2", "XQ1 npn13g2"), "no nodes"),
+])
+def test_garbled_run_netlist_fails(tmp_path, text, message):
+    print(f"a garbled netlist must fail with: {message}")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(stress.StressError, match=message):
+        stress.devices(BANK, str(netlist))
 
 
 # bad input

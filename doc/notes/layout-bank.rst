@@ -1,0 +1,134 @@
+Drawn sampler bank front
+========================
+
+The sampler bank front (samp_bank_front) holds the eight master latches and their eight
+clock buffers. ``layout/samp_bank_front.py`` draws it from the kit's PCells in three
+sections: the master latch (samp_master), the clock buffer (clk_buf) and the bank. The
+masters stand in a row at a 49 um pitch, and each buffer sits straight below its master,
+so every clock wire from a buffer to its master has the same length, layers and
+neighbours. Pair k of the input clocks feeds buffers k and k+4, and buffers 4 to 7 take
+the pair with p and n exchanged.
+
+You draw the block with ``make gds``, which writes ``build/gds/samp_bank_front.gds``.
+``make layout`` then runs ``signoff run signoff/bank.toml``, extracts the bank with
+``signoff extract signoff/bank.toml samp_bank_front``, runs the lane at ``CORNER`` and
+writes ``doc/layout.png``.
+
+Floor plan
+----------
+
+=========================  ===================  ==========================================
+part                       size (um)            contents
+=========================  ===================  ==========================================
+samp_bank_front            402.0 x 196.7        79073 um2
+samp_master                48.0 x 115.0         described in the note Drawn master latch
+clk_buf                    39.2 x 65.0          19 npn13G2, 2 rsil, 18 rppd
+input clock buses          402 long             eight Metal3 lines, pairs between vss
+=========================  ===================  ==========================================
+
+The clock buffer draws clk_buf exactly as its schematic stands. Its fifteen current
+sources (XQT, XQF1 and XQF2, five Nx=1 devices each) fill three rows of five. The tail
+sources take the middle (one in each of the first two rows, three in the third), and the
+follower sources of each side lie towards its own edge, so the two halves mirror about
+the centre line. Each row has its own vbh and vss
+lines, with ptap1 substrate ties under the vss line. The input pair sits at the bottom,
+the followers above it, and the load resistors XRL1 and XRL2 run up the two sides. The
+inputs (inp, inn) leave at the bottom edge and the outputs (outn, outp) at the top edge,
+5.0 um either side of the centre line. The master's clock inputs lie 6.7 um either side,
+so each clock wire steps outwards by 1.7 um on Metal4 in the channel between the rows.
+
+The rails (vcc, vdd, vss) and the bias lines (vbh, vgn) of both rows run on Metal3 across
+the whole block and are strapped on Metal4 at both ends. The master draws the data inputs
+as full-width Metal3 lines, which join into the inp and inn bus. The trim bits leave the
+masters at the top edge. On the data masters (0, 2, 4, 6) they are the ports t00 to t34,
+and on the edge masters (1, 3, 5, 7) they are tied to a vss line above the row. Every
+trim stub runs up to that line, so that all eight masters see the same wiring.
+
+Sign-off
+--------
+
+``signoff run signoff/bank.toml`` passes DRC (the kit's KLayout deck), LVS (579 devices
+match after parallel devices are merged), extraction and the layout fault. The leaf cells
+samp_master and clk_buf carry no layout of their own in that configuration, because they
+are drawn inside the bank. The buffer alone passed DRC and LVS in a scratch configuration
+before the bank was drawn.
+
+The instants bench of that configuration drives the extracted bank alone, with its eight
+slaves as loads and the data and bench clocks through 50 ohm, and bisects each sampling
+instant in 8 steps over 24 ps. The last bracket was 0.09 ps wide, so the spacing errors
+below sit at the resolution of the search. The runs were ``signoff sim signoff/bank.toml
+instants --corner tt,ss,ff,ss_cold``.
+
+=========  =================  ==============  ==========  =========  ======
+corner     spacing error, ps  worst spacing   vce peak    lv peak    CPU s
+=========  =================  ==============  ==========  =========  ======
+tt         0.079              S4 to S5        1.371 V     1.200 V    901
+ss         0.106              S7 to S0        1.275 V     1.141 V    902
+ff         0.093              S7 to S0        1.506 V     1.260 V    875
+ss_cold    0.093              S4 to S5        1.260 V     1.140 V    935
+=========  =================  ==============  ==========  =========  ======
+
+Row instant_spacing allows 3 ps, and rows vce_instants and lv_instants hold the peaks to
+1.6 V and 1.32 V. All three are met. In these runs signoff counted them as failed, because
+the bias block and the slaves were cells of the configuration with no layout. The bench now
+includes those two from ``analog/`` as its own schematic loads, so the drawn front is the
+only cell of ``signoff/bank.toml``. It also bisects in six steps now (a 0.375 ps bracket).
+
+The extracted netlist (``build/extracted/samp_bank_front.spice``, capacitance only) gives
+the wiring capacitance below, summed over every coupling capacitor of the net.
+
+==================  =================  ===========================================
+nets                capacitance (fF)   spread over the eight
+==================  =================  ===========================================
+c0p to c7p          9.31               below 0.001 fF
+c0n to c7n          9.48               below 0.001 fF
+ck0p to ck3n        75.0               0.02 fF
+inp, inn            61.15, 59.42       1.73 fF between the two
+==================  =================  ===========================================
+
+Most of the 0.17 fF between c{k}p and c{k}n is coupling to vgn (0.49 fF on c{k}n against
+0.28 fF on c{k}p), and the master's tail gate contact sits on its ckn side. The parts of inp
+and inn that the bank draws are alike, so the 1.7 fF between them comes from the master's
+own wiring. The layout fault ``tests/faults/bank_clock_open.patch`` leaves off the wire from
+buffer 5 to master 5 on c5p, and LVS fails on it.
+
+Failures met
+------------
+
+Trim label beside its stub
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+While the master was still a stand-in with its trim pins at the bottom edge, the first
+bank run failed DRC with 20 errors of M2.b (Metal2 space or notch, 0.21 um) at the trim
+stubs of the data masters. The label box of each trim port sat 0.1 um below the end of the
+stub that it was meant to mark. The labels are now drawn on the stubs themselves.
+
+Reference resistor length
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+One bank run failed LVS with every master's XRR drawn as rsil L=70.23 um against the
+schematic's 72.9 um. The master drawn at that moment made XRR from three series rsil
+segments of 23.41 um. LVS compares the merged length within 1%, not the resistance, so the
+shorter segments that matched the model's 999 ohm did not match the schematic. The master
+now draws XRR as one 72.9 um rsil, and LVS passes.
+
+Unequal input clock lines
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The first extraction gave 52.35 fF on ck0p and 52.29 fF on ck3n but 73.6 fF on each of
+the six other input clock lines. The eight lines were packed at a 0.9 um pitch, so the two
+outer lines had one neighbour and the inner lines two, and each inner line coupled to the
+adjacent pair, which runs 31.25 ps apart. That imbalance would load the p and n sides of
+pairs 0 and 3 differently. Each pair now runs between two vss lines, so every line has its
+complement on one side and ground on the other. The eight lines then extracted at
+75.01 to 75.03 fF.
+
+Buffer width
+^^^^^^^^^^^^
+
+The first clock buffer put the ten follower sources in one row and the load resistors
+across the top, which made it 75.2 um wide. The bank pitch then followed the buffer
+(76.2 um), and the block was 620 um wide, so the data bus and each input clock line were
+about 600 um long against the 48 um wide master. The buffer was redrawn in three rows of
+five sources with the loads up its sides, 39.2 um wide. The pitch now follows the master,
+and the block is 402 um wide.

@@ -18,9 +18,11 @@ calls up, down or hold. CML 1:2 demuxes and an sg13_lv CMOS 1:8 demux at 1.2 V l
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 83e114a
-(2026-12-20), in which `signoff run signoff/sawrex.toml` ran every bench at every corner that
-its rows name, on the hand-written schematics. No layout is drawn or extracted yet. Corners:
+Unless a table says otherwise, the figures below come from one run of `.ci/run` on a clean
+clone of commit 83e114a (2026-12-20), in which `signoff run signoff/sawrex.toml` ran every
+bench at every corner that its rows name, on the hand-written schematics. The lane and the
+sampling instants were run again by hand after the sampler bank's masters and clock buffers
+were drawn, on the extracted layout of that block (see Layout); those tables say so. Corners:
 tt (2.5 V and 1.2 V, 27 °C), ss (2.375 V and 1.14 V, 105 °C), ff (2.625 V and 1.26 V, 0 °C),
 ss_cold (2.375 V and 1.14 V, 0 °C). A blank cell was not run, because the row is set at
 other corners. Figures marked "model" come from the statistical model, fed by block runs
@@ -31,6 +33,25 @@ not built yet in `signoff/pending`. That run ended in SIGNOFF FAIL on one stale 
 pending list, which has since been removed (see Run time).
 
 ### Lane (`make lane`, PRBS7 through the channel into the transistor receiver)
+
+The lane on the extracted bank front, by hand with `signoff sim signoff/sawrex.toml lane`
+on 2026-12-20 (`doc/notes/lane-extracted.rst`). The tt column is the run on the extraction
+with parallel sg13_lv devices merged, which CI now simulates; ss, ff and ss_cold ran on
+Magic's netlist before the merge, whose figures the merge left unchanged at tt.
+
+| figure | tt | ss | ff | ss_cold | limit |
+|---|---|---|---|---|---|
+| errors, data and phase calls | 0 | 0 | 0 | 0 | 0 |
+| bits compared | 144 | 144 | 136 | 144 | at least 127 |
+| eye at the sampler inputs, mVppd | 107.0 | 120.3 | 111.7 | 101.9 | at least 70, at ss |
+| eye width, UI | 0.849 | 0.791 | 0.837 | 0.851 | at least 0.40, at ss |
+| energy, pJ/bit | 14.4 | | | | at most 22, at tt |
+| model eye against the transistor eye, height / width, % | 7.4 / 1.3 | 6.1 / 0.4 | 2.9 / 0.1 | 8.6 / 1.5 | at most 20 / 20 |
+| peak VCE / lv, V | 1.515 / 1.309 | 1.440 / 1.249 | 1.567 / **1.367** | 1.593 / 1.287 | 1.6 / 1.32 |
+| BOOST / rotator code / trims D0 to D3 | 2 / 240 / 0 0 0 −1 | 2 / 246 / −1 0 −1 0 | 4 / 236 / 0 0 0 −1 | 1 / 244 / −1 0 0 −1 | |
+| lane deck / whole bench CPU, s | 454 / 717 | 831 / 1244 | 931 / 1274 | 979 / 1185 | deck at most 480, at tt |
+
+The schematic lane of the CI run of 83e114a:
 
 | figure | tt | ss | ff | ss_cold | limit |
 |---|---|---|---|---|---|
@@ -133,6 +154,25 @@ that decides the wrong way (logic bench, row logic_failures). A third, BOOST[2] 
 in rx_cml, is caught by row model_eye_height at the corners where the picked boost has bit 2
 set.
 
+### Sampling instants (instants bench, extracted bank front, no trim)
+
+| figure | tt | ss | ff | ss_cold | limit |
+|---|---|---|---|---|---|
+| slice: worst spacing error, ps | 0.095 | 0.676 | 1.451 | 0.231 | at most 3 |
+| slice: bench clock to instant, ps | 7.47 | 7.68 | 7.40 | 8.00 | |
+| slice: peak VCE / lv, V | 1.515 / 1.247 | 1.441 / 1.189 | 1.568 / 1.295 | 1.591 / 1.211 | 1.6 / 1.32 |
+| slice: CPU, s | 1692 | 1771 | 2102 | 1682 | at most 300 |
+| bank alone: worst spacing error, ps | 0.101 | 0.110 | 0.090 | 0.091 | at most 3 |
+| bank alone: CPU, s | 263 to 299 | | | | at most 300 |
+
+The slice run holds the whole CML section with all twelve clock buffers and every clock load
+(`doc/notes/instants.rst`); the bank run holds the drawn front alone with its slaves and bias
+block as schematic loads (signoff/bank.toml). These are hand runs of 2026-12-20 with eight
+bisection steps (a 0.094 ps bracket); the bench now takes six (0.375 ps). At ss and ff the
+extracted slice finds no operating point with balanced clocks and starts from static ones,
+which heats one transistor of each clock pair and puts S4 to S7 0.5 to 1.5 ps early; the
+ff figure comes from a hand run with that start.
+
 ### Crossed corners
 
 Outside CI, `make crossed` runs the ctle, rl, sampler, phase and demux benches at four
@@ -151,6 +191,14 @@ The row was removed, and the list now also names the run time (key `ci-time`).
 
 ### Deviations from the plan
 
+- The drawn block holds, besides npn13G2, rsil and sg13_lv devices, the sg13_hv cascodes and
+  the rhigh divider of each master and the rppd resistors of each clock buffer, drawn from
+  the kit's PCells as the schematics have them.
+- Benches simulate Magic's extraction of the drawn block with its exactly parallel sg13_lv
+  devices merged into one line with m (`layout/merge_devices.py`); every npn13G2 instance
+  and every capacitor stays. With Magic's netlist as it comes, each unit of an m was its own
+  device and the lane deck took 803 CPU s at tt instead of 454.
+
 - The channel netlist is a vector fit of each mode around a lossless delay line, not an RLGC
   ladder: the ladder met the accuracy checks but cost about 900 CPU s per 15 ns
   (`doc/notes/channel-ladder-cost.rst`).
@@ -165,6 +213,38 @@ The row was removed, and the list now also names the run time (key `ci-time`).
   (`doc/notes/phase-comparator-hold.rst`).
 - Each sampler master takes its input and regeneration pairs from two parallel instances,
   to halve the mismatch spread (`doc/notes/offset-spread.rst`).
+
+## Layout
+
+The sampler bank's eight master latches and their eight clock input buffers are drawn as one
+block, `samp_bank_front`, by `layout/samp_bank_front.py`, a KLayout script that places the
+kit's PCells and draws every wire at set coordinates. The slaves and everything else stay
+schematic. `make gds` writes `build/gds/samp_bank_front.gds` (never committed), `make
+extracted` extracts it and merges its parallel devices, and `make layout` also runs the
+block's sign-off, the lane on the extracted block and draws `doc/layout.png`.
+
+![sampler bank front](doc/layout.png)
+
+| part | size, um | notes |
+|---|---|---|
+| samp_bank_front | 402.0 x 196.7 (79,073 um²) | masters in a row at a 49 um pitch, each buffer straight below its master |
+| samp_master | 48.0 x 115.0 | pairs mirrored about the centre line, input and regeneration quads placed A B B A |
+| clk_buf | 39.2 x 65.0 | fifteen current sources in three rows of five, halves mirrored |
+
+Every buffer drives its master through the same wire, so the extraction gives each master's
+clock 9.31 fF (p) and 9.48 fF (n), with under 0.001 fF spread over the eight. The four bench
+clock pairs run across the block on Metal3, each pair between two vss lines (75.0 fF a
+line), and the data bus gives 61.2 and 59.4 fF on inp and inn.
+
+`signoff run signoff/bank.toml` (kind analog) checks the block: zero errors in the kit's
+KLayout DRC deck, an LVS match in Magic and netgen (579 devices, 560 after the merge), and
+the spacing of its eight instants from a deck of the block alone with bench clocks through
+50 ohm. In hand runs of 2026-12-20 DRC and LVS passed, and the bank's spacing error was 0.09
+to 0.11 ps at the four corners (limit 3 ps). A planted fault, the clock wire from buffer 5
+to master 5 left off (`tests/faults/bank_clock_open.patch`), fails LVS. In
+`signoff/sawrex.toml` the block has its layout key, so every bench that uses the bank
+simulates its extraction. The layout failures met on the way are in
+`doc/notes/layout-master.rst` and `doc/notes/layout-bank.rst`.
 
 ## Logic
 
@@ -212,7 +292,8 @@ sets REG_ERROR.
 ## Using it
 
 You need the tools of this machine on PATH: ngspice 45, Icarus Verilog, Yosys with the slang
-plugin, Python 3.11 and `signoff`, the project's sign-off command. The Makefile makes a
+plugin, KLayout with the kit's PCells, Magic, Netgen, Python 3.11 and `signoff`, the
+project's sign-off command. The Makefile makes a
 virtual environment in `.venv` from `requirements.txt` on first use.
 
 | command | what it does |
@@ -226,6 +307,9 @@ virtual environment in `.venv` from `requirements.txt` on first use.
 | `make lint` | the RTL in Icarus and in Yosys (slang) |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI |
 | `make channel` | rebuilds `channel/channel.sp` from `channel/make_channel.py`, checks it and draws `doc/channel_loss.png` |
+| `make gds` | draws the sampler bank front into `build/gds/samp_bank_front.gds` |
+| `make extracted` | extracts the drawn block and merges its parallel devices |
+| `make layout CORNER=tt` | the above, the block's sign-off, the lane on the extracted block, and `doc/layout.png` |
 | `make signoff` | `signoff run` on each configuration in `signoff/` |
 
 `signoff` judges every row of the specification. Its last line is the verdict, and only
@@ -239,10 +323,11 @@ virtual environment in `.venv` from `requirements.txt` on first use.
 | `analog/` | one subcircuit a block, hand-written for ngspice; `sampler_bank`, `phase_decision`, `rx_cml` and `rx_slice` are the parents |
 | `benches/` | block benches (ngspice decks and short scripts), the lane bench and their measurement code |
 | `channel/` | the channel generator and its generated netlist |
+| `layout/` | the script that draws the sampler bank front, and the merge of its extraction |
 | `model/` | the link, the receiver model, the statistical eye, the model bench and the RTL loop driver |
 | `rtl/` | the receiver's logic in SystemVerilog |
 | `tb/` | the logic's cocotb bench |
 | `corners/` | the crossed corners, run outside CI |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the slice, and the drawn bank alone), the locked limits and the pending list |
 | `tests/` | tests of the project's own code, and the planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
