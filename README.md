@@ -127,7 +127,9 @@ The margin trials stop at 73.75 ps, so a setup of 73.75 ps is a lower bound.
 The offset bench holds 10 fixed-seed mismatch samples at tt. offset_cal searches in Icarus
 with MUTE set, and each data sampler's threshold is then found by a ramp at the pads. The
 worst data sampler after trim was 0.42 to 2.01 mV (limit 5 mV) over the ten samples, with
-trim codes from −9 to +5. The samples took 365 to 665 CPU s each.
+trim codes from −9 to +5. The samples took 365 to 665 CPU s each. That was on the
+schematic bank. On the extracted bank front no sample has finished yet, so the offset
+rows stand in `signoff/pending` (`doc/notes/lane-extracted.rst`).
 
 ### Model and jitter tolerance (model and jtol benches, model estimates)
 
