@@ -42,8 +42,11 @@ gds:
 	$(DRAW)
 
 # Magic's extraction, then one line with m for each set of parallel sg13_lv devices
+# The extraction runs from a configuration of its own, because signoff/bank.toml names the
+# merged netlist and refuses to run before it exists.
+EXTRACT_CONFIG := layout/extract.toml
 extracted: gds $(VENV)/ready
-	signoff extract $(BANK_CONFIG) samp_bank_front
+	signoff extract $(EXTRACT_CONFIG) samp_bank_front
 	$(PYTHON) layout/merge_devices.py build/extracted/samp_bank_front.spice build/extracted/samp_bank_front.merged.spice
 
 layout: extracted

@@ -1,7 +1,8 @@
 Drawn master latch
 ==================
 
-The master latch of the sampler bank (samp_master) is drawn by ``layout/master.py`` from
+The master latch of the sampler bank (samp_master) is drawn by the master section of
+``layout/samp_bank_front.py`` from
 the kit's PCells, exactly as the schematic stands. The cell is 48.0 um wide and 115.0 um
 tall (5520 um2), with its origin at the lower left corner. Its left and right halves
 mirror about the vertical centre line.
@@ -16,15 +17,10 @@ the upper divider leg sit between the loads. The reference (XQR, XMR2 to XMR4, X
 follows above vcc, with XRR running up the left edge, and the trim bank fills the top: the fixed cells under their switches,
 then each binary cell under its two switches with the bit inverters above them.
 
-You can write the GDS alone with either command, from the project root:
-
-.. code-block:: sh
-
-   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/master.py
-   python3 layout/master.py
-
-Both write ``build/gds/samp_master.gds``. The block script calls ``draw_master(layout, lib)``,
-which draws the cell once and returns it with its pins.
+The block script calls ``draw_master(layout, lib)``, which draws the cell once and returns
+it with its pins. The cell was signed off alone (DRC and LVS against
+``analog/samp_master.sp``) before the block was drawn, from a module of its own that has
+since been folded into the block script.
 
 Pins
 ----

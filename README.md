@@ -325,7 +325,7 @@ virtual environment in `.venv` from `requirements.txt` on first use.
 | `analog/` | one subcircuit a block, hand-written for ngspice; `sampler_bank`, `phase_decision`, `rx_cml` and `rx_slice` are the parents |
 | `benches/` | block benches (ngspice decks and short scripts), the lane bench and their measurement code |
 | `channel/` | the channel generator and its generated netlist |
-| `layout/` | the script that draws the sampler bank front, and the merge of its extraction |
+| `layout/` | the script that draws the sampler bank front, the configuration that extracts it, and the merge of its extraction |
 | `model/` | the link, the receiver model, the statistical eye, the model bench and the RTL loop driver |
 | `rtl/` | the receiver's logic in SystemVerilog |
 | `tb/` | the logic's cocotb bench |
