@@ -304,13 +304,23 @@ def run_lane(corner, code, boost, trims, pattern, pad_added):
     return bits, start, table, output, cpu
 
 
-def operating_point_deck(text, raw_name):
-    """The lane deck cut to its operating point under the default solver, writing every node."""
+def operating_point_deck(text, raw_name, shunt=None):
+    """The lane deck cut to its operating point, writing every node.
+
+    With a shunt, the deck keeps KLU and takes that shunt resistance on every node;
+    without, it runs under the default solver.
+    """
     circuit = text.split("\n.control\n", 1)[0]
     circuit = re.sub(r"^\.tran .*$", "", circuit, flags=re.MULTILINE)
-    circuit = spice.without_klu(circuit)
-    if circuit is None:
-        raise spice.SimulationError("the lane deck has no KLU option line to take off")
+    if shunt is None:
+        circuit = spice.without_klu(circuit)
+        if circuit is None:
+            raise spice.SimulationError("the lane deck has no KLU option line to take off")
+    else:
+        circuit, count = re.subn(r"^(\.option klu\b.*\brshunt=)\S+", rf"\g<1>{shunt:g}", circuit,
+                                 flags=re.MULTILINE)
+        if count != 1:
+            raise spice.SimulationError("the lane deck has no KLU option line with a shunt to change")
     return circuit + f""".control
 op
 set filetype=ascii
@@ -358,11 +368,18 @@ def with_nodesets(text, voltages):
     return text.replace(found.group(0), found.group(0) + "\n" + "\n".join(lines), 1)
 
 
+# A run that stops this early has started from a poor operating point.
+EARLY_STOP = 250e-12
+OP_SHUNT = 1e6
+
+
 def run_deck_with_nodesets(deck, text, folder, table_name):
     """Run the lane deck; if its operating point fails under KLU, help it with nodesets.
 
     At ff with the extracted bank front, KLU found no operating point (gmin and source
-    stepping both failed), while the default solver found one in about a minute. The
+    stepping both failed), while the default solver found one in about a minute. On the
+    merged extraction KLU reached one through gmin stepping, and the transient then stopped
+    40 ps in; that case takes the same way. The
     whole transient without KLU took twice the CPU time, so only the operating point is
     taken from the default solver: every node voltage goes into the deck as a nodeset, and
     the deck runs again under KLU. Returns the log and the CPU time of every run.
@@ -375,22 +392,33 @@ def run_deck_with_nodesets(deck, text, folder, table_name):
         return output, spice.cpu_seconds(output)
     except spice.SimulationError:
         failed = spice.read_log(log_path)
-        if not spice.operating_point_failed(failed):
+        if not (spice.operating_point_failed(failed) or spice.stopped_before(failed, EARLY_STOP)):
             raise
     os.replace(log_path, os.path.join(folder, "lane.failed0.log"))
     cpu = spice.cpu_seconds(failed)
-    log(f"the lane deck found no operating point under KLU after {cpu:.1f} CPU s; "
-        "taking one from the default solver as nodesets")
+    log(f"the lane deck found no operating point under KLU, or stopped in its first clock cycle, "
+        f"after {cpu:.1f} CPU s; taking its operating point from a run of its own as nodesets")
 
-    # operating point alone under the default solver
+    # operating point alone, under KLU with a lower shunt, else under the default solver
+    # At ss on the merged extraction the default solver had not found it after 20 CPU
+    # minutes, while KLU with 1 Mohm on every node found it through gmin stepping.
     raw_name = "lane_op.raw"
     op_deck = os.path.join(folder, "lane_op.sp")
-    with open(op_deck, "w") as handle:
-        handle.write(operating_point_deck(text, raw_name))
-    op_output = spice.run(op_deck, folder, expect=[raw_name])
+    op_output = None
+    for shunt in (OP_SHUNT, None):
+        with open(op_deck, "w") as handle:
+            handle.write(operating_point_deck(text, raw_name, shunt))
+        try:
+            op_output = spice.run(op_deck, folder, expect=[raw_name])
+            break
+        except spice.SimulationError:
+            if shunt is None:
+                raise
+            cpu += spice.cpu_seconds(spice.read_log(os.path.join(folder, "lane_op.log")))
+            log("the operating point under KLU with a 1 Mohm shunt failed; trying the default solver")
     cpu += spice.cpu_seconds(op_output)
     voltages = read_operating_point(os.path.join(folder, raw_name))
-    log(f"the default solver's operating point gives {len(voltages)} nodesets "
+    log(f"the operating point gives {len(voltages)} nodesets "
         f"in {spice.cpu_seconds(op_output):.1f} CPU s")
 
     with open(deck, "w") as handle:

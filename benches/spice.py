@@ -108,6 +108,15 @@ def step_too_small(log_text):
     return "timestep too small" in log_text.lower()
 
 
+STOP_TIME = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
+
+
+def stopped_before(log_text, time):
+    """True when a transient stopped with "Timestep too small" before the given time."""
+    found = STOP_TIME.search(log_text)
+    return bool(found) and float(found.group(1)) < time
+
+
 def without_klu(text):
     """The deck with KLU taken off its option line, or None when it has no KLU."""
     found = re.search(r"^\.option klu\b.*$", text, re.MULTILINE)

@@ -259,15 +259,15 @@ def fake_lane_runs(monkeypatch, tmp_path, first_log):
 
 
 def test_lane_deck_whose_operating_point_fails_under_klu_gets_nodesets(monkeypatch, tmp_path):
-    print("lane: a failed KLU operating point is taken from the default solver as nodesets")
+    print("lane: a failed KLU operating point is taken from KLU with a 1 Mohm shunt as nodesets")
     failed = "Warning: True gmin stepping failed\nWarning: source stepping failed\n"
     corner, decks = fake_lane_runs(monkeypatch, tmp_path, failed)
     bits, start, table, output, cpu = lane.run_lane(corner, 236, 4, [0, 0, 0, -1], "prbs7", 170e-15)
     assert [name for name, _ in decks] == ["lane.sp", "lane_op.sp", "lane.sp"]
     first, operating_point, again = (text for _, text in decks)
 
-    # the operating point runs alone, without KLU
-    assert ".option rshunt=1e7" in operating_point and "klu" not in operating_point
+    # the operating point runs alone, under KLU with a 1 Mohm shunt on every node
+    assert ".option klu rshunt=1e+06 " in operating_point and "rshunt=1e7" not in operating_point
     assert ".tran" not in operating_point and "\nop\n" in operating_point
     assert "write lane_op.raw" in operating_point
 

@@ -91,3 +91,12 @@ def test_garbled_maximum_step_fails(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, [STEP_FAILED])
     with pytest.raises(spice.SimulationError, match="no SPICE number"):
         spice.run_with_fallback(str(tmp_path / "deck.sp"), DECK.replace("0 5p", "0 5q"), str(tmp_path))
+
+
+def test_stopped_before_reads_the_stop_time():
+    print("stopped_before: a stop at 40 ps is early, one at 2 ns is not, none is not")
+    log = "doAnalyses: TRAN:  Timestep too small; time = 4.024e-11, timestep = 1.25e-23: trouble with q1"
+    assert spice.stopped_before(log, 250e-12)
+    assert not spice.stopped_before(log.replace("4.024e-11", "2.41e-09"), 250e-12)
+    assert not spice.stopped_before("Note: Transient op finished successfully", 250e-12)
+    assert not spice.stopped_before("", 250e-12)

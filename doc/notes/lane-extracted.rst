@@ -255,3 +255,29 @@ and the operating point with the balanced clock start still failed, so it was no
 What makes that operating point fail is not isolated. Until the bench runs on the extracted
 bank, rows offset_trimmed, vce_offset and lv_offset stand in ``signoff/pending``, and the
 bench's time-out is 15 minutes a sample, to bound what ten failing samples cost CI.
+
+Operating point on the merged extraction
+----------------------------------------
+
+In the CI run of commit f73420a (the merged extraction at every corner), the lane failed at
+ss and ff. At ff, KLU reached an operating point through gmin stepping, and the transient
+stopped with "Timestep too small" 40 ps in, on the bias block's xq3; the bench took that as
+an ordinary failure. At ss, KLU found no operating point, and the default solver then ran
+past the bench's 30 minutes on the operating point alone. Op-only decks at ss showed KLU
+reaching an operating point through gmin stepping with a 1 Mohm shunt on every node, or
+with none, while the lane's 10 Mohm failed. No single cause was isolated: the operating
+point of the whole lane is reached by gmin stepping at these corners, and which settings
+get there changes with the netlist.
+
+The bench now treats a transient that stops within its first 250 ps like a failed
+operating point, and takes the operating point alone first under KLU with a 1 Mohm shunt,
+then under the default solver, as nodesets for the KLU transient.
+
+After the change the lane ran by hand at ff (``signoff sim signoff/sawrex.toml lane
+--corner ff``): the KLU run stopped early, the default solver's operating point took 79.6
+CPU s, and the lane gave 0 errors in 136 bits, an eye of 111.7 mVppd and 0.837 UI, in 680
+CPU s of lane deck. That run took its operating point from the default solver, before the
+1 Mohm KLU step was added. At ss (a copy of the tree with the final bench) KLU with 1 Mohm
+gave the operating point in 40.3 CPU s, and the lane gave 0 errors in 144 bits, an eye of
+120.7 mVppd and 0.792 UI, in 862 CPU s of lane deck. The ff run has not been repeated with
+the 1 Mohm step first.

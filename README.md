@@ -34,22 +34,22 @@ pending list, which has since been removed (see Run time).
 
 ### Lane (`make lane`, PRBS7 through the channel into the transistor receiver)
 
-The lane on the extracted bank front, by hand with `signoff sim signoff/sawrex.toml lane`
-on 2026-12-20 (`doc/notes/lane-extracted.rst`). The tt column is the run on the extraction
-with parallel sg13_lv devices merged, which CI now simulates; ss, ff and ss_cold ran on
-Magic's netlist before the merge, whose figures the merge left unchanged at tt.
+The lane on the extracted bank front (the merged netlist). The tt and ss_cold columns come
+from the `.ci/run` of commit f73420a; ss and ff come from hand runs of `signoff sim
+signoff/sawrex.toml lane` after that run, because in it the lane found no operating point
+at ss and stopped 40 ps in at ff, which the bench now handles (`doc/notes/lane-extracted.rst`).
 
 | figure | tt | ss | ff | ss_cold | limit |
 |---|---|---|---|---|---|
 | errors, data and phase calls | 0 | 0 | 0 | 0 | 0 |
-| bits compared | 144 | 144 | 136 | 144 | at least 127 |
-| eye at the sampler inputs, mVppd | 107.0 | 120.3 | 111.7 | 101.9 | at least 70, at ss |
-| eye width, UI | 0.849 | 0.791 | 0.837 | 0.851 | at least 0.40, at ss |
+| bits compared | 144 | 144 | 136 | 136 | at least 127 |
+| eye at the sampler inputs, mVppd | 107.0 | 120.7 | 111.7 | 101.7 | at least 70, at ss |
+| eye width, UI | 0.849 | 0.792 | 0.837 | 0.851 | at least 0.40, at ss |
 | energy, pJ/bit | 14.4 | | | | at most 22, at tt |
-| model eye against the transistor eye, height / width, % | 7.4 / 1.3 | 6.1 / 0.4 | 2.9 / 0.1 | 8.6 / 1.5 | at most 20 / 20 |
-| peak VCE / lv, V | 1.515 / 1.309 | 1.440 / 1.249 | 1.567 / **1.367** | 1.593 / 1.287 | 1.6 / 1.32 |
-| BOOST / rotator code / trims D0 to D3 | 2 / 240 / 0 0 0 −1 | 2 / 246 / −1 0 −1 0 | 4 / 236 / 0 0 0 −1 | 1 / 244 / −1 0 0 −1 | |
-| lane deck / whole bench CPU, s | 454 / 717 | 831 / 1244 | 931 / 1274 | 979 / 1185 | deck at most 480, at tt |
+| model eye against the transistor eye, height / width, % | 7.4 / 1.3 | 5.8 / 0.4 | 2.9 / 0.2 | 8.8 / 1.5 | at most 20 / 20 |
+| peak VCE / lv, V | 1.515 / 1.309 | 1.438 / 1.256 | 1.567 / **1.367** | 1.592 / 1.296 | 1.6 / 1.32 |
+| BOOST / rotator code / trims D0 to D3 | 2 / 240 / 0 0 0 −1 | 2 / 247 / −1 0 −1 0 | 4 / 236 / 0 0 0 −1 | 1 / 244 / −1 0 0 −1 | |
+| lane deck / whole bench CPU, s | 492 / 839 | 862 / 1180 | 680 / 968 | 529 / 798 | deck at most 480, at tt |
 
 The schematic lane of the CI run of 83e114a:
 
@@ -160,20 +160,20 @@ set.
 
 | figure | tt | ss | ff | ss_cold | limit |
 |---|---|---|---|---|---|
-| slice: worst spacing error, ps | 0.095 | 0.676 | 1.451 | 0.231 | at most 3 |
-| slice: bench clock to instant, ps | 7.47 | 7.68 | 7.40 | 8.00 | |
-| slice: peak VCE / lv, V | 1.515 / 1.247 | 1.441 / 1.189 | 1.568 / 1.295 | 1.591 / 1.211 | 1.6 / 1.32 |
-| slice: CPU, s | 1692 | 1771 | 2102 | 1682 | at most 300 |
-| bank alone: worst spacing error, ps | 0.101 | 0.110 | 0.090 | 0.091 | at most 3 |
-| bank alone: CPU, s | 263 to 299 | | | | at most 300 |
+| slice: worst spacing error, ps | 0.095 | 0.884 | 0.727 | 0.201 | at most 3 |
+| slice: CPU, s | 1692 | 1117 | 913 | 820 | at most 300 |
+| bank alone: worst spacing error, ps | 0.001 | 0.388 | 0.374 | 0.376 | at most 3 |
+| bank alone: peak VCE / lv, V | 1.371 / 1.201 | 1.274 / 1.141 | 1.506 / 1.261 | 1.260 / 1.141 | 1.6 / 1.32 |
+| bank alone: CPU, s | 230 | 225 | 228 | 234 | at most 300 |
 
 The slice run holds the whole CML section with all twelve clock buffers and every clock load
 (`doc/notes/instants.rst`); the bank run holds the drawn front alone with its slaves and bias
-block as schematic loads (signoff/bank.toml). These are hand runs of 2026-12-20 with eight
-bisection steps (a 0.094 ps bracket); the bench now takes six (0.375 ps). At ss and ff the
-extracted slice finds no operating point with balanced clocks and starts from static ones,
-which heats one transistor of each clock pair and puts S4 to S7 0.5 to 1.5 ps early; the
-ff figure comes from a hand run with that start.
+block as schematic loads (`signoff/bank.toml`). The bank figures and the slice figures at ss,
+ff and ss_cold come from the `.ci/run` of commit f73420a, with six bisection steps (a 0.375 ps
+bracket, so the bank's errors are at the resolution of the search); the tt slice figure comes
+from a hand run with eight steps. At ss and ff the extracted slice finds no operating point
+with balanced clocks and starts from static ones, which heats one transistor of each clock
+pair and puts S4 to S7 0.5 to 1.5 ps early.
 
 ### Crossed corners
 
@@ -184,12 +184,14 @@ lv peak are missed (`doc/notes/corners-crossed.rst`, `signoff/pending`).
 
 ### Run time
 
-`.ci/run` on a clean clone with an empty HOME took 59 minutes 46 seconds on 8 cores, against 30 aimed at
- and 60 at most. Its `signoff run` spent 2037 s on the specification and 1467 s
-on the three faults, whose lane reruns take 10 to 13 CPU minutes a corner. All three faults
-were caught. The run failed on one item only: the pending list still held row prbs, which
-that run met on the schematic at every corner, and a row under which nothing fails must go.
-The row was removed, and the list now also names the run time (key `ci-time`).
+Before the drawn block, `.ci/run` on a clean clone with an empty HOME took 59 minutes 46
+seconds (commit 83e114a) and 57 minutes 17 seconds (3bfb93d) on 8 cores, against 30 aimed
+at and 60 at most. The run of commit f73420a, the first with the drawn block, spent 3254 s
+on the specification of `signoff/sawrex.toml`, after `signoff/bank.toml` had passed in about
+6 minutes. In it the lane found no operating point at ss within its 30 minutes and stopped
+40 ps in at ff, and the offset rows failed as the pending list says; the lane bench was
+mended after that run and rerun by hand at ss and ff. `.ci/run` has not been run to its end
+on the mended commit.
 
 ### Deviations from the plan
 
@@ -241,8 +243,9 @@ line), and the data bus gives 61.2 and 59.4 fF on inp and inn.
 `signoff run signoff/bank.toml` (kind analog) checks the block: zero errors in the kit's
 KLayout DRC deck, an LVS match in Magic and netgen (579 devices, 560 after the merge), and
 the spacing of its eight instants from a deck of the block alone with bench clocks through
-50 ohm. In hand runs of 2026-12-20 DRC and LVS passed, and the bank's spacing error was 0.09
-to 0.11 ps at the four corners (limit 3 ps). A planted fault, the clock wire from buffer 5
+50 ohm. In the `.ci/run` of commit f73420a that configuration ended in SIGNOFF PASS: DRC and
+LVS passed, and the bank's spacing error was 0.001 to 0.388 ps at the four corners (limit
+3 ps). A planted fault, the clock wire from buffer 5
 to master 5 left off (`tests/faults/bank_clock_open.patch`), fails LVS. In
 `signoff/sawrex.toml` the block has its layout key, so every bench that uses the bank
 simulates its extraction. The layout failures met on the way are in
