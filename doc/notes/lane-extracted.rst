@@ -279,5 +279,6 @@ CPU s, and the lane gave 0 errors in 136 bits, an eye of 111.7 mVppd and 0.837 U
 CPU s of lane deck. That run took its operating point from the default solver, before the
 1 Mohm KLU step was added. At ss (a copy of the tree with the final bench) KLU with 1 Mohm
 gave the operating point in 40.3 CPU s, and the lane gave 0 errors in 144 bits, an eye of
-120.7 mVppd and 0.792 UI, in 862 CPU s of lane deck. The ff run has not been repeated with
-the 1 Mohm step first.
+120.7 mVppd and 0.792 UI, in 862 CPU s of lane deck. Repeated at ff with the final bench,
+KLU with 1 Mohm gave the operating point in 12.8 CPU s, and the lane gave 0 errors in 136
+bits, an eye of 111.7 mVppd and 0.836 UI, in 517 CPU s of lane deck.

@@ -44,12 +44,12 @@ at ss and stopped 40 ps in at ff, which the bench now handles (`doc/notes/lane-e
 | errors, data and phase calls | 0 | 0 | 0 | 0 | 0 |
 | bits compared | 144 | 144 | 136 | 136 | at least 127 |
 | eye at the sampler inputs, mVppd | 107.0 | 120.7 | 111.7 | 101.7 | at least 70, at ss |
-| eye width, UI | 0.849 | 0.792 | 0.837 | 0.851 | at least 0.40, at ss |
+| eye width, UI | 0.849 | 0.792 | 0.836 | 0.851 | at least 0.40, at ss |
 | energy, pJ/bit | 14.4 | | | | at most 22, at tt |
 | model eye against the transistor eye, height / width, % | 7.4 / 1.3 | 5.8 / 0.4 | 2.9 / 0.2 | 8.8 / 1.5 | at most 20 / 20 |
 | peak VCE / lv, V | 1.515 / 1.309 | 1.438 / 1.256 | 1.567 / **1.367** | 1.592 / 1.296 | 1.6 / 1.32 |
 | BOOST / rotator code / trims D0 to D3 | 2 / 240 / 0 0 0 −1 | 2 / 247 / −1 0 −1 0 | 4 / 236 / 0 0 0 −1 | 1 / 244 / −1 0 0 −1 | |
-| lane deck / whole bench CPU, s | 492 / 839 | 862 / 1180 | 680 / 968 | 529 / 798 | deck at most 480, at tt |
+| lane deck / whole bench CPU, s | 492 / 839 | 862 / 1180 | 517 / 752 | 529 / 798 | deck at most 480, at tt |
 
 The schematic lane of the CI run of 83e114a:
 
