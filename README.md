@@ -189,8 +189,9 @@ seconds (commit 83e114a) and 57 minutes 17 seconds (3bfb93d) on 8 cores, against
 at and 60 at most. The run of commit f73420a, the first with the drawn block, spent 3254 s
 on the specification of `signoff/sawrex.toml`, after `signoff/bank.toml` had passed in about
 6 minutes. In it the lane found no operating point at ss within its 30 minutes and stopped
-40 ps in at ff, and the offset rows failed as the pending list says; the lane bench was
-mended after that run and rerun by hand at ss and ff. `.ci/run` has not been run to its end
+40 ps in at ff, the offset rows failed as the pending list says, and so the fault
+boost2_open could not be judged (the whole run took 89 minutes 40 seconds and ended in
+SIGNOFF FAIL). The lane bench was mended after that run and rerun by hand at ss and ff. `.ci/run` has not been run to its end
 on the mended commit.
 
 ### Deviations from the plan
