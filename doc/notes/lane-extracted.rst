@@ -248,13 +248,14 @@ Two more things were found after those runs. The ramp's pad waveform restarted a
 present time ahead of the gain step's points, so its time points fell out of order (ngspice
 warned about vtxp). The bench now starts the waveform one edge before its first point and
 refuses points out of order, with a test. That fix has not been run on a whole sample yet.
-The extracted netlist also holds about 200 nets that only capacitors reach (the diffusion
-rings of the npn13G2 cells). The lane and instants decks already carry a shunt on every
-node; in the offset deck a 1 Gohm shunt (``.option rshunt=1e9``) was tried on two samples,
-and the operating point with the balanced clock start still failed, so it was not kept.
-What makes that operating point fail is not isolated. Until the bench runs on the extracted
-bank, rows offset_trimmed, vce_offset and lv_offset stand in ``signoff/pending``, and the
-bench's time-out is 15 minutes a sample, to bound what ten failing samples cost CI.
+The extracted netlist also holds 200 nets that only capacitors reach (the bodies of the
+poly resistors, described in ``layout-bank.rst``). The lane and instants decks already
+carry a shunt on every node; in the offset deck a 1 Gohm shunt (``.option rshunt=1e9``) was
+tried on two samples, and the operating point with the balanced clock start still failed,
+so it was not kept. What makes that operating point fail is not isolated. Until the bench
+runs on the extracted bank, rows offset_trimmed, vce_offset and lv_offset stand in
+``signoff/pending``, and the bench's time-out is 15 minutes a sample, to bound what ten
+failing samples cost CI.
 
 Operating point on the merged extraction
 ----------------------------------------

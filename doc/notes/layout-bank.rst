@@ -92,6 +92,77 @@ and inn that the bank draws are alike, so the 1.7 fF between them comes from the
 own wiring. The layout fault ``tests/faults/bank_clock_open.patch`` leaves off the wire from
 buffer 5 to master 5 on c5p, and LVS fails on it.
 
+Resistor bodies in the extraction
+---------------------------------
+
+The extracted netlist holds 200 nets that only capacitors reach, and ``signoff extract``
+ties each of them to ground through 1e15 ohm (the ``Rfloat`` lines). Every one of them is
+the body of a poly resistor. Magic names a net after a corner of its first shape, and the
+200 names match the lower left corners of the 200 PolyRes (128/0) shapes in
+``build/gds/samp_bank_front.gds`` one for one. That corner is where the body meets its
+lower contact head, so the nets look like slivers at the heads, but each holds the whole
+body.
+
+In Magic's technology for the kit, the bodies are layers of their own (nres for rsil, pres
+for rppd, xres for rhigh) that connect to nothing. ``flat.ext`` lists each body as the
+resistor's own node, next to its two heads and its substrate, and ext2spice writes the
+resistor with the heads and vss only. The file sits in
+``build/signoff/extract.extract.samp_bank_front/cells/samp_bank_front/``. The body node
+keeps its capacitors and nothing else. The areas in ``flat.ext`` are those of the drawn
+bodies (36.45 um2 for XRR, for example).
+
+Each master and buffer column holds 25 such bodies. The places are the lower left corners
+of the bodies, in um in the frame of the cell.
+
+=================  ======  ==========  =====  ================  ==========  ==========
+resistor           device  w x l (um)  count  place             Magic, fF   model, fF
+=================  ======  ==========  =====  ================  ==========  ==========
+master XRR         rsil    0.5 x 72.9  1      1.75, 2.0         10.71       7.03
+master XRL1, XRL2  rsil    0.5 x 14.1  2      11.15 and 36.35,  2.02        1.45
+                                              52.0
+master XRG1        rhigh   0.5 x 7.9   1      23.75, 53.3       1.10        0.86
+master XRG2        rhigh   0.5 x 22.8  1      0.9, 79.2, on     3.28        2.27
+                                              its side
+buffer XRL1, XRL2  rsil    0.5 x 35.8  2      0.6 and 38.1,     5.11        3.51
+                                              8.5
+buffer XRT         rppd    1.0 x 1.28  1      19.1, 17.2        0.30        0.35
+buffer XRF1, XRF2  rppd    1.0 x 1.28  2      8.3 and 29.9,     0.30        0.35
+                                              12.48
+buffer XRET,       rppd    0.5 x 1.7   15     under the         0.29        0.27
+XREF1, XREF2                                  source rows
+=================  ======  ==========  =====  ================  ==========  ==========
+
+The 10.7 fF net of each column is the body of XRR, the straight 72.9 um rsil up the left
+edge of the master, which the vgn, data, vcc and vbh lines cross. Of its 10.7 fF, 10.5 fF
+is to vss. In column 0 it reaches 10.82 fF, with 0.11 fF to vdd.
+
+The column "Magic, fF" sums the extracted capacitors of the body node. The column
+"model, fF" is the capacitance that the kit's resistor model itself puts from the shorted
+heads to its third terminal, taken from an ngspice ac run at res_typ with the parameters
+of the extracted netlist (postsim left at 0). Every resistor of the block has vss on its
+third terminal, so the model already carries a body capacitance to vss of the same order.
+The body nodes hold 277.5 fF in all, 259.7 fF of it to vss, and reach other nets through
+couplings of 0.12 fF or less, in series with the capacitance to vss.
+
+Nothing was tied, because no well, ring, shield or loose metal floats in the drawn block.
+The only nets that no device reaches are these 200 bodies, and the layout was left as it
+was. They are not the diffusion rings of the npn13G2 cells.
+
+The runs were ``make gds extracted`` and ``signoff run signoff/bank.toml --only
+drc,lvs,pex`` on the unchanged layout.
+
+=====================  ====================================================
+check                  result
+=====================  ====================================================
+drc                    no violation
+lvs                    560 devices and 67 ports match
+pex                    3997 fF and 200 resistors of wiring
+Rfloat lines           200 in ``samp_bank_front.merged.spice``, as before
+=====================  ====================================================
+
+The lane, instants and offset benches were not run, since the layout and the netlist did
+not change.
+
 Failures met
 ------------
 
