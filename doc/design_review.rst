@@ -367,3 +367,21 @@ benches. Each was shown on a run.
        part of the master off its symmetry axis.
      - LVS of the block, which compares the bar's length within 1%. The sampler bench and its
        trim rows run the schematic master, not the extraction.
+   * - D7
+     - On the extracted bank front no offset sample finished. Under the default solver some
+       samples found no operating point, and one that did took more than 30 CPU minutes.
+     - Offset rows unmeasured on the drawn bank
+     - The offset deck takes the lane's solver settings: KLU, a 10 Mohm shunt on every node,
+       vntol 10 uV and abstol 0.1 nA. A sample takes about 5 CPU minutes.
+     - Rows ``offset_trimmed``, ``vce_offset`` and ``lv_offset`` over ten samples on the
+       extracted bank; ``doc/notes/offset-bench.rst``.
+   * - D8
+     - The extracted netlist holds 200 nets that only capacitors reach, each tied to ground
+       through 1e15 ohm by the extraction, which could have been a floating well, ring or
+       shield.
+     - Possible layout fault
+     - None needed. Each is the body of a poly resistor, which Magic's technology for the
+       kit extracts as a node of its own that no device terminal reaches. The kit's resistor
+       models carry a body capacitance to vss of the same order, so nothing was tied.
+     - ``doc/notes/layout-bank.rst`` (names against the PolyRes shapes of the GDS); DRC and
+       LVS of ``signoff/bank.toml``.

@@ -283,3 +283,22 @@ gave the operating point in 40.3 CPU s, and the lane gave 0 errors in 144 bits, 
 120.7 mVppd and 0.792 UI, in 862 CPU s of lane deck. Repeated at ff with the final bench,
 KLU with 1 Mohm gave the operating point in 12.8 CPU s, and the lane gave 0 errors in 136
 bits, an eye of 111.7 mVppd and 0.836 UI, in 517 CPU s of lane deck.
+
+Offset bench under KLU
+----------------------
+
+The offset deck had run under ngspice's default solver with no shunt, while the lane and
+instants decks run under KLU with a 10 Mohm shunt on every node and vntol 10 uV and abstol
+0.1 nA. With those four settings in the offset deck, ``signoff sim signoff/sawrex.toml
+offset --corner tt --samples 2 -j 2`` finished both samples on the extracted bank front in
+236 and 253 CPU s, against more than 30 CPU minutes under the default solver. Both took their
+operating point with the clocks at zero differential. Sample 2 ended its search with codes
++5 +5 +1 +8 (+5 +5 +0 +7 under the default solver, so the two solvers answered one trial
+of D2 and D3 differently near the threshold) and trimmed to 0.72 mV.
+
+``signoff sim signoff/sawrex.toml offset --corner tt --samples 10 -j 5`` then finished all
+ten samples with trimmed offsets of 0.63 to 1.84 mV, peaks of 1.451 V collector to emitter
+and 1.305 V across lv terminals, in 299 to 358 CPU s a sample (``offset-bench.rst``). Six
+of them took the fallback deck with the clocks held. Rows offset_trimmed, vce_offset and
+lv_offset are met on the extracted bank. Which of the four settings the extracted deck
+needs was not isolated, since no run changed one of them alone.

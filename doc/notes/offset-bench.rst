@@ -29,8 +29,36 @@ ramp covered, a lower bound.
 Results
 -------
 
-Ten samples at tt (schematic, ``signoff sim signoff/sawrex.toml offset --samples 10 -j 2``,
-with the master's input and regeneration pairs built from two instances a side):
+Ten samples at tt on the extracted bank front (merged netlist, ``signoff sim
+signoff/sawrex.toml offset --corner tt --samples 10 -j 5``, 2026-12-21, 12 minutes of wall
+time). The deck ran under KLU with the lane's shunt and tolerances (see Run time below).
+
+=====  ===================  =================================  ==========  =====  ======
+seed   codes D0 to D3       thresholds at the inputs, mV       trimmed_mv  start  CPU s
+=====  ===================  =================================  ==========  =====  ======
+1      0, -5, -3, +4        -0.08, +1.68, +0.19, -1.79         1.79        bal.   312
+2      +5, +5, +1, +8       -0.72, +0.06, -0.41, +0.38         0.72        bal.   302
+3      -1, -3, -1, -3       +0.91, -0.93, +0.57, +1.42         1.42        held   358
+4      +5, +1, +5, +6       -1.13, -0.48, -0.34, -0.21         1.13        held   337
+5      +1, -3, -3, +2       +0.67, -0.71, +0.28, -0.31         0.70        bal.   308
+6      -2, +2, -3, -5       +0.57, -0.60, +0.90, +1.07         1.07        bal.   299
+7      +1, -3, -3, +4       -0.17, +0.11, -1.84, -1.56         1.84        held   326
+8      -2, -2, -6, +2       -0.11, -0.63, -0.45, +0.42         0.63        held   336
+9      +2, -2, -1, +4       +1.21, +0.72, -0.42, -0.90         1.21        held   345
+10     +5, +2, 0, +1        +0.70, +0.91, +1.12, -0.33         1.12        held   341
+=====  ===================  =================================  ==========  =====  ======
+
+Row offset_trimmed is met with 1.84 mV at worst (limit 5 mV). The gain from the pads to
+the sampler inputs over the ramp was 0.189 to 0.195. The start column says whether the
+operating point came with the clocks at zero differential (bal.) or from the fallback deck
+with the clocks held (held). The peaks over the whole transient were 1.428 to 1.451 V
+collector to emitter (row vce_offset, 1.6 V) and 1.299 to 1.305 V across lv terminals (row
+lv_offset, 1.32 V). The merged netlist draws other mismatch values than the schematic, so
+these samples are not the schematic's draws of the same seed.
+
+Ten samples at tt on the schematic bank, before the bank front was drawn (``signoff sim
+signoff/sawrex.toml offset --samples 10 -j 2``, default solver, with the master's input and
+regeneration pairs built from two instances a side):
 
 =====  ===================  =================================  ==========  ======
 seed   codes D0 to D3       thresholds at the inputs, mV       trimmed_mv  CPU s
@@ -84,8 +112,11 @@ that the eight input devices of the data masters have the same mismatch areas in
 Run time
 --------
 
-The architecture allows 10 CPU minutes for the ten samples together. A sample that ran
-to the end took 359 to 721 CPU s in the run above, and the ten took 83 CPU minutes (61
+The architecture allows 10 CPU minutes for the ten samples together. On the extracted bank
+front under KLU a sample took 299 to 358 CPU s, and the ten took 54 CPU minutes, so the
+budget is missed by a factor of five (``signoff/pending``, row offset-cpu). Under the
+default solver a sample on the schematic bank that ran to the end took 359 to 721 CPU s,
+and the ten took 83 CPU minutes (61
 before the input and regeneration pairs were doubled, with fewer simulations beside them). Most of it is the
 transient of about 12 ns of the front end, the bank and its loads, at about 25 CPU s a
 nanosecond. Runs at tt, one sample each (hand runs):
@@ -101,6 +132,8 @@ a fresh operating point for every trial                                    faile
 =========================================================================  ===========
 
 KLU stopped the first transient at 5 fs with "Timestep too small" on the regeneration
-pair of S0's slave. With the clocks at zero differential, the operating point took 12
+pair of S0's slave. That run had neither a shunt nor the looser tolerances. With the lane's
+settings (a 10 Mohm shunt on every node, vntol 10 uV and abstol 0.1 nA) every sample of the
+extracted bank ran under KLU. With the clocks at zero differential, the operating point took 12
 instead of 32 CPU s, and the transient 4.4 instead of 10 iterations a step. The budget is
 not met.

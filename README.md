@@ -124,12 +124,14 @@ The margin trials stop at 73.75 ps, so a setup of 73.75 ps is a lower bound.
 | peak VCE / lv, V | 1.417 / 1.257 | 1.332 / 1.205 | 1.548 / 1.304 | 1.239 / 1.232 | 1.6 / 1.32 |
 | CPU, s | 589 | 575 | 531 | 518 | at most 300 |
 
-The offset bench holds 10 fixed-seed mismatch samples at tt. offset_cal searches in Icarus
-with MUTE set, and each data sampler's threshold is then found by a ramp at the pads. The
-worst data sampler after trim was 0.42 to 2.01 mV (limit 5 mV) over the ten samples, with
-trim codes from −9 to +5. The samples took 365 to 665 CPU s each. That was on the
-schematic bank. On the extracted bank front no sample has finished yet, so the offset
-rows stand in `signoff/pending` (`doc/notes/lane-extracted.rst`).
+The offset bench holds 10 fixed-seed mismatch samples at tt on the extracted bank front.
+offset_cal searches in Icarus with MUTE set, and each data sampler's threshold is then
+found by a ramp at the pads. In a hand run (`signoff sim signoff/sawrex.toml offset
+--corner tt --samples 10`, 2026-12-21) the worst data sampler after trim was 0.63 to 1.84
+mV (limit 5 mV) over the ten samples, with trim codes from −6 to +8, peaks of 1.451 V
+collector to emitter and 1.305 V across lv terminals, and 299 to 358 CPU s a sample
+(`doc/notes/offset-bench.rst`). On the schematic bank, before the front was drawn, the
+same bench gave 0.42 to 2.01 mV.
 
 ### Model and jitter tolerance (model and jtol benches, model estimates)
 
