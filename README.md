@@ -19,63 +19,47 @@ calls up, down or hold. CML 1:2 demuxes and an sg13_lv CMOS 1:8 demux at 1.2 V l
 ## Results
 
 Unless a table says otherwise, the figures below come from one run of `.ci/run` on a clean
-clone of commit 83e114a (2026-12-20), in which `signoff run signoff/sawrex.toml` ran every
-bench at every corner that its rows name, on the hand-written schematics. The lane and the
-sampling instants were run again by hand after the sampler bank's masters and clock buffers
-were drawn, on the extracted layout of that block (see Layout); those tables say so. Corners:
-tt (2.5 V and 1.2 V, 27 °C), ss (2.375 V and 1.14 V, 105 °C), ff (2.625 V and 1.26 V, 0 °C),
-ss_cold (2.375 V and 1.14 V, 0 °C). A blank cell was not run, because the row is set at
-other corners. Figures marked "model" come from the statistical model, fed by block runs
-at the corner. CPU times were taken with all eight cores busy.
+clone of commit e9efa68 (2026-12-21), in which `signoff run signoff/sawrex.toml` ran every
+bench at every corner that its rows name. The sampler bank's masters and clock buffers are
+drawn (see Layout), and every bench that includes the bank (lane, model, jitter, offset and
+instants) simulated their extraction. The ctle, rl, sampler, phase and demux benches hold no
+drawn block and ran on the hand-written schematics. Corners: tt (2.5 V and 1.2 V, 27 °C), ss
+(2.375 V and 1.14 V, 105 °C), ff (2.625 V and 1.26 V, 0 °C), ss_cold (2.375 V and 1.14 V,
+0 °C). A blank cell was not run, because the row is set at other corners. Figures marked
+"model" come from the statistical model, fed by block runs at the corner. CPU times were
+taken with all eight cores busy.
 
 Rows lv_lane (ff) and lv_demux (every corner) are missed, and stand with the parts that are
-not built yet in `signoff/pending`. That run ended in SIGNOFF FAIL on one stale row of the
-pending list, which has since been removed (see Run time).
+not built yet in `signoff/pending`. The run ended in SIGNOFF OPEN, with every failure on
+that list.
 
 ### Lane (`make lane`, PRBS7 through the channel into the transistor receiver)
-
-The lane on the extracted bank front (the merged netlist). The tt and ss_cold columns come
-from the `.ci/run` of commit f73420a; ss and ff come from hand runs of `signoff sim
-signoff/sawrex.toml lane` after that run, because in it the lane found no operating point
-at ss and stopped 40 ps in at ff, which the bench now handles (`doc/notes/lane-extracted.rst`).
 
 | figure | tt | ss | ff | ss_cold | limit |
 |---|---|---|---|---|---|
 | errors, data and phase calls | 0 | 0 | 0 | 0 | 0 |
 | bits compared | 144 | 144 | 136 | 136 | at least 127 |
+| calls that differ from the vote rule (groups) | 0 (40) | 0 (40) | 0 (40) | 0 (39) | counted in the errors |
 | eye at the sampler inputs, mVppd | 107.0 | 120.7 | 111.7 | 101.7 | at least 70, at ss |
 | eye width, UI | 0.849 | 0.792 | 0.836 | 0.851 | at least 0.40, at ss |
-| energy, pJ/bit | 14.4 | | | | at most 22, at tt |
-| model eye against the transistor eye, height / width, % | 7.4 / 1.3 | 5.8 / 0.4 | 2.9 / 0.2 | 8.8 / 1.5 | at most 20 / 20 |
-| peak VCE / lv, V | 1.515 / 1.309 | 1.438 / 1.256 | 1.567 / **1.367** | 1.592 / 1.296 | 1.6 / 1.32 |
-| BOOST / rotator code / trims D0 to D3 | 2 / 240 / 0 0 0 −1 | 2 / 247 / −1 0 −1 0 | 4 / 236 / 0 0 0 −1 | 1 / 244 / −1 0 0 −1 | |
-| lane deck / whole bench CPU, s | 492 / 839 | 862 / 1180 | 517 / 752 | 529 / 798 | deck at most 480, at tt |
-
-The schematic lane of the CI run of 83e114a:
-
-| figure | tt | ss | ff | ss_cold | limit |
-|---|---|---|---|---|---|
-| errors, data and phase calls | 0 | 0 | 0 | 0 | 0 |
-| bits compared | 144 | 144 | 136 | 144 | at least 127 |
-| calls that differ from the vote rule (groups) | 0 (40) | 0 (40) | 0 (40) | 0 (40) | counted in the errors |
-| eye at the sampler inputs, mVppd | 116.6 | 108.0 | 112.1 | 102.7 | at least 70, at ss |
-| eye width, UI | 0.816 | 0.838 | 0.842 | 0.850 | at least 0.40, at ss |
 | pads' DC difference, mV | 2.8 | 3.3 | 2.5 | 2.9 | at most 10 |
 | pad capacitance at its bias, fF | 200.1 | 200.0 | 200.0 | 200.1 | at least 200 |
 | energy, lane, ten CMOS 1:8 and the ÷8 chain, pJ/bit | 14.4 | | | | at most 22, at tt |
-| model eye against the transistor eye, height / width, % | 4.4 / 0.2 | 10.5 / 3.0 | 2.7 / 0.2 | 8.3 / 1.7 | at most 20 / 20 |
-| peak VCE of any npn13G2, V | 1.515 | 1.439 | 1.568 | 1.592 | at most 1.6 |
-| peak across any sg13_lv device, V | 1.309 | 1.256 | **1.367** | 1.294 | at most 1.32 |
-| BOOST / rotator code / trims D0 to D3 | 3 / 238 / 0 0 0 −1 | 1 / 247 / −1 0 −1 0 | 4 / 235 / 0 0 0 −1 | 1 / 243 / −1 0 −1 −1 | |
-| lane deck / whole bench CPU, s | 405 / 747 | 390 / 693 | 434 / 700 | 449 / 734 | deck at most 480, at tt |
+| model eye against the transistor eye, height / width, % | 7.4 / 1.3 | 5.8 / 0.4 | 2.9 / 0.2 | 8.8 / 1.5 | at most 20 / 20 |
+| peak VCE of any npn13G2, V | 1.515 | 1.438 | 1.567 | 1.592 | at most 1.6 |
+| peak across any sg13_lv device, V | 1.309 | 1.256 | **1.367** | 1.296 | at most 1.32 |
+| BOOST / rotator code / trims D0 to D3 | 2 / 240 / 0 0 0 −1 | 2 / 247 / −1 0 −1 0 | 4 / 236 / 0 0 0 −1 | 1 / 244 / −1 0 0 −1 | |
+| lane deck / whole bench CPU, s | 432 / 730 | **811** / 1064 | **515** / 736 | 462 / 670 | deck at most 480 |
 
 The bench runs the model's block runs at the corner, lets the RTL close its calibration and
 CDR loops on the model in Icarus, and runs the transistor lane for 224 UI at the codes the
 RTL found. It counts the bits at the CML 1:2 outputs and applies the vote rule to the
 transistor samples of every group, reading the calls after their 1:2 demux. These are 136 to
 144 bits a corner, far too few to say anything about a low error rate. The ff miss of the lv
-row is on the lane's cmos_dff loads (`doc/notes/lane-load-stress.rst`). Outside CI the lane
-also ran once with PRBS31 at each corner, with 0 errors (`doc/notes/lane-prbs31.rst`).
+row is on the lane's cmos_dff loads (`doc/notes/lane-load-stress.rst`). On the schematic
+bank (the `.ci/run` of commit 83e114a) the lane also gave 0 errors at every corner, with eyes
+of 102.7 to 116.6 mVppd. Outside CI the schematic lane also ran once with PRBS31 at each
+corner, with 0 errors (`doc/notes/lane-prbs31.rst`).
 
 ### Demux (`make demux`)
 
@@ -86,7 +70,7 @@ also ran once with PRBS31 at each corner, with 0 errors (`doc/notes/lane-prbs31.
 | CMOS first stage, worst setup / hold, ps | 189.3 / 268.4 | 277.1 / 91.3 | 134.4 / 308.8 | 259.9 / 88.4 | at least 30 each |
 | peak VCE, V | 1.520 | 1.446 | 1.566 | 1.599 | at most 1.6 |
 | peak across any sg13_lv device, V | **1.396** | **1.327** | **1.426** | **1.365** | at most 1.32 |
-| CPU, s | 345 | 299 | 376 | 327 | at most 300 |
+| CPU, s | 264 | 217 | 296 | 250 | at most 300 |
 
 The lv row is missed on node d1 of `cmos_div8` (`doc/notes/demux-cmos-stress.rst`).
 
@@ -97,7 +81,7 @@ The lv row is missed on node d1 of `cmos_div8` (`doc/notes/demux-cmos-stress.rst
 | calls that differ from the vote rule | 0 | 0 | 0 | 0 | 0 |
 | worst capture setup / hold, ps | 73.8 / 42.5 | 73.7 / 51.3 | 73.8 / 42.5 | 73.7 / 42.5 | at least 30 each |
 | peak VCE / lv, V | 1.424 / 1.201 | 1.343 / 1.141 | 1.553 / 1.261 | 1.248 / 1.141 | 1.6 / 1.32 |
-| CPU, s | 212 | 314 | 293 | 264 | at most 300 |
+| CPU, s | 141 | 215 | 230 | 191 | at most 300 |
 
 The margin trials stop at 73.75 ps, so a setup of 73.75 ps is a lower bound.
 
@@ -111,7 +95,7 @@ The margin trials stop at 73.75 ps, so a setup of 73.75 ps is a lower bound.
 | output peak below the 1 dB compression point, PRBS7 through the channel at BOOST 7, dB | 1.66 | 1.47 | 2.03 | 1.68 | at least 0 |
 | MUTE switch, ohm | 33 | 56 | 23 | 41 | |
 | peak VCE / lv, ctle bench, V | 1.372 / 1.201 | 1.383 / 1.141 | 1.414 / 1.260 | 1.438 / 1.141 | 1.6 / 1.32 |
-| CPU, ctle bench, s | 214 | 319 | 214 | 224 | at most 300 |
+| CPU, ctle bench, s | 138 | 202 | 137 | 149 | at most 300 |
 
 ### Sampler (sampler bench) and offset after trim (offset bench)
 
@@ -122,37 +106,37 @@ The margin trials stop at 73.75 ps, so a setup of 73.75 ps is a lower bound.
 | clock-to-output, ps | 23.5 | 34.6 | 17.5 | 26.6 | |
 | aperture, ps | 19.2 | 22.7 | 16.5 | 20.2 | |
 | peak VCE / lv, V | 1.417 / 1.257 | 1.332 / 1.205 | 1.548 / 1.304 | 1.239 / 1.232 | 1.6 / 1.32 |
-| CPU, s | 589 | 575 | 531 | 518 | at most 300 |
+| CPU, s | **393** | **392** | **352** | **346** | at most 300 |
 
 The offset bench holds 10 fixed-seed mismatch samples at tt on the extracted bank front.
 offset_cal searches in Icarus with MUTE set, and each data sampler's threshold is then
-found by a ramp at the pads. In a hand run (`signoff sim signoff/sawrex.toml offset
---corner tt --samples 10`, 2026-12-21) the worst data sampler after trim was 0.63 to 1.84
-mV (limit 5 mV) over the ten samples, with trim codes from −6 to +8, peaks of 1.451 V
-collector to emitter and 1.305 V across lv terminals, and 299 to 358 CPU s a sample
-(`doc/notes/offset-bench.rst`). On the schematic bank, before the front was drawn, the
-same bench gave 0.42 to 2.01 mV.
+found by a ramp at the pads. The worst data sampler after trim was 0.63 to 1.84 mV (limit
+5 mV) over the ten samples, with trim codes from −6 to +8. The peaks were 1.451 V collector
+to emitter and 1.305 V across lv terminals. The samples took 311 to 373 CPU s each, 57 CPU
+minutes in all, against 10 for the ten (`doc/notes/offset-bench.rst`). On the schematic
+bank, before the front was drawn, the same bench gave 0.42 to 2.01 mV.
 
 ### Model and jitter tolerance (model and jtol benches, model estimates)
 
 | figure | tt | ss | ff | ss_cold | limit |
 |---|---|---|---|---|---|
-| boost / rotator code the model picks | 3 / 48 | 1 / 56 | 4 / 45 | 1 / 52 | |
-| statistical eye at 1e-12, mV / UI | 92.4 / 0.653 | 85.8 / 0.677 | 88.9 / 0.683 | 81.8 / 0.692 | |
-| timing margin, UI | 0.508 | 0.593 | 0.564 | 0.596 | at least 0.22, at tt (stretch) |
-| CPU, s | 314 | 307 | 267 | 277 | at most 300 |
+| boost / rotator code the model picks | 2 / 50 | 2 / 57 | 4 / 46 | 1 / 53 | |
+| statistical eye at 1e-12, mV / UI | 86.0 / 0.691 | 91.6 / 0.616 | 88.3 / 0.678 | 81.2 / 0.691 | |
+| timing margin, UI | 0.581 | 0.498 | 0.556 | 0.605 | at least 0.22, at tt (stretch) |
+| CPU, s | 239 | 207 | 182 | 172 | at most 300 |
 
 The statistical figures are estimates with 0.6 ps rms random jitter and 1 mVrms of noise at
 the pads. The jitter bench at ss closes the RTL's loops on the model and tracks 200 ppm: it
-tolerated 1.198 UIpp of sinusoidal jitter at 0.3 MHz (limit 1.0) and at least 0.568 UIpp
-from 10 to 100 MHz (limit 0.1), in 350 CPU s. `doc/bathtub.png`, `doc/jtol.png` and
-`doc/training.png` are drawn by `make eye MODEL=stat` and `make jtol`.
+tolerated 1.126 UIpp of sinusoidal jitter at 0.3 MHz (limit 1.0) and at least 0.525 UIpp
+from 10 to 100 MHz (limit 0.1), in 277 CPU s. `doc/bathtub.png`, `doc/jtol.png` and
+`doc/training.png` are drawn by `make eye MODEL=stat` and `make jtol`. They were last drawn
+in commit 83e114a, on the schematic bank, and not redrawn on the extracted one.
 
 ### Logic (logic bench)
 
 The cocotb bench runs 32 cases in Icarus, with the loops closed on the typical link of the
 model: 0 failures (row logic_failures) and 0 unknown outputs after reset (row
-logic_reset_unknowns), in 65 CPU s. Two planted faults are caught: a decoder with its up and
+logic_reset_unknowns), in 50 CPU s. Two planted faults are caught: a decoder with its up and
 down branches swapped (phase bench, row phase_rule) and a successive-approximation search
 that decides the wrong way (logic bench, row logic_failures). A third, BOOST[2] left open
 in rx_cml, is caught by row model_eye_height at the corners where the picked boost has bit 2
@@ -162,20 +146,19 @@ set.
 
 | figure | tt | ss | ff | ss_cold | limit |
 |---|---|---|---|---|---|
-| slice: worst spacing error, ps | 0.095 | 0.884 | 0.727 | 0.201 | at most 3 |
-| slice: CPU, s | 1692 | 1117 | 913 | 820 | at most 300 |
+| slice: worst spacing error, ps | 0.260 | 0.884 | 0.727 | 0.201 | at most 3 |
+| slice: start, solver | balanced, default | static, KLU | static, KLU | balanced, KLU | |
+| slice: CPU, s | **1027** | **821** | **672** | **636** | at most 300 |
 | bank alone: worst spacing error, ps | 0.001 | 0.388 | 0.374 | 0.376 | at most 3 |
 | bank alone: peak VCE / lv, V | 1.371 / 1.201 | 1.274 / 1.141 | 1.506 / 1.261 | 1.260 / 1.141 | 1.6 / 1.32 |
-| bank alone: CPU, s | 230 | 225 | 228 | 234 | at most 300 |
+| bank alone: CPU, s | 238 | 242 | 239 | 237 | at most 300 |
 
 The slice run holds the whole CML section with all twelve clock buffers and every clock load
 (`doc/notes/instants.rst`); the bank run holds the drawn front alone with its slaves and bias
-block as schematic loads (`signoff/bank.toml`). The bank figures and the slice figures at ss,
-ff and ss_cold come from the `.ci/run` of commit f73420a, with six bisection steps (a 0.375 ps
-bracket, so the bank's errors are at the resolution of the search); the tt slice figure comes
-from a hand run with eight steps. At ss and ff the extracted slice finds no operating point
-with balanced clocks and starts from static ones, which heats one transistor of each clock
-pair and puts S4 to S7 0.5 to 1.5 ps early.
+block as schematic loads (`signoff/bank.toml`). Both bisect each instant in six steps (a
+0.375 ps bracket, so the bank's errors are at the resolution of the search). At ss and ff
+the extracted slice finds no operating point with balanced clocks and starts from static
+ones, which heats one transistor of each clock pair and puts S4 to S7 0.5 to 0.9 ps early.
 
 ### Crossed corners
 
@@ -186,15 +169,12 @@ lv peak are missed (`doc/notes/corners-crossed.rst`, `signoff/pending`).
 
 ### Run time
 
-Before the drawn block, `.ci/run` on a clean clone with an empty HOME took 59 minutes 46
-seconds (commit 83e114a) and 57 minutes 17 seconds (3bfb93d) on 8 cores, against 30 aimed
-at and 60 at most. The run of commit f73420a, the first with the drawn block, spent 3254 s
-on the specification of `signoff/sawrex.toml`, after `signoff/bank.toml` had passed in about
-6 minutes. In it the lane found no operating point at ss within its 30 minutes and stopped
-40 ps in at ff, the offset rows failed as the pending list says, and so the fault
-boost2_open could not be judged (the whole run took 89 minutes 40 seconds and ended in
-SIGNOFF FAIL). The lane bench was mended after that run and rerun by hand at ss and ff. `.ci/run` has not been run to its end
-on the mended commit.
+`.ci/run` of commit e9efa68 on a clean clone with an empty HOME took 64 minutes 59 seconds
+on 8 cores, against 30 aimed at and 60 at most. For its first 9 minutes a hand run of
+`make layout` shared the cores. `signoff/bank.toml` passed in about 6 minutes. The
+specification part of `signoff/sawrex.toml` took 1988 s and the three planted faults 1553 s,
+all three caught. The longest benches were the slice instants (3156 CPU s over the four
+corners), the lane (3200 CPU s) and the ten offset samples (3449 CPU s).
 
 ### Deviations from the plan
 
@@ -246,12 +226,15 @@ line), and the data bus gives 61.2 and 59.4 fF on inp and inn.
 `signoff run signoff/bank.toml` (kind analog) checks the block: zero errors in the kit's
 KLayout DRC deck, an LVS match in Magic and netgen (579 devices, 560 after the merge), and
 the spacing of its eight instants from a deck of the block alone with bench clocks through
-50 ohm. In the `.ci/run` of commit f73420a that configuration ended in SIGNOFF PASS: DRC and
+50 ohm. In the `.ci/run` of commit e9efa68 that configuration ended in SIGNOFF PASS: DRC and
 LVS passed, and the bank's spacing error was 0.001 to 0.388 ps at the four corners (limit
-3 ps). A planted fault, the clock wire from buffer 5
-to master 5 left off (`tests/faults/bank_clock_open.patch`), fails LVS. In
-`signoff/sawrex.toml` the block has its layout key, so every bench that uses the bank
-simulates its extraction. The layout failures met on the way are in
+3 ps). A planted fault, the clock wire from buffer 5 to master 5 left off
+(`tests/faults/bank_clock_open.patch`), fails LVS. `make layout` ran to its end on a fresh
+clone of commit 2daaebd in 17 minutes, with the same verdict and a lane at tt of 0 errors in
+144 bits. In `signoff/sawrex.toml` the block has its layout key, so every bench that uses
+the bank simulates its extraction. The extraction leaves 200 nets that only capacitors
+reach, and each is the body of a poly resistor, not a floating well or ring
+(`doc/notes/layout-bank.rst`). The layout failures met on the way are in
 `doc/notes/layout-master.rst` and `doc/notes/layout-bank.rst`.
 
 ## Logic
