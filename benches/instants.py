@@ -62,7 +62,6 @@ BANK_LOADS = ["bias", "samp_slave"]
 
 # Sampler k's slave output in rx_cml
 OUTPUTS = ["d0", "e0", "d1", "e1", "d2", "e2", "d3", "e3"]
-SOLVER = ".option klu rshunt=1e7 vntol=1e-5 abstol=1e-10"
 
 
 class InstantsError(ValueError):
@@ -306,7 +305,7 @@ XMR refd refd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=21.36u pd=
 XMO iref refd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=21.36u pd=20.76u
 
 * operating point and solver, as in the lane
-{SOLVER if klu else SOLVER.replace('klu ', '')}
+{spice.SOLVER if klu else spice.SOLVER.replace('klu ', '')}
 .nodeset {nodesets}
 
 * data at the pads, 800 mVppd from 50 ohm a side, centred on the pads' own level
@@ -352,7 +351,7 @@ XMO iref refd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=21.36u pd=
 Xbias iref vbh vgn vcm vcc 0 bias
 
 * operating point and solver
-{SOLVER if klu else SOLVER.replace('klu ', '')}
+{spice.SOLVER if klu else spice.SOLVER.replace('klu ', '')}
 .nodeset v(vbh)={levels['vbh']:.4f} v(vgn)={levels['vgn']:.4f}
 
 * data at the bank inputs, at ctle2's output level, 250 mVppd from 50 ohm a side

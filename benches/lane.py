@@ -225,7 +225,7 @@ XMO iref refd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=21.36u pd=
 * 10 Mohm shunt on every node, which draws about 0.2 uA a node. KLU takes 40% less CPU
 * than the default solver for the same figures. The looser vntol and abstol (10 uV,
 * 0.1 nA) cut the run time by a tenth.
-.option klu rshunt=1e7 vntol=1e-5 abstol=1e-10
+{spice.SOLVER}
 {nodesets(levels, 'xdut.')}
 
 * transmitter: zero differential at the operating point, pattern from one UI on

@@ -301,9 +301,9 @@ def deck_text(corner, start="balanced"):
 
 * solver, as in the lane
 * Under the default solver a sample on the extracted bank front took more than 30 CPU
-* minutes, and some found no operating point. KLU with a 10 Mohm shunt on every node and
-* the lane's 10 uV and 0.1 nA tolerances take about 4 CPU minutes.
-.option klu rshunt=1e7 vntol=1e-5 abstol=1e-10
+* minutes, and some found no operating point. Under KLU with the lane's shunt and
+* tolerances a sample takes 5 to 6 CPU minutes.
+{spice.SOLVER}
 
 * supplies and reference
 Vcc vcc 0 {corner.vcc}

@@ -14,6 +14,11 @@ FATAL = re.compile(
 )
 
 
+# Solver of the decks that hold the whole front end and sampler bank (lane, instants,
+# offset): KLU, a 10 Mohm shunt on every node and 10 uV and 0.1 nA tolerances.
+SOLVER = ".option klu rshunt=1e7 vntol=1e-5 abstol=1e-10"
+
+
 class SimulationError(RuntimeError):
     pass
 

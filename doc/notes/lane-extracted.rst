@@ -252,10 +252,10 @@ The extracted netlist also holds 200 nets that only capacitors reach (the bodies
 poly resistors, described in ``layout-bank.rst``). The lane and instants decks already
 carry a shunt on every node; in the offset deck a 1 Gohm shunt (``.option rshunt=1e9``) was
 tried on two samples, and the operating point with the balanced clock start still failed,
-so it was not kept. What makes that operating point fail is not isolated. Until the bench
-runs on the extracted bank, rows offset_trimmed, vce_offset and lv_offset stand in
-``signoff/pending``, and the bench's time-out is 15 minutes a sample, to bound what ten
-failing samples cost CI.
+so it was not kept. What made that operating point fail was not isolated. Until the bench
+ran on the extracted bank (below), rows offset_trimmed, vce_offset and lv_offset stood in
+``signoff/pending``, and the bench's time-out was set to 15 minutes a sample, to bound what
+ten failing samples cost CI.
 
 Operating point on the merged extraction
 ----------------------------------------
