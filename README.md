@@ -176,6 +176,11 @@ specification part of `signoff/sawrex.toml` took 1988 s and the three planted fa
 all three caught. The longest benches were the slice instants (3156 CPU s over the four
 corners), the lane (3200 CPU s) and the ten offset samples (3449 CPU s).
 
+`.ci/run` of commit fc93494, whose decks are the same text as those of e9efa68, took 59
+minutes 25 seconds on a clean clone with nothing else running: the specification 1835 s and
+the faults 1466 s, all three caught, with the same row figures. Its lane deck took 714 CPU s
+at ss and 447 at ff.
+
 ### Deviations from the plan
 
 - The drawn block holds, besides npn13G2, rsil and sg13_lv devices, the sg13_hv cascodes and
