@@ -4,14 +4,17 @@ module cdr_filter (
     input  logic               reset_n,
     input  logic               enable,
     input  logic               clear_frequency,
+    input  logic               restart,
     input  logic [31:0]        calls,
+    input  logic               predicted,
     input  logic [3:0]         kp_shift,
     input  logic [3:0]         ki_shift,
     input  logic               load,
     input  logic [7:0]         load_code,
     output logic [7:0]         code,
     output logic signed [19:0] frequency,
-    output logic               locked
+    output logic               locked,
+    output logic               no_signal
 );
 
     localparam int FRACTION = 16;
@@ -20,6 +23,10 @@ module cdr_filter (
     // While it still slips cycles in pull-in, two windows in a row can fall within 256.
     localparam int LOCK_LIMIT = 96;
     localparam logic [1:0] QUIET_BEFORE_LOCK = 2'd3;
+    // Noise balances the calls as well as a locked loop does, so a quiet window must also
+    // carry the pattern in most of its words. A window with fewer than 8 is silent.
+    localparam logic [6:0] LOCK_WORDS = 7'd48;
+    localparam logic [6:0] SIGNAL_WORDS = 7'd8;
 
     logic signed [7:0]  balance;
     logic [23:0]        phase;
@@ -31,6 +38,8 @@ module cdr_filter (
     logic [5:0]         window_count;
     logic signed [12:0] window_sum;
     logic signed [12:0] window_total;
+    logic [6:0]         window_words;
+    logic [6:0]         words_total;
     logic [1:0]         quiet_windows;
     logic               quiet;
 
@@ -80,32 +89,44 @@ module cdr_filter (
 
     assign code = phase[23:16];
 
-    // Detect lock: four windows of 64 cycles in a row whose call balance stays small
+    // Detect lock: four windows of 64 cycles in a row whose call balance stays small and
+    // whose words carry the pattern
     assign window_total = window_sum + 13'(balance);
-    assign quiet = (window_total <= LOCK_LIMIT) && (window_total >= -LOCK_LIMIT);
+    assign words_total = window_words + {6'd0, predicted};
+    assign quiet = (window_total <= LOCK_LIMIT) && (window_total >= -LOCK_LIMIT)
+                   && (words_total >= LOCK_WORDS);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             window_count  <= '0;
             window_sum    <= '0;
+            window_words  <= '0;
             quiet_windows <= '0;
             locked        <= 1'b0;
-        end else if (!enable) begin
+            no_signal     <= 1'b0;
+        end else if (!enable || restart) begin
             window_count  <= '0;
             window_sum    <= '0;
+            window_words  <= '0;
             quiet_windows <= '0;
             locked        <= 1'b0;
+            // Hold the verdict of the last window through FAIL until the next start
+            if (restart)
+                no_signal <= 1'b0;
         end else begin
             window_count <= window_count + 6'd1;
             if (window_count == 6'd63) begin
-                window_sum <= '0;
+                window_sum   <= '0;
+                window_words <= '0;
                 if (!quiet)
                     quiet_windows <= '0;
                 else if (quiet_windows != QUIET_BEFORE_LOCK)
                     quiet_windows <= quiet_windows + 2'd1;
-                locked <= quiet && (quiet_windows == QUIET_BEFORE_LOCK);
+                locked    <= quiet && (quiet_windows == QUIET_BEFORE_LOCK);
+                no_signal <= words_total < SIGNAL_WORDS;
             end else begin
-                window_sum <= window_total;
+                window_sum   <= window_total;
+                window_words <= words_total;
             end
         end
     end

@@ -99,10 +99,12 @@ module offset_cal (
                     step <= HIGH_END;
                 end
 
-                // Search only when every sampler reads zeros at -16 and ones at +15
+                // Search only when every sampler reads zeros at -16 and ones at +15.
+                // A pass clears the refusal of an earlier, disturbed check.
                 HIGH_END: if (cycle == LAST_CYCLE) begin
                     if (&(low_zeros & high_ones(total))) begin
                         step      <= SEARCH;
+                        refused   <= 1'b0;
                         bit_index <= 3'd4;
                         code      <= '0;
                         for (int k = 0; k < 4; k++) probe[k] <= 5'b10000;

@@ -9,19 +9,24 @@ module prbs (
     input  logic [127:0] data_word,
     output logic [127:0] pattern,
     output logic         locked,
+    output logic         long_run,
+    output logic         predicted,
     output logic [31:0]  errors,
     output logic [31:0]  bits
 );
 
     localparam logic [2:0] LOCK_WORDS = 3'd4;
     localparam logic [7:0] UNLOCK_ERRORS = 8'd16;
+    localparam logic [7:0] FEW_ERRORS = 8'd16;
+    localparam logic [7:0] FEW_TRANSITIONS = 8'd16;
 
     logic [30:0]  pattern_history;
     logic [127:0] checked;
     logic [30:0]  history;
     logic [127:0] mismatch;
     logic [7:0]   word_errors;
-    logic         long_run;
+    logic [7:0]   other_errors;
+    logic [7:0]   transitions;
     logic [2:0]   clean_words;
     logic         clean;
     logic [7:0]   counted_errors;
@@ -93,6 +98,20 @@ module prbs (
         if (!reset_n) history <= '0;
         else          history <= checked[127:97];
     end
+
+    // Judge whether the word carries PRBS7 or PRBS31, whichever the checker is set for.
+    // A word follows a pattern when at most 16 of its predictions fail, or at most 16 hold
+    // (the pattern inverted). It must also hold 16 transitions, because a stuck line, or a
+    // dead one whose samplers read mostly one level, follows both recurrences. Random bits
+    // pass with a chance of about 1e-18 a word.
+    assign other_errors = ones(mispredicted({checked, history}, !select31));
+    assign transitions = ones(checked ^ {checked[126:0], history[30]});
+    assign predicted = (transitions >= FEW_TRANSITIONS)
+                       && (follows(word_errors) || follows(other_errors));
+
+    function automatic logic follows(input logic [7:0] count);
+        return (count <= FEW_ERRORS) || (count >= 8'd128 - FEW_ERRORS);
+    endfunction
 
     // Lock after four clean words; lose it on a long run or a burst of errors
     assign clean = !long_run && (word_errors == 8'd0);

@@ -12,7 +12,9 @@ module regs (
     input  logic [2:0]         state,
     input  logic [2:0]         status,
     input  logic               cdr_locked,
+    input  logic               no_signal,
     input  logic               prbs_locked,
+    input  logic               lock_lost,
     input  logic [3:0]         range_flags,
     input  logic               refused,
     input  logic [7:0]         code,
@@ -151,8 +153,8 @@ module regs (
         end
     end
 
-    assign status_word = {2'b00, sticky_error, refused, range_flags, prbs_locked, cdr_locked,
-                          status, state};
+    assign status_word = {lock_lost, no_signal, sticky_error, refused, range_flags, prbs_locked,
+                          cdr_locked, status, state};
 
     // Register the read data one cycle after the address
     always_ff @(posedge clk or negedge reset_n) begin

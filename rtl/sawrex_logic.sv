@@ -44,7 +44,8 @@ module sawrex_logic (
     logic [3:0][4:0]    trial, calibrated_trims;
     logic [3:0]         range_flags;
     logic signed [19:0] frequency;
-    logic               cdr_locked, prbs_locked;
+    logic               cdr_locked, no_signal, restart_lock, lock_lost;
+    logic               prbs_locked, long_run, predicted;
     logic [127:0]       pattern;
     logic [31:0]        errors, bits;
 
@@ -80,14 +81,17 @@ module sawrex_logic (
         .reset_n         (reset125_n),
         .enable          (track),
         .clear_frequency (clear_frequency),
+        .restart         (restart_lock),
         .calls           (vote_word),
+        .predicted       (predicted),
         .kp_shift        (kp_shift),
         .ki_shift        (ki_shift),
         .load            (load_code),
         .load_code       (new_code),
         .code            (ROT),
         .frequency       (frequency),
-        .locked          (cdr_locked)
+        .locked          (cdr_locked),
+        .no_signal       (no_signal)
     );
 
     offset_cal calibration (
@@ -113,6 +117,8 @@ module sawrex_logic (
         .data_word (data_word),
         .pattern   (pattern),
         .locked    (prbs_locked),
+        .long_run  (long_run),
+        .predicted (predicted),
         .errors    (errors),
         .bits      (bits)
     );
@@ -129,10 +135,14 @@ module sawrex_logic (
         .check_words     (check_words),
         .calibrated      (calibrated),
         .cdr_locked      (cdr_locked),
+        .no_signal       (no_signal),
         .prbs_locked     (prbs_locked),
+        .long_run        (long_run),
         .error_free      (errors == 32'd0),
         .state           (STATE),
         .status          (STATUS),
+        .lock_lost       (lock_lost),
+        .restart_lock    (restart_lock),
         .mute            (MUTE),
         .calibrate       (calibrate),
         .load_trims      (load_trims),
@@ -153,7 +163,9 @@ module sawrex_logic (
         .state            (STATE),
         .status           (STATUS),
         .cdr_locked       (cdr_locked),
+        .no_signal        (no_signal),
         .prbs_locked      (prbs_locked),
+        .lock_lost        (lock_lost),
         .range_flags      (range_flags),
         .refused          (refused),
         .code             (ROT),

@@ -11,10 +11,14 @@ module sequencer (
     input  logic [15:0] check_words,
     input  logic        calibrated,
     input  logic        cdr_locked,
+    input  logic        no_signal,
     input  logic        prbs_locked,
+    input  logic        long_run,
     input  logic        error_free,
     output logic [2:0]  state,
     output logic [2:0]  status,
+    output logic        lock_lost,
+    output logic        restart_lock,
     output logic        mute,
     output logic        calibrate,
     output logic        load_trims,
@@ -36,11 +40,14 @@ module sequencer (
     localparam logic [2:0] CALIBRATE_TIMEOUT = 3'd2;
     localparam logic [2:0] ACQUIRE_TIMEOUT = 3'd3;
     localparam logic [2:0] CHECK_TIMEOUT = 3'd4;
+    localparam logic [2:0] NO_SIGNAL = 3'd5;
+    localparam logic [2:0] LOST_LOCK = 3'd6;
 
     logic [15:0] elapsed;
     logic [15:0] window;
     logic        counting;
     logic        timed_out;
+    logic        lock_gone;
 
     always_comb begin
         case (state)
@@ -62,20 +69,27 @@ module sequencer (
     assign clear_frequency = load_trims;
     assign clear_counters = !start && (state == CHECK) && !timed_out && !counting && prbs_locked;
 
+    // Restart the lock judgement on START and when READY is lost, so that ACQUIRE does not
+    // take the filter's old lock
+    assign lock_gone = (state == READY) && (!prbs_locked || long_run);
+    assign restart_lock = start || lock_gone;
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            state    <= RESET;
-            status   <= RUNNING;
-            elapsed  <= '0;
-            window   <= '0;
-            counting <= 1'b0;
+            state     <= RESET;
+            status    <= RUNNING;
+            lock_lost <= 1'b0;
+            elapsed   <= '0;
+            window    <= '0;
+            counting  <= 1'b0;
         end else begin
             elapsed <= (elapsed == 16'hffff) ? elapsed : elapsed + 16'd1;
 
             if (start) begin
-                state   <= RESET;
-                status  <= RUNNING;
-                elapsed <= '0;
+                state     <= RESET;
+                status    <= RUNNING;
+                lock_lost <= 1'b0;
+                elapsed   <= '0;
             end else begin
                 case (state)
                     // Hold MUTE while the front end settles. The step always ends on its time-out.
@@ -105,7 +119,7 @@ module sequencer (
                             elapsed  <= '0;
                         end else if (timed_out) begin
                             state  <= FAIL;
-                            status <= ACQUIRE_TIMEOUT;
+                            status <= no_signal ? NO_SIGNAL : ACQUIRE_TIMEOUT;
                         end
                     end
 
@@ -127,6 +141,17 @@ module sequencer (
                             status <= DONE;
                         end else begin
                             window <= window + 16'd1;
+                        end
+                    end
+
+                    // Acquire again when the checker loses lock or sees a run too long for
+                    // the pattern
+                    READY: begin
+                        if (lock_gone) begin
+                            state     <= ACQUIRE;
+                            status    <= LOST_LOCK;
+                            lock_lost <= 1'b1;
+                            elapsed   <= '0;
                         end
                     end
 

@@ -97,6 +97,8 @@ def tracked(trace, found, key):
         problems.append(f"phase error reached {worst:.3f} UI in READY")
     if not np.all(judge.column(trace, "prbs_locked")[ready]):
         problems.append("the checker lost lock in READY")
+    if np.any(judge.column(trace, "status") == judge.STATUS_CODES["LOST_LOCK"]):
+        problems.append("the sequencer reported lost lock")
     return problems
 
 
@@ -192,9 +194,24 @@ def never_error_free(scenario, result, found):
     if len(lengths) != 1 or abs(lengths[0] - time_out) > 4:
         problems.append(f"check lasted {lengths} cycles, time-out {time_out}")
     if np.any(judge.column(trace, "prbs_locked")):
-        problems.append("the checker locked on a stuck stream")
+        problems.append("the checker locked on a stream that is not its pattern")
     if final["bits"] == 0 or final["errors"] != final["bits"]:
         problems.append(f"{final['errors']} errors in {final['bits']} bits; every bit counts")
+    return problems
+
+
+def no_signal(scenario, result, found):
+    trace = result["trace"]
+    problems = ended(result, "FAIL", "NO_SIGNAL")
+    states = judge.column(trace, "state")
+    lengths = judge.step_lengths(states, "ACQUIRE")
+    time_out = 2 * dict((name, value) for _, name, value in scenario["writes"])["ACQUIRE_TIME"]
+    if len(lengths) != 1 or abs(lengths[0] - time_out) > 4:
+        problems.append(f"acquisition lasted {lengths} cycles, time-out {time_out}")
+    if np.any(judge.column(trace, "cdr_locked")):
+        problems.append("the filter reported lock on a line without signal")
+    if np.any(np.isin(states, [judge.STATE_CODES["CHECK"], judge.STATE_CODES["READY"]])):
+        problems.append("the sequencer went on to check a line without signal")
     return problems
 
 
@@ -237,12 +254,18 @@ def loop_cases(link_file):
         ("calibration_at_0p6_of_range", noisy_offsets,
          {"seed": 16, "offsets_v": [0.0144, -0.0135, 0.0144, -0.0135], "cycles": 5000,
           "stop_after": 200, **stop}),
-        ("stuck_at_zero", never_error_free,
+        ("stuck_at_zero", no_signal,
          {"seed": 17, "pattern": "zeros", "cycles": 4000, "stop_after": 20,
-          "writes": [[0, "CHECK_TIME", 400]], **stop}),
-        ("stuck_at_one", never_error_free,
+          "writes": [[0, "ACQUIRE_TIME", 800]], **stop}),
+        ("stuck_at_one", no_signal,
          {"seed": 18, "pattern": "ones", "cycles": 4000, "stop_after": 20,
-          "writes": [[0, "CHECK_TIME", 400]], **stop}),
+          "writes": [[0, "ACQUIRE_TIME", 800]], **stop}),
+        ("idle_line", no_signal,
+         {"seed": 21, "pattern": "idle", "offsets_v": offsets, "cycles": 4000,
+          "stop_after": 20, "writes": [[0, "ACQUIRE_TIME", 1200]], **stop}),
+        ("prbs31_against_prbs7_checker", never_error_free,
+         {"seed": 22, "pattern": "prbs31", "offsets_v": offsets, "cycles": 6000,
+          "stop_after": 20, "writes": [[0, "CHECK_TIME", 400]], **stop}),
         ("prbs31", prbs31,
          {"seed": 19, "pattern": "prbs31", "offsets_v": offsets, "cycles": 5000,
           "stop_after": 1500, "writes": [[0, "CONTROL", PRBS31]], **stop}),

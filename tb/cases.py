@@ -8,6 +8,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+from model.link import NOISE_AT_PADS, TYPICAL_NOISE_GAIN
 from model.loop import reset_and_clock
 from tb.registers import (CLEAR_ERROR, HOLD, LOOPBACK, PRBS31, REGISTERS, START, STATES,
                           STATUS_CODES, RegisterError, RegisterPort, decode_status, decode_trim)
@@ -265,6 +266,33 @@ async def calibration_on_active_line_fails(dut):
     assert status["range_flags"] == 0
 
 
+@cocotb.test()
+async def calibration_after_a_disturbed_check(dut):
+    """The line goes quiet after a refused end-code check: the retry calibrates, not refused."""
+    offsets = [7.0, -10.2, 0.4, 13.9]
+    expected = [-5, 6, -1, -10]
+    lane = SyntheticLane(dut, offsets_mv=offsets, line="random", active_under_mute=True)
+    port = await start(dut, lane, writes=FAST)
+    await wait_state(dut, {"CALIBRATE"}, 200)
+    for cycle in range(200):
+        await FallingEdge(dut.CLK125)
+        if int(dut.calibration.refused.value):
+            break
+    assert int(dut.calibration.refused.value), "the check on an active line was not refused"
+    lane.active_under_mute = False
+    log(f"end-code check refused after {cycle} cycles of calibration; the line goes quiet")
+
+    cycles = await wait_state(dut, {"ACQUIRE", "FAIL"}, 2000)
+    status = decode_status(await port.read("STATUS"))
+    trims = [decode_trim(await port.read(f"TRIM{k}")) for k in range(4)]
+    log(f"calibration ended {status['state']} {status['status']} after {cycles} more cycles, "
+        f"refused {status['refused']}, trims {trims}")
+    assert status["state"] == "ACQUIRE", f"state {status['state']} {status['status']}"
+    assert trims == expected, f"trims {trims}, expected {expected}"
+    assert not status["refused"], "STATUS still says refused after a calibration that passed"
+    assert status["range_flags"] == 0
+
+
 # CDR filter
 
 def signed16(word):
@@ -421,16 +449,6 @@ async def never_error_free(dut, line, control=0):
 
 
 @cocotb.test()
-async def stuck_at_zero_never_error_free(dut):
-    await never_error_free(dut, "zeros")
-
-
-@cocotb.test()
-async def stuck_at_one_never_error_free(dut):
-    await never_error_free(dut, "ones")
-
-
-@cocotb.test()
 async def prbs31_against_prbs7_checker_fails(dut):
     await never_error_free(dut, "prbs31", control=0)
 
@@ -460,6 +478,149 @@ async def prbs7_generator_loops_back(dut):
 async def prbs31_generator_loops_back(dut):
     """The checker locks error-free on the PRBS31 generator, whatever DATA holds."""
     await loopback(dut, LOOPBACK | PRBS31)
+
+
+# no signal and lost lock
+
+# noise of the model at a data sampler: 1 mV rms at the pads through the typical front end
+SAMPLER_NOISE_MV = NOISE_AT_PADS * TYPICAL_NOISE_GAIN * 1e3
+
+
+async def watch_acquire(dut, limit):
+    """Cycles spent in ACQUIRE from now on, and whether the filter reported lock meanwhile."""
+    locked = False
+    for cycle in range(limit):
+        await FallingEdge(dut.CLK125)
+        locked |= bool(int(dut.filter.locked.value))
+        if state_name(dut) != "ACQUIRE":
+            return cycle, locked
+    return None, locked
+
+
+async def no_signal(dut, lane, time_out):
+    port = await start(dut, lane, writes=FAST + [("ACQUIRE_TIME", time_out)])
+    await wait_state(dut, {"ACQUIRE", "FAIL"}, 2000)
+    assert state_name(dut) == "ACQUIRE", f"state {state_name(dut)} {status_name(dut)}"
+    length, locked = await watch_acquire(dut, 4 * time_out)
+    status = decode_status(await port.read("STATUS"))
+    log(f"{lane.line} line: acquire lasted {length} cycles, time-out {time_out}, ended "
+        f"{status['state']} {status['status']}, filter locked {locked}, "
+        f"no-signal bit {status['no_signal']}")
+    assert (status["state"], status["status"]) == ("FAIL", "NO_SIGNAL")
+    assert length is not None and time_out - 2 <= length <= time_out + 2
+    assert not locked, "the filter reported lock on a line without signal"
+    assert status["no_signal"] and not status["cdr_locked"] and not status["lock_lost"]
+
+
+@cocotb.test()
+async def idle_line_reports_no_signal(dut):
+    """An idle line with the model's noise at the samplers and random calls: no signal."""
+    lane = SyntheticLane(dut, offsets_mv=[7.0, -10.2, 0.4, 13.9], line="idle", votes="random",
+                         noise_mv=SAMPLER_NOISE_MV, seed=21)
+    log(f"idle line, {SAMPLER_NOISE_MV:.3f} mV rms at each sampler, seed 21")
+    await no_signal(dut, lane, time_out=2000)
+
+
+@cocotb.test()
+async def stuck_at_zero_reports_no_signal(dut):
+    """Balanced calls on a line stuck at zero: no signal, never CHECK."""
+    await no_signal(dut, SyntheticLane(dut, line="zeros", votes="balanced"), time_out=600)
+
+
+@cocotb.test()
+async def stuck_at_one_reports_no_signal(dut):
+    await no_signal(dut, SyntheticLane(dut, line="ones", votes="balanced"), time_out=600)
+
+
+async def ready_then(dut, lane, writes=(), control=0):
+    port = await start(dut, lane, writes=FAST + list(writes), control=control)
+    await wait_state(dut, {"READY", "FAIL"}, 3000)
+    assert (state_name(dut), status_name(dut)) == ("READY", "DONE"), \
+        f"state {state_name(dut)} {status_name(dut)} before the fault"
+    return port
+
+
+@cocotb.test()
+async def ready_lost_when_the_line_sticks(dut):
+    """A PRBS7 lane sticks at zero after READY: lost lock, ACQUIRE, then no signal."""
+    lane = SyntheticLane(dut, line="prbs7", votes="balanced")
+    port = await ready_then(dut, lane, writes=[("ACQUIRE_TIME", 800)])
+    lane.set_line("zeros")
+    length = await step_length(dut, "READY", 20)
+    status = decode_status(await port.read("STATUS"))
+    log(f"stuck at zero: READY left after {length} cycles for {status['state']} {status['status']}")
+    assert length is not None and length <= 4, "READY not left on a stuck line"
+    assert (status["state"], status["status"]) == ("ACQUIRE", "LOST_LOCK")
+    assert status["lock_lost"] and not status["prbs_locked"]
+
+    length, locked = await watch_acquire(dut, 2000)
+    status = decode_status(await port.read("STATUS"))
+    errors, bits = await counters(port)
+    log(f"acquire lasted {length} cycles, ended {status['state']} {status['status']}, "
+        f"lock-lost bit {status['lock_lost']}")
+    assert (status["state"], status["status"]) == ("FAIL", "NO_SIGNAL")
+    assert not locked and status["lock_lost"]
+    assert errors >= 128, "the stuck word did not count as errors"
+
+
+@cocotb.test()
+async def ready_regained_after_a_long_run_in_prbs31(dut):
+    """64 zeros in a PRBS31 stream, longer than its 30: lost lock, then READY again."""
+    lane = SyntheticLane(dut, line="prbs31", votes="balanced")
+    port = await ready_then(dut, lane, control=PRBS31)
+    lane.zero_frames = 1
+    length = await step_length(dut, "READY", 20)
+    log(f"64 zeros: READY left after {length} cycles for {state_name(dut)} {status_name(dut)}")
+    assert length is not None and length <= 4, "READY not left on a run of 64 zeros"
+    assert (state_name(dut), status_name(dut)) == ("ACQUIRE", "LOST_LOCK")
+
+    cycles = await wait_state(dut, {"READY", "FAIL"}, 3000)
+    status = decode_status(await port.read("STATUS"))
+    log(f"{status['state']} {status['status']} after {cycles} cycles, lock-lost bit "
+        f"{status['lock_lost']}")
+    assert (status["state"], status["status"]) == ("READY", "DONE")
+    assert status["lock_lost"], "the lost lock was forgotten"
+    await port.write("CONTROL", PRBS31 | START)
+    assert not decode_status(await port.read("STATUS"))["lock_lost"], "START kept the lost lock"
+
+
+@cocotb.test()
+async def prbs7_runs_within_its_limit_keep_ready(dut):
+    """PRBS7's own runs of seven ones and six zeros, 2000 cycles of READY: lock kept."""
+    lane = SyntheticLane(dut, line="prbs7", votes="balanced")
+    port = await ready_then(dut, lane)
+    length = await step_length(dut, "READY", 2000)
+    status = decode_status(await port.read("STATUS"))
+    log(f"READY held {length} cycles, lock-lost bit {status['lock_lost']}")
+    assert length is None and not status["lock_lost"]
+
+
+@cocotb.test()
+async def new_status_bits_are_read_only(dut):
+    """Writes to STATUS with the no-signal and lock-lost bits are refused and change nothing."""
+    lane = SyntheticLane(dut, line="prbs7", votes="balanced")
+    port = await ready_then(dut, lane, writes=[("ACQUIRE_TIME", 4000)])
+    lane.set_line("zeros")
+    await wait_state(dut, {"ACQUIRE"}, 20)
+    for _ in range(2 * 64):
+        await FallingEdge(dut.CLK125)
+    fields = ("state", "status", "no_signal", "lock_lost", "cdr_locked", "prbs_locked")
+    before = decode_status(await port.read("STATUS"))
+    assert before["no_signal"] and before["lock_lost"], f"STATUS {before}"
+
+    for word in (0x0000, 0x4000, 0x8000, 0xC000, 0x0028, 0x0030, 0xFFFF):
+        accepted = await port.write_raw(REGISTERS["STATUS"].address, word)
+        assert not accepted, f"the RTL accepted {word:#06x} at STATUS"
+    after = decode_status(await port.read("STATUS"))
+    log(f"STATUS before {before}, after seven refused writes {after}")
+    assert {key: after[key] for key in fields} == {key: before[key] for key in fields}
+    assert after["register_error"]
+
+    await port.write("CONTROL", CLEAR_ERROR)
+    cleared = decode_status(await port.read("STATUS"))
+    assert not cleared["register_error"] and cleared["lock_lost"] and cleared["no_signal"]
+    await port.write("CONTROL", START)
+    assert not decode_status(await port.read("STATUS"))["lock_lost"], "START kept the lost lock"
 
 
 # time-outs and restart
@@ -495,7 +656,7 @@ async def acquire_times_out(dut):
 @cocotb.test()
 async def start_restarts_after_failure(dut):
     """A failed check is restarted by START once the line carries the pattern."""
-    lane = SyntheticLane(dut, line="zeros", votes="balanced")
+    lane = SyntheticLane(dut, line="prbs31", votes="balanced")
     port = await start(dut, lane, writes=FAST + [("CHECK_TIME", 150)])
     await wait_state(dut, {"FAIL", "READY"}, 3000)
     assert (state_name(dut), status_name(dut)) == ("FAIL", "CHECK_TIMEOUT")

@@ -1,9 +1,10 @@
 # Measurements on loop traces
 import numpy as np
 
-from tb.registers import STATES
+from tb.registers import STATES, STATUS_CODES as STATUS_NAMES
 
 STATE_CODES = {name: code for code, name in STATES.items()}
+STATUS_CODES = {name: code for code, name in STATUS_NAMES.items()}
 TRIM_STEP_V = 1.5e-3
 CODES_A_UI = 64
 UI_A_CYCLE = 128

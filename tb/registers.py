@@ -46,7 +46,7 @@ CLEAR_ERROR = 1 << 6
 
 STATES = {0: "RESET", 1: "CALIBRATE", 2: "ACQUIRE", 3: "CHECK", 4: "READY", 5: "FAIL"}
 STATUS_CODES = {0: "RUNNING", 1: "DONE", 2: "CALIBRATE_TIMEOUT", 3: "ACQUIRE_TIMEOUT",
-                4: "CHECK_TIMEOUT"}
+                4: "CHECK_TIMEOUT", 5: "NO_SIGNAL", 6: "LOST_LOCK"}
 
 
 def encode(name, value):
@@ -87,6 +87,8 @@ def decode_status(word):
         "range_flags": (word >> 8) & 0xF,
         "refused": bool(word & (1 << 12)),
         "register_error": bool(word & (1 << 13)),
+        "no_signal": bool(word & (1 << 14)),
+        "lock_lost": bool(word & (1 << 15)),
     }
 
 

@@ -14,8 +14,9 @@ class SyntheticLane:
 
     With MUTE asserted, data sampler k reads one where offset + trim x 1.5 mV is above zero
     (plus Gaussian noise when noise_mv is set); an active line keeps sending the pattern.
-    With MUTE released it sends the line pattern. votes is up, down, balanced, or a list of
-    up-call counts (0 to 16) that the frames take in turn.
+    With MUTE released it sends the line pattern, and an idle line leaves the samplers as
+    they are under MUTE. votes is up, down, balanced, random, or a list of up-call counts
+    (0 to 16) that the frames take in turn. zero_frames forces that many frames to zero.
     """
 
     def __init__(self, dut, offsets_mv=(0.0, 0.0, 0.0, 0.0), line="prbs7", votes="balanced",
@@ -28,6 +29,7 @@ class SyntheticLane:
         self.noise_mv = noise_mv
         self.random = random.Random(seed)
         self.flip_next = 0
+        self.zero_frames = 0
         self.cycle = 0
         self.position = 0
         self.pattern = None
@@ -40,7 +42,7 @@ class SyntheticLane:
             self.pattern = [int(bit) for bit in prbs(7, 127 * 64)]
         elif line == "prbs31":
             self.pattern = [int(bit) for bit in prbs(31, 64 * 8192)]
-        elif line in ("zeros", "ones", "random"):
+        elif line in ("zeros", "ones", "random", "idle"):
             self.pattern = None
         else:
             raise ValueError(f"no line pattern {line!r}")
@@ -81,6 +83,8 @@ class SyntheticLane:
             return 0x0000
         if self.votes == "balanced":
             return 0x5555
+        if self.votes == "random":
+            return self.random.getrandbits(16)
         raise ValueError(f"no call pattern {self.votes!r}")
 
     async def run(self):
@@ -89,10 +93,13 @@ class SyntheticLane:
             await FallingEdge(dut.CLK250)
             trims = [decode_trim(getattr(dut, f"TRIM{k}").value.to_unsigned()) for k in range(4)]
             mute = int(dut.MUTE.value)
-            if mute and not self.active_under_mute:
+            if self.line == "idle" or (mute and not self.active_under_mute):
                 frame = self.muted_frame(trims)
             else:
                 frame = self.line_frame()
+            if self.zero_frames:
+                frame = 0
+                self.zero_frames -= 1
             frame ^= self.flip_next
             self.flip_next = 0
             dut.DATA.value = frame

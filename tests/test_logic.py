@@ -125,6 +125,54 @@ def test_stuck_stream_must_count_every_bit():
     assert bench.never_error_free(scenario, {"trace": trace, "final": final}, {})
 
 
+ACQUIRE = judge.STATE_CODES["ACQUIRE"]
+CHECK = judge.STATE_CODES["CHECK"]
+
+
+def dead_line(states, locked=None, status="NO_SIGNAL", time_out=300):
+    trace = {"state": np.array(states),
+             "cdr_locked": np.zeros(len(states), dtype=int) if locked is None else np.array(locked)}
+    return ({"writes": [[0, "ACQUIRE_TIME", time_out]]},
+            {"trace": trace, "final": {"state": "FAIL", "status": status}})
+
+
+def test_dead_line_must_end_without_signal():
+    states = [CALIBRATE] * 5 + [ACQUIRE] * 600 + [FAIL] * 3
+    assert bench.no_signal(*dead_line(states), {}) == []
+    problems = bench.no_signal(*dead_line(states, status="ACQUIRE_TIMEOUT"), {})
+    assert problems and "NO_SIGNAL" in problems[0]
+    locked = np.zeros(len(states), dtype=int)
+    locked[300] = 1
+    assert bench.no_signal(*dead_line(states, locked), {})
+    print("dead line: known answers held")
+
+
+@pytest.mark.parametrize("states", [
+    [ACQUIRE] * 300 + [FAIL],
+    [ACQUIRE] * 1200 + [FAIL],
+    [ACQUIRE] * 300 + [CHECK] * 300 + [FAIL],
+    [ACQUIRE] * 600 + [CHECK] + [FAIL],
+])
+def test_dead_line_must_time_out_in_acquire_alone(states):
+    assert bench.no_signal(*dead_line(states), {})
+
+
+def test_dead_line_refuses_a_garbled_trace():
+    scenario, result = dead_line([ACQUIRE] * 600 + [FAIL])
+    del result["trace"]["cdr_locked"]
+    with pytest.raises(judge.TraceError):
+        bench.no_signal(scenario, result, {})
+
+
+def test_lost_lock_fails_tracking():
+    ready = [READY] * 4
+    trace = {"state": np.array(ready), "phase_error_ui": np.zeros(4),
+             "prbs_locked": np.ones(4, dtype=int), "status": np.array([1, 1, 1, 1])}
+    assert bench.tracked(trace, {}, "phase") == []
+    trace["status"] = np.array([1, judge.STATUS_CODES["LOST_LOCK"], 1, 1])
+    assert bench.tracked(trace, {}, "phase") == ["the sequencer reported lost lock"]
+
+
 def test_mute_leak_of_the_40_ohm_switch():
     # (100 || 40) / (100 || 40 + 100) = 0.2222 of the line, against 0.5 unmuted
     assert bench.MUTE_LEAK == pytest.approx(0.4444, abs=1e-4)
@@ -154,6 +202,19 @@ def test_status_fields():
     assert (status["state"], status["status"]) == ("READY", "DONE")
     assert status["cdr_locked"] and status["prbs_locked"] and status["register_error"]
     assert status["range_flags"] == 0b1010 and not status["refused"]
+    assert not status["no_signal"] and not status["lock_lost"]
+
+
+@pytest.mark.parametrize("word, code, no_signal, lock_lost", [
+    (5 | (5 << 3) | (1 << 14), "NO_SIGNAL", True, False),
+    (2 | (6 << 3) | (1 << 15), "LOST_LOCK", False, True),
+    (5 | (3 << 3) | (3 << 14), "ACQUIRE_TIMEOUT", True, True),
+])
+def test_status_codes_and_signal_bits(word, code, no_signal, lock_lost):
+    status = decode_status(word)
+    assert status["status"] == code
+    assert (status["no_signal"], status["lock_lost"]) == (no_signal, lock_lost)
+    assert not status["register_error"] and not status["refused"]
 
 
 # loop scenarios

@@ -265,8 +265,8 @@ Yosys with `read_slang` (`make lint`).
 | TRIM0 to TRIM3 | out | 5 each | data sampler trims, two's complement, a positive code gives more ones |
 | BOOST | out | 3 | CTLE boost code |
 | MUTE | out | 1 | shorts ctle1's inputs during reset and calibration |
-| STATE | out | 3 | 0 reset, 1 calibrate, 2 acquire, 3 check, 4 ready, 5 fail |
-| STATUS | out | 3 | 0 running, 1 done, 2 calibration time-out, 3 acquire time-out, 4 check time-out |
+| STATE | out | 3 | 0 reset, 1 calibrate, 2 acquire, 3 check, 4 ready, 5 fail; ready returns to acquire when lock is lost |
+| STATUS | out | 3 | 0 running, 1 done, 2 calibration time-out, 3 acquire time-out, 4 check time-out, 5 no signal (acquire timed out on a line without the pattern), 6 lost lock (ready left, acquiring again) |
 
 | address | register | bits |
 |---|---|---|
@@ -275,7 +275,7 @@ Yosys with `read_slang` (`make lint`).
 | 0x02 to 0x05 | TRIM0 to TRIM3 | 4:0; calibration writes over them |
 | 0x06 | GAINS | 3:0 Kp shift (reset 6), 7:4 Ki shift (reset 13) |
 | 0x07 | ROTATOR | 7:0; a write loads the code |
-| 0x08 | STATUS | 2:0 state, 5:3 status, 6 CDR locked, 7 PRBS locked, 11:8 trim range flags, 12 calibration refused, 13 sticky error (read only) |
+| 0x08 | STATUS | 2:0 state, 5:3 status, 6 CDR locked, 7 PRBS locked, 11:8 trim range flags, 12 calibration refused (cleared when a check passes), 13 sticky error, 14 no signal in the last 64-cycle window, held until START, 15 lock lost since START (read only) |
 | 0x09 | FREQUENCY | frequency register, bits 19:4 (read only) |
 | 0x0a, 0x0b | ERRORS | error count taken by CONTROL bit 4, low and high halves (read only) |
 | 0x0c, 0x0d | BITS | bits checked, taken with the errors (read only) |
