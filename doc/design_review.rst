@@ -83,7 +83,9 @@ Findings on the plan
      - An all-zero or all-one word, or a run longer than the pattern allows, is loss of lock.
      - The lane bench counts a stream that never aligns as all errors (tests of
        ``compare_bits`` with stuck and inverted streams). The logic bench's cases
-       ``stuck_at_zero_never_error_free`` and ``stuck_at_one_never_error_free``.
+       ``stuck_at_zero_reports_no_signal``, ``stuck_at_one_reports_no_signal`` and
+       ``ready_lost_when_the_line_sticks``, and its loop cases ``stuck_at_zero`` and
+       ``stuck_at_one``.
    * - R9
      - The CMOS first stage sampled a quarter of the way into the bit, about 60 ps of setup
        against up to 188 ps for a slow flip-flop, and no bench ran the CML to CMOS crossing.

@@ -78,5 +78,36 @@ The remaining overshoot, 30 to 50 mV on inverter outputs (ckb, mf, m2), comes wi
 data switching together, and every change that added enough capacitance to hold it stopped
 the divider at ss_cold. None of these changes is in the design. Row ``lv_demux`` stays unmet.
 
+Every node over the limit at ff
+-------------------------------
+
+The bench names only the worst pair of each deck. To see every pair, the ``bits.sp`` deck of
+``signoff sim signoff/sawrex.toml demux --corner ff`` (2026-12-21, schematic, the divider,
+two demuxes and the clock loads of the bench) was run again by hand with a loop after the
+probes that prints each of its 1411 sg13_lv terminal pairs above 1.32 V. The run gave
+1.425 V, as the bench does, and 434 pairs over the limit. The nodes below take part in
+them. A node listed with a negative level swings below ground.
+
+=====================  ==================================================  ===========
+block                  node                                                worst pair
+=====================  ==================================================  ===========
+``cmos_div8``          d1 (to -0.15 V, against ckn)                        1.425 V
+``cmos_div8``          tog (to -0.13 V), d2 (to -0.12 V and 1.373 V)       1.385 V
+``cmos_div8``          togn, togb (1.375 V)                                1.382 V
+``cmos_div8``          s1, m1, m2 and mf of its flip-flops                 1.371 V
+``cmos_div8``          b0, b1, b2, b1n (to -0.10 V), b2n, d0               1.367 V
+``cmos_demux8``        s1, m1 and m2 of every flip-flop                    1.391 V
+``cmos_demux8``        mf, sf, ckb, cks and clks                           1.356 V
+``cmos_demux8``        the word outputs (w00 to w17) against the next s1   1.362 V
+=====================  ==================================================  ===========
+
+A fix of d1 alone would leave the row near 1.39 V, on s1 and m1 of the flip-flops. This run
+does not isolate a cause. In ``cmos_dff`` the ckb edge lags ck by one inverter, and each
+transmission-gate PMOS is twice its NMOS, so the two clock kicks on s1, m1 and m2 do not
+cancel. The fix to try next is both clock phases generated once and matched in delay,
+transmission gates with equal devices, and a divider whose next-state nodes are always
+driven (the ripple counter of change 5), keeping the CMOS hold margin at ss_cold. The lane's
+``cmos_dff`` loads (row ``lv_lane``) are the same flip-flop.
+
 The VCE peak belongs to the input pair of the clock converter, whose inputs sit at clock level.
 At ss_cold it lies 1 mV under the 1.6 V that row ``vce_demux`` allows.
