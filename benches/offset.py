@@ -15,7 +15,7 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
 from benches import spice, stress  # noqa: E402
-from benches.corner import Corner, add_corner_arguments, includes  # noqa: E402
+from benches.corner import Corner, add_corner_arguments, bias_levels, includes, nodesets  # noqa: E402
 
 CLOCK_PERIOD = 250e-12
 PAIR_SPACING = 31.25e-12
@@ -23,8 +23,11 @@ CLOCK_DELAY = 100e-12
 CLOCK_EDGE = 25e-12
 CLOCK_SWING = 0.3
 FIRST_CROSSING = CLOCK_DELAY + CLOCK_EDGE / 2
-MAX_STEP = 2e-12
 TRANSIENT_STOP = 100e-9
+
+# The lane's 10 ps maximum step took 39% fewer iterations than 2 ps and moved no code and
+# no threshold by more than 0.005 mV.
+MAX_STEP = 10e-12
 
 # The boost capacitors are open at DC, so the offset does not depend on the code.
 BOOST = 4
@@ -38,18 +41,18 @@ DATA_SAMPLERS = (("d0", 0, False), ("d1", 2, False), ("d2", 0, True), ("d3", 2, 
 READ_DELAY = 150e-12
 
 # The trims settle this long before a decision counts, and each trial code is answered
-# from this many decisions of every data sampler.
+# from this many decisions of every data sampler. At 150 ps three of eight trimmed codes
+# moved by a step.
 TRIM_SETTLE = 250e-12
 TRIAL_DECISIONS = 1
 
 # Static controls from the logic change with this edge.
 CONTROL_EDGE = 100e-12
 
-# MUTE settling, the gain step at the pads and the ramp
-MUTE_SETTLE = 500e-12
-GAIN_STEP = 10e-3
-GAIN_STEP_HOLD = 250e-12
-GAIN_AVERAGE = 100e-12
+# The ramp at the pads
+# RAMP_SPAN a side covers about RAMP_RANGE either side at the sampler inputs, with the
+# front end's gain of 0.189 to 0.195 and the pads at 0.405 of the bench source.
+RAMP_SPAN = 78e-3
 RAMP_RANGE = 6e-3
 RAMP_RESOLUTION = 0.6e-3
 RAMP_LEAD = 200e-12
@@ -121,14 +124,6 @@ def signed_code(value):
 
 
 # Measurement
-
-def front_end_gain(pads_high, pads_low, sampler_high, sampler_low):
-    """Gain from the pads to the sampler inputs between two settled levels."""
-    step = pads_high - pads_low
-    if abs(step) < 1e-6:
-        raise BenchError(f"the gain step moved the pads by only {step * 1e3:.4f} mV")
-    return (sampler_high - sampler_low) / step
-
 
 def ramp_threshold(pads, decisions):
     """Pad voltage where a sampler's decisions turn from 0 to 1 along a rising ramp.
@@ -259,14 +254,12 @@ def parse_measures(lines, names):
 
 # The deck
 
-def clock_sources(corner, start):
+def clock_sources(corner):
     """Four 4 GHz pairs through 50 ohm, pair k lagging pair 0 by k x 31.25 ps.
 
-    With start "balanced" each pair sits at zero differential for the operating point and
-    reaches its levels 20 ps later. No master or slave then holds at the operating point,
-    where a holding latch is found at its metastable point and the transient takes several
-    times the iterations a step to leave it. With start "held" the pairs start at their
-    levels, and nodesets put the latches that hold into one state.
+    The pairs start at their levels, and nodesets put the latches that hold at the
+    operating point into one state. With the pairs at zero differential instead, the
+    operating point failed in 6 of 10 samples.
     """
     high = corner.vcc
     low = corner.vcc - CLOCK_SWING
@@ -275,24 +268,18 @@ def clock_sources(corner, start):
     for pair in range(4):
         delay = CLOCK_DELAY + pair * PAIR_SPACING
         shape = f"{delay:.5e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} {width:.5e} {CLOCK_PERIOD:.5e}"
-        if start == "balanced":
-            lines.append(f"Vck{pair}p cs{pair}p st{pair}p PULSE({low:.4f} {high:.4f} {shape})")
-            lines.append(f"Vck{pair}n cs{pair}n st{pair}n PULSE({high:.4f} {low:.4f} {shape})")
-            lines.append(f"Vst{pair}p st{pair}p 0 PWL(0 {CLOCK_SWING / 2:.4f} 20p 0)")
-            lines.append(f"Vst{pair}n st{pair}n 0 PWL(0 {-CLOCK_SWING / 2:.4f} 20p 0)")
-        else:
-            lines.append(f"Vck{pair}p cs{pair}p 0 PULSE({low:.4f} {high:.4f} {shape})")
-            lines.append(f"Vck{pair}n cs{pair}n 0 PULSE({high:.4f} {low:.4f} {shape})")
+        lines.append(f"Vck{pair}p cs{pair}p 0 PULSE({low:.4f} {high:.4f} {shape})")
+        lines.append(f"Vck{pair}n cs{pair}n 0 PULSE({high:.4f} {low:.4f} {shape})")
         lines.append(f"Rck{pair}p cs{pair}p ck{pair}p 50")
         lines.append(f"Rck{pair}n cs{pair}n ck{pair}n 50")
-    if start == "held":
-        # the p sides start low, so the slaves of S0 to S3 and the masters of S4 to S7 hold
-        nets = ["d0", "e0", "d1", "e1"] + [f"xbank.m{index}" for index in range(4, 8)]
-        lines.append(".nodeset " + " ".join(f"v({net}p)={high:.4f} v({net}n)={high - 0.25:.4f}" for net in nets))
+
+    # the p sides start low, so the slaves of S0 to S3 and the masters of S4 to S7 hold
+    nets = ["d0", "e0", "d1", "e1"] + [f"xbank.m{index}" for index in range(4, 8)]
+    lines.append(".nodeset " + " ".join(f"v({net}p)={high:.4f} v({net}n)={high - 0.25:.4f}" for net in nets))
     return "\n".join(lines)
 
 
-def deck_text(corner, start="balanced"):
+def deck_text(corner, levels):
     trims = "\n".join(f"Vt{sampler}{bit} t{sampler}{bit} 0 PWL(0 0 1 0)" for sampler in range(4) for bit in range(5))
     boost = "\n".join(f"Vb{bit} b{bit} 0 {corner.vdd if BOOST >> bit & 1 else 0}" for bit in range(3))
     trim_nets = " ".join(f"t{sampler}{bit}" for sampler in range(4) for bit in range(5))
@@ -301,13 +288,18 @@ def deck_text(corner, start="balanced"):
 
 * solver, as in the lane
 * Under the default solver a sample on the extracted bank front took more than 30 CPU
-* minutes, and some found no operating point. Under KLU with the lane's shunt and
-* tolerances a sample takes 5 to 6 CPU minutes.
+* minutes, and some found no operating point.
 {spice.SOLVER}
 
-* supplies and reference
+* bias lines and pads from a run of the bias block alone
+* Without them the operating point took 50 CPU s in place of 19 (seed 3).
+{nodesets(levels, '')}
+
+* supplies
 Vcc vcc 0 {corner.vcc}
 Vdd vdd 0 {corner.vdd}
+
+* chip reference
 Viref iref_supply 0 {corner.vcc}
 Iref iref_supply iref 100u
 
@@ -325,7 +317,7 @@ Vmute mute 0 PWL(0 {corner.vdd} 1 {corner.vdd})
 {trims}
 
 * clocks
-{clock_sources(corner, start)}
+{clock_sources(corner)}
 
 * front end and sampler bank
 Xbias iref vbh vgn vcm vcc 0 bias
@@ -450,14 +442,13 @@ class Bench:
     operating point of this circuit failed at some codes.
     """
 
-    def __init__(self, deck, fallback, folder, corner_vdd, netlist=None):
+    def __init__(self, deck, folder, corner_vdd, netlist=None):
         self.netlist = netlist or os.environ.get("OFFSET_NETLIST")
         if not self.netlist:
             raise BenchError("no cell netlist for the stress probes; give netlist or OFFSET_NETLIST")
         self.deck_text = open(deck).read()
         self.inputs = input_devices(self.deck_text, self.netlist)
         self.session = Session(deck, folder)
-        self.fallback = fallback
         self.folder = folder
         self.vdd = corner_vdd
         self.time = 0.0
@@ -518,27 +509,11 @@ class Bench:
         return values
 
     def start(self):
-        """Operating point with MUTE set and every trim at 0, from the fallback deck if need be.
-
-        The operating point of some mismatch samples fails with the balanced clock start;
-        the fallback deck holds the clocks at their levels instead. Both decks draw the
-        same sample, which the input pairs' areas confirm.
-        """
+        """Operating point with MUTE set and every trim at 0, and one clock period."""
+        log("input pair areas " + " ".join(f"{area:.4f}" for area in self.areas()))
         log("operating point with MUTE set and every trim at 0")
-        areas = self.areas()
-        try:
-            self.run_to(CLOCK_PERIOD)
-            return
-        except spice.SimulationError as error:
-            log(f"the operating point failed with the balanced clock start: {str(error)[-120:]}")
-        self.session.close()
-        self.session = Session(self.fallback, self.folder, "offset_session_held.log")
-        self.session.send(["let vce_peak_v = 0", "let lv_peak_v = 0"])
-        if self.areas() != areas:
-            raise BenchError("the fallback deck drew another mismatch sample")
-        log("operating point with the clocks held at their levels and nodesets on the holding latches")
-        self.time = 0.0
         self.run_to(CLOCK_PERIOD)
+        log(f"operating point and first clock period in {self.session.cpu_seconds():.1f} CPU s of ngspice")
 
     def trial(self, codes):
         """Apply the trial codes, let them settle and read every data sampler."""
@@ -556,9 +531,7 @@ class Bench:
     def pad_waveform(self, points):
         """Bench source following points (time, volts a side, opposite on the n side).
 
-        The source stays at 0 V until one edge before the first point. Later calls repeat the
-        earlier points, so the waveform must not restart at the present time, which would put
-        its time points out of order.
+        The source stays at 0 V until one edge before the first point.
         """
         points = list(points)
         if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
@@ -569,48 +542,24 @@ class Bench:
         self.session.send([f"alter @vtxp[pwl] = [ {positive} ]", f"alter @vtxn[pwl] = [ {negative} ]"])
 
     def ramp(self, codes):
-        """Release MUTE at the codes found, measure the gain with a step, then ramp the pads.
+        """Release MUTE at the codes found and ramp the pads across RAMP_SPAN a side.
 
-        The ramp spans plus and minus RAMP_RANGE at the sampler inputs, sized from the
-        gain of the step.
+        The pads move to the low end of the ramp as MUTE is released. The first decisions of
+        the ramp lie 4 mV or more below any threshold found, so they carry the settling.
         """
         self.set_trims(codes)
         self.session.send(self.control("vmute", 0.0))
-        log(f"MUTE released at {self.time * 1e9:.3f} ns with trims {' '.join(f'{code:+d}' for code in codes)}")
-        self.run_to(self.time + MUTE_SETTLE)
-
-        # Step the pads up and down
-        high_end = self.time + PAD_EDGE + GAIN_STEP_HOLD
-        low_end = high_end + PAD_EDGE + GAIN_STEP_HOLD
-        steps = [(self.time + PAD_EDGE, GAIN_STEP), (high_end, GAIN_STEP),
-                 (high_end + PAD_EDGE, -GAIN_STEP), (low_end, -GAIN_STEP)]
-        self.pad_waveform(steps)
-        self.run_to(low_end)
-        lines = self.session.send([
-            "let padv = v(rxp) - v(rxn)",
-            "let inputv = v(sp) - v(sn)",
-            f"meas tran pad_high avg padv from={high_end - GAIN_AVERAGE:.6e} to={high_end:.6e}",
-            f"meas tran pad_low avg padv from={low_end - GAIN_AVERAGE:.6e} to={low_end:.6e}",
-            f"meas tran input_high avg inputv from={high_end - GAIN_AVERAGE:.6e} to={high_end:.6e}",
-            f"meas tran input_low avg inputv from={low_end - GAIN_AVERAGE:.6e} to={low_end:.6e}",
-        ])
-        pad_high, pad_low, input_high, input_low = parse_measures(
-            lines, ["pad_high", "pad_low", "input_high", "input_low"])
-        gain = front_end_gain(pad_high, pad_low, input_high, input_low)
-        division = (pad_high - pad_low) / (2 * GAIN_STEP)
-        if division <= 0.1:
-            raise BenchError(f"the pads took only {division:.3f} of the bench source's step")
-        log(f"front-end gain {gain:.4f} from the step, which sizes the ramp")
-
-        # Ramp from the low end of the range
-        span = RAMP_RANGE / abs(gain) / division
+        log(f"MUTE released at {self.time * 1e9:.3f} ns with trims {' '.join(f'{code:+d}' for code in codes)}, "
+            f"ngspice at {self.session.cpu_seconds():.1f} CPU s")
         duration = 2 * RAMP_RANGE / RAMP_RESOLUTION * CLOCK_PERIOD
-        start = self.time + PAD_EDGE + RAMP_LEAD
+        low_end = self.time + CONTROL_EDGE
+        start = low_end + RAMP_LEAD
         stop = start + duration
-        self.pad_waveform(steps + [(self.time + PAD_EDGE, -span), (start, -span), (stop, span)])
+        self.pad_waveform([(low_end, -RAMP_SPAN), (start, -RAMP_SPAN), (stop, RAMP_SPAN)])
         instants = [decision_instants(sampler, start, int(duration / CLOCK_PERIOD) + 1) for sampler in range(4)]
         instants = [[time for time in times if time <= stop] for times in instants]
         self.run_to(stop + READ_DELAY + 1e-12)
+        log(f"ramp done at {self.session.cpu_seconds():.1f} CPU s of ngspice")
         table = self.table("offset_ramp.tsv", start, stop)
         self.probe_stress()
         return instants, table
@@ -642,6 +591,18 @@ class Bench:
         if missing:
             raise BenchError(f"the stress probes printed no {', '.join(missing)}")
         return found["vce_peak_v"], found["lv_peak_v"]
+
+    def usage(self):
+        """Log where ngspice spent its time, from rusage."""
+        wanted = ("Total iterations", "Transient iterations", "Transient timepoints",
+                  "Rejected timepoints", "Total analysis time", "Matrix load time", "Transient load time")
+        found = {}
+        for line in self.session.send(["rusage all"]):
+            name, _, value = line.partition("=")
+            name = name.replace("(seconds)", "").strip()
+            if name in wanted:
+                found[name] = value.strip()
+        log("ngspice usage: " + ", ".join(f"{name.lower()} {found.get(name, '?')}" for name in wanted))
 
     def close(self):
         return self.session.close()
@@ -781,14 +742,14 @@ def main():
     log(f"corner {corner.name}, mismatch seed {seed}")
 
     deck = os.path.join(corner.folder, "offset.sp")
-    with open(deck, "w") as handle:
-        handle.write(deck_text(corner))
-    with open(os.path.join(corner.folder, "offset_held.sp"), "w") as handle:
-        handle.write(deck_text(corner, "held"))
     result_path = os.path.join(corner.folder, "offset_result.json")
     if os.path.exists(result_path):
         os.remove(result_path)
     try:
+        levels = bias_levels(corner)
+        log(f"bias block alone: vbh {levels['vbh']:.4f} V, vgn {levels['vgn']:.4f} V, vcm {levels['vcm']:.4f} V")
+        with open(deck, "w") as handle:
+            handle.write(deck_text(corner, levels))
         result = run_search(corner, deck, result_path)
         report(result)
     except (BenchError, spice.SimulationError) as error:

@@ -24,8 +24,7 @@ def result_codes(dut):
 async def calibrate_and_ramp(dut):
     """Run offset_cal on the muted transistors, then ramp the pads at its codes."""
     folder = os.environ["OFFSET_FOLDER"]
-    bench = offset.Bench(os.environ["OFFSET_DECK"], os.path.join(folder, "offset_held.sp"), folder,
-                         float(os.environ["OFFSET_VDD"]))
+    bench = offset.Bench(os.environ["OFFSET_DECK"], folder, float(os.environ["OFFSET_VDD"]))
     result = {"trials": [], "faults": [], "refused": False, "done": False}
     try:
         # Reset and enable the calibration
@@ -64,6 +63,7 @@ async def calibrate_and_ramp(dut):
         if not result["done"]:
             bench.probe_stress()
             result["vce_peak_v"], result["lv_peak_v"] = bench.stress_peaks()
+            bench.usage()
             return
 
         # Release MUTE at the codes found and ramp the pads
@@ -75,6 +75,7 @@ async def calibrate_and_ramp(dut):
         result["gain"], result["covered"], result["thresholds"] = offset.ramp_thresholds(table, instants)
         offset.log(f"front-end gain {result['gain']:.4f} over the ramp")
         result["vce_peak_v"], result["lv_peak_v"] = bench.stress_peaks()
+        bench.usage()
     finally:
         bench.close()
         with open(os.environ["OFFSET_RESULT"], "w") as handle:

@@ -135,18 +135,6 @@ def test_ramp_threshold_refuses_garbled_input():
 
 # gain and the worst threshold
 
-def test_front_end_gain_known_step():
-    progress("a 20 mV pad step that moves the sampler inputs by 19.6 mV is a gain of 0.98")
-    assert offset.front_end_gain(10e-3, -10e-3, 9.8e-3, -9.8e-3) == pytest.approx(0.98)
-    assert offset.front_end_gain(10e-3, -10e-3, -9.8e-3, 9.8e-3) == pytest.approx(-0.98)
-
-
-def test_front_end_gain_refuses_a_step_that_did_not_move_the_pads():
-    progress("no pad step, no gain")
-    with pytest.raises(offset.BenchError, match="only"):
-        offset.front_end_gain(1e-3, 1e-3, 0.5, 0.1)
-
-
 def test_worst_threshold_in_both_orders():
     progress("the largest magnitude wins whatever its sign and place")
     assert offset.worst_threshold([1e-3, -4e-3, 2e-3, 0.5e-3]) == pytest.approx(4e-3)
@@ -393,6 +381,17 @@ class DeckCorner:
     vdd = 1.2
 
 
+LEVELS = {"vbh": 0.8945, "vgn": 0.5572, "vcm": 2.1137}
+
+
+def test_deck_sets_the_bias_lines_and_the_holding_latches():
+    progress("the deck starts from the bias block's levels, with the clocks at their levels")
+    text = offset.deck_text(DeckCorner, LEVELS)
+    assert ".nodeset v(vbh)=0.8945 v(vgn)=0.5572 v(vcm)=2.1137 v(rxp)=2.1137 v(rxn)=2.1137" in text
+    assert "v(d0p)=2.5000 v(d0n)=2.2500" in text and "v(xbank.m7p)=2.5000 v(xbank.m7n)=2.2500" in text
+    assert "Vck0p cs0p 0 PULSE(2.2000 2.5000" in text and "Vck3n cs3n 0 PULSE(2.5000 2.2000" in text
+
+
 def flat_front(drop=None):
     """A flat front as an extraction writes it, with an input pair and a dummy on every master."""
     lines = [".subckt samp_bank_front inp inn ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n",
@@ -417,7 +416,7 @@ def test_input_devices_of_the_schematic_bank(tmp_path):
     progress("the schematic bank gives XQ1, XQ1B, XQ2 and XQ2B of each data master")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no extracted cell\n")
-    found = offset.input_devices(offset.deck_text(DeckCorner), str(netlist))
+    found = offset.input_devices(offset.deck_text(DeckCorner, LEVELS), str(netlist))
     expected = [f"xbank.xfront.xm{master}.{device}" for master in (0, 2, 4, 6)
                 for device in ("xq1", "xq1b", "xq2", "xq2b")]
     assert found == expected
@@ -427,7 +426,7 @@ def test_input_devices_of_an_extracted_bank(tmp_path):
     progress("an extracted bank's input devices are found by their nets, dummies and edge masters left out")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(flat_front())
-    found = offset.input_devices(offset.deck_text(DeckCorner), str(netlist))
+    found = offset.input_devices(offset.deck_text(DeckCorner, LEVELS), str(netlist))
     # masters 0, 2, 4 and 6 hold XQ1-2, XQ7-8, XQ13-14 and XQ19-20
     assert found == [f"xbank.xfront.xq{number}" for number in (1, 2, 7, 8, 13, 14, 19, 20)]
 
@@ -437,15 +436,15 @@ def test_input_devices_missing_a_side_fail(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(flat_front(drop=(4, "inn")))
     with pytest.raises(offset.BenchError, match="D2 has no input pair"):
-        offset.input_devices(offset.deck_text(DeckCorner), str(netlist))
+        offset.input_devices(offset.deck_text(DeckCorner, LEVELS), str(netlist))
 
 
 def test_input_devices_of_an_unreadable_netlist_fail(tmp_path):
     with pytest.raises(offset.BenchError, match="cannot read the bank"):
-        offset.input_devices(offset.deck_text(DeckCorner), str(tmp_path / "none.spice"))
+        offset.input_devices(offset.deck_text(DeckCorner, LEVELS), str(tmp_path / "none.spice"))
 
 
-# Pad waveform of the gain step and the ramp
+# Pad waveform of the ramp
 
 class RecordingSession:
     def __init__(self):
@@ -484,3 +483,29 @@ def test_pad_waveform_refuses_points_out_of_order():
     with pytest.raises(offset.BenchError):
         bench.pad_waveform([(2e-9, 0.01), (1.5e-9, 0.01)])
     assert bench.session.commands == []
+
+
+class UsageSession:
+    def __init__(self, lines):
+        self.lines = lines
+
+    def send(self, commands):
+        assert commands == ["rusage all"]
+        return self.lines
+
+
+def test_usage_logs_the_iterations_and_time_points(capsys):
+    progress("usage: ngspice's rusage lines are logged by name, a missing one as ?")
+    bench = offset.Bench.__new__(offset.Bench)
+    bench.session = UsageSession(["Total iterations = 17629", "Transient iterations = 15946",
+                                  "Transient timepoints = 3801", "Rejected timepoints = 5",
+                                  "Total analysis time (seconds) = 113.2", "Matrix load time = 97.8552", "Transient load time = 83.3323"])
+    bench.usage()
+    line = capsys.readouterr().out.strip().splitlines()[-1]
+    assert "total iterations 17629, transient iterations 15946, transient timepoints 3801" in line
+    assert "rejected timepoints 5, total analysis time 113.2, matrix load time 97.8552" in line
+
+    bench.session = UsageSession(["Transient iterations = 15946"])
+    bench.usage()
+    line = capsys.readouterr().out.strip().splitlines()[-1]
+    assert "total iterations ?, transient iterations 15946, transient timepoints ?" in line
