@@ -150,7 +150,8 @@ The architecture allows 10 CPU minutes for the ten samples together. In the run 
 311 to 373 CPU s and 57 minutes in the CI run of e9efa68, so the budget is still missed by
 a factor of three (``signoff/pending``, row offset-cpu). The CPU time of one deck moves by
 a quarter or more with what else runs on the eight cores, so the attempts below are
-compared by ngspice's transient iterations as well.
+compared by ngspice's transient iterations as well. Seeds 1 and 2 ran again at 09:07 UTC
+(``--samples 2 -j 1``) with the same figures and iterations, in 172 and 167 CPU s.
 
 Where the time goes
 ~~~~~~~~~~~~~~~~~~~
