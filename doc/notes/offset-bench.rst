@@ -209,7 +209,8 @@ number  change                                          CPU s        transient  
    12 V/ns crossing slope, there are no breakpoints. In hand runs of the first
    nanosecond of seed 1, 963 iterations were needed with a 6 ps maximum step against 1401
    for the PULSE clocks at 10 ps, and the trials of seed 2 took 6 instead of 12 CPU s. At
-   10 ps the transient stopped at 0.31 ns. In the bench both samples stopped with
+   10 ps the hand run stopped at 0.31 ns, and a bench run stopped the same way within
+   the first 40 CPU s of both samples. At 6 ps both samples stopped with
    "Timestep too small" on the bias block's XQ1, at 0.72 and 7.48 ns. The cause was not
    isolated.
 4. The same stop came at 1.79 and 1.94 ns with IREF fed from the lane's PMOS mirror, so
