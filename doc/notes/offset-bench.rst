@@ -217,10 +217,10 @@ number  change                                          CPU s        transient  
    the ideal current source is ruled out. Looser tolerances were also tried by hand:
    reltol 2e-3 lost the operating point of seed 1 on the same XQ1.
 5. The gain step (540 ps) sized the ramp and carried no figure, and its gain read 0.226
-   and 0.237 in seed 1 against 0.191 over the ramp, because the clock kickback at the
-   sampler inputs is about 0.5 mV. The ramp then covered only 4.9 to 5.1 mV. MUTE settled
+   and 0.237 in seed 1 against 0.191 over the ramp, while the clock kickback at the
+   sampler inputs moves them by about 0.5 mV. The ramp then covered only 4.9 to 5.1 mV. MUTE settled
    for 500 ps before the step. With MUTE released the pads now go at once to the low end
-   of a fixed ramp of 78 mV a side, which covered 5.87 to 6.08 mV in every sample since,
+   of a fixed ramp of 78 mV a side, which covered 5.86 to 6.08 mV in every sample since,
    and the first decisions at -6 mV carry the settling. The thresholds moved by up to
    0.31 mV because the ramp's decisions fall at other pad voltages.
 6. With 150 ps for the trims to settle, a trial lasts 0.5 instead of 0.625 ns, but three
