@@ -121,6 +121,7 @@ let hi = 0
 let step = 0
 let tries = 0
 let first = 0
+let last = 0
 let guess = 0
 let bad = 0
 let instant_ps = 0
@@ -145,15 +146,6 @@ let trim_max_mv = 0
 let trim_step_mv = 0
 let trim_zero_mv = 0
 
-* Read the supply currents at code 0
-echo "sampler: operating point"
-reset
-op
-let isampler_ma = -(i(vcc) + i(vdd))*1e3
-let icc = -i(vcc)*1e3
-let idd = -i(vdd)*1e3
-echo "sampler: vcc current" $&icc "mA, vdd current" $&idd "mA"
-
 * Measure clock to output
 * A full-swing edge comes ahead of the second clock edge.
 * The data stay at zero for the operating point, because a static input would leave the
@@ -161,6 +153,14 @@ echo "sampler: vcc current" $&icc "mA, vdd current" $&idd "mA"
 echo "sampler: clock to output"
 reset
 tran 0.5p 520p 0 1p
+
+* Read the supply currents at code 0 from the operating point
+let isampler_ma = -(i(vcc)[0] + i(vdd)[0])*1e3
+let icc = -i(vcc)[0]*1e3
+let idd = -i(vdd)[0]*1e3
+echo "sampler: vcc current" $&icc "mA, vdd current" $&idd "mA"
+
+* Time the clock buffer and the output
 let vck = v(ckp) - v(ckn)
 let vmck = v(mckp) - v(mckn)
 let vq = v(qp) - v(qn)
@@ -183,39 +183,51 @@ let tread = tck + 100p
 let tstop = tread + 5p
 
 * Find the sampling instant by bisection
-* A decision is the slave output 100 ps after the second clock edge.
+* A decision is the slave output 100 ps after the second clock edge. Ten halvings of a
+* 90 ps bracket come first. Only when they never left one end is that end decided, and it
+* must give the decision expected there.
 echo "sampler: sampling instant"
 let lo = tck - 50p
 let hi = tck + 40p
+let first = lo
+let last = hi
 let step = 0
-while step lt 12
-  if step = 0
-    let x = lo
-  else
-    if step = 1
-      let x = hi
-    else
-      let x = (lo + hi)/2
+while step lt 11
+  let x = (lo + hi)/2
+  let guess = -1
+  if step = 10
+    let step = 11
+    if lo = first
+      let x = first
+      let guess = 1
+      let step = 10
+    end
+    if hi = last
+      let x = last
+      let guess = 0
+      let step = 10
     end
   end
-  alterparam dedge2 = $&x
-  reset
-  tran 0.5p $&tstop 0 1p
-  let vq = v(qp) - v(qn)
-  meas tran dq_meas find vq at=$&tread > /dev/null
-  let dec = dq_meas gt 0
-  if step = 0
-    if dec = 0
-      let bad = 1
-      echo "error: early data edge was not sampled as one"
+  if step lt 11
+    alterparam dedge2 = $&x
+    reset
+    tran 0.5p $&tstop 0 1p
+    let vq = v(qp) - v(qn)
+    meas tran dq_meas find vq at=$&tread > /dev/null
+    let dec = dq_meas gt 0
+    if guess = 1
+      if dec = 0
+        let bad = 1
+        echo "error: early data edge was not sampled as one"
+      end
     end
-  else
-    if step = 1
+    if guess = 0
       if dec = 1
         let bad = 1
         echo "error: late data edge was sampled as one"
       end
-    else
+    end
+    if guess lt 0
       if dec = 1
         let lo = x
       else
@@ -251,6 +263,8 @@ end
 * A lone bit is centred on the instant between two bits of the other sign.
 * The input counts as resolved when the slave output passes its 50% point no more
 * than a quarter UI later than tcq.
+* Eight geometric halvings from 0.05 to 50 mV come first. Only when they never left one
+* end is that end decided: 0.05 mV resolved is then the figure, and 50 mV must be resolved.
 echo "sampler: sensitivity"
 let x = tck + inst - dlat - ui/2
 alterparam dedge2 = $&x
@@ -259,39 +273,48 @@ alterparam dedge3 = $&x
 let tres = tck + tcq_ps*1e-12 + ui/4
 let lo = 0.05m
 let hi = 50m
+let first = lo
+let last = hi
 let step = 0
-while step lt 10
-  if step = 0
-    let x = lo
-  else
-    if step = 1
-      let x = hi
-    else
-      let x = sqrt(lo*hi)
+while step lt 9
+  let x = sqrt(lo*hi)
+  let guess = -1
+  if step = 8
+    let step = 9
+    if lo = first
+      let x = first
+      let guess = 1
+      let step = 8
+    end
+    if hi = last
+      let x = last
+      let guess = 0
+      let step = 8
     end
   end
-  let xn = -x
-  alterparam dlev1 = $&xn
-  alterparam dlev2 = $&x
-  alterparam dlev3 = $&xn
-  reset
-  tran 0.5p $&tstop 0 1p
-  let vq = v(qp) - v(qn)
-  meas tran ds_meas find vq at=$&tres > /dev/null
-  let dec = ds_meas gt 0
-  if step = 0
-    if dec = 1
-      echo "sampler: the smallest amplitude tried is resolved"
-      let hi = lo
-      let step = 10
+  if step lt 9
+    let xn = -x
+    alterparam dlev1 = $&xn
+    alterparam dlev2 = $&x
+    alterparam dlev3 = $&xn
+    reset
+    tran 0.5p $&tstop 0 1p
+    let vq = v(qp) - v(qn)
+    meas tran ds_meas find vq at=$&tres > /dev/null
+    let dec = ds_meas gt 0
+    if guess = 1
+      if dec = 1
+        echo "sampler: the smallest amplitude tried is resolved"
+        let hi = lo
+      end
     end
-  else
-    if step = 1
+    if guess = 0
       if dec = 0
         let bad = 1
         echo "error: 50 mV is not resolved"
       end
-    else
+    end
+    if guess lt 0
       if dec = 1
         let hi = x
       else
@@ -383,18 +406,18 @@ while kk lt 32
   let iters = 0
   if kk = 0
     let x = 0
-    let width = 3m
-    let iters = 7
+    let width = 93.75u
+    let iters = 2
   end
   if kk = 1
     let x = th[16] - 1.6m
-    let width = 0.25m
-    let iters = 3
+    let width = 62.5u
+    let iters = 1
   end
   if kk = 16
     let x = th[16] + 1.6m
-    let width = 0.25m
-    let iters = 3
+    let width = 62.5u
+    let iters = 1
   end
 
   * Decide at the guess and step until the decision changes
