@@ -2,9 +2,9 @@
 # Lane bench
 import argparse
 import os
-import re
 import resource
 import sys
+import time
 import tomllib
 
 import numpy as np
@@ -32,6 +32,7 @@ TX_COMMON = 1.0
 CLOCK_SWING = 0.3
 PATTERNS = {"prbs7": 7, "prbs31": 31}
 LIMITS = os.path.join(ROOT, "signoff", "sawrex.limits.toml")
+STARTED = time.monotonic()
 
 # Bench transmitter pad: the added capacitor is sized at the corner so that the pad,
 # with its reverse-biased ESD diodes, measures this much at its bias.
@@ -299,132 +300,18 @@ def run_lane(corner, code, boost, trims, pattern, pad_added):
     log(f"running the lane deck at {corner.name}: {pattern.upper()}, {LANE_UI} UI, rotator code {code}, "
         f"boost {boost}, trims {' '.join(str(t) for t in trims)}")
 
-    output, cpu = run_deck_with_nodesets(deck, text, corner.folder, table_name)
+    # On the extracted bank front KLU found no operating point at ss and ff, and on the merged
+    # extraction it found one from which the transient stopped 40 ps in. Both take their
+    # operating point from a run of its own as nodesets and stay under KLU, because the
+    # whole transient under the default solver took twice the CPU time.
+    output, cpu = spice.run_with_nodesets(deck, text, corner.folder, expect=[table_name],
+                                          early_stop=EARLY_STOP, log=log)
     table = spice.read_table(os.path.join(corner.folder, table_name), ["time"] + list(PROBES))
     return bits, start, table, output, cpu
 
 
-def operating_point_deck(text, raw_name, shunt=None):
-    """The lane deck cut to its operating point, writing every node.
-
-    With a shunt, the deck keeps KLU and takes that shunt resistance on every node;
-    without, it runs under the default solver.
-    """
-    circuit = text.split("\n.control\n", 1)[0]
-    circuit = re.sub(r"^\.tran .*$", "", circuit, flags=re.MULTILINE)
-    if shunt is None:
-        circuit = spice.without_klu(circuit)
-        if circuit is None:
-            raise spice.SimulationError("the lane deck has no KLU option line to take off")
-    else:
-        circuit, count = re.subn(r"^(\.option klu\b.*\brshunt=)\S+", rf"\g<1>{shunt:g}", circuit,
-                                 flags=re.MULTILINE)
-        if count != 1:
-            raise spice.SimulationError("the lane deck has no KLU option line with a shunt to change")
-    return circuit + f""".control
-op
-set filetype=ascii
-write {raw_name}
-.endc
-.end
-"""
-
-
-def read_operating_point(path):
-    """Node voltages of an ASCII raw file of one operating point, without the devices' inner nodes."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().split("\n")
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        first = lines.index("Variables:") + 1
-        variables = [lines[first + index].split() for index in range(count)]
-        values = " ".join(lines[lines.index("Values:") + 1:]).split()
-    except (OSError, StopIteration, ValueError, IndexError) as error:
-        raise spice.SimulationError(f"cannot read the operating point {path}: {error}") from None
-    if len(values) != count + 1 or any(len(variable) != 3 for variable in variables):
-        raise spice.SimulationError(f"the operating point {path} holds {len(values) - 1} values "
-                                    f"for {count} variables, or a garbled variable line")
-    try:
-        numbers = [float(value) for value in values[1:]]
-    except ValueError as error:
-        raise spice.SimulationError(f"the operating point {path} holds a value that is no number: {error}") from None
-    voltages = {}
-    for (_, name, kind), value in zip(variables, numbers):
-        if kind == "voltage" and "#" not in name:
-            if not np.isfinite(value):
-                raise spice.SimulationError(f"the operating point {path} gives {name} = {value}")
-            voltages[name] = value
-    if not voltages:
-        raise spice.SimulationError(f"the operating point {path} holds no node voltage")
-    return voltages
-
-
-def with_nodesets(text, voltages):
-    """The deck with a nodeset on every node, after its own nodeset line."""
-    found = re.search(r"^\.nodeset .*$", text, re.MULTILINE)
-    if not found:
-        raise spice.SimulationError("the lane deck has no nodeset line to follow")
-    lines = [f".nodeset {name}={value:.6g}" for name, value in sorted(voltages.items())]
-    return text.replace(found.group(0), found.group(0) + "\n" + "\n".join(lines), 1)
-
-
 # A run that stops this early has started from a poor operating point.
 EARLY_STOP = 250e-12
-OP_SHUNT = 1e6
-
-
-def run_deck_with_nodesets(deck, text, folder, table_name):
-    """Run the lane deck; if its operating point fails under KLU, help it with nodesets.
-
-    At ff with the extracted bank front, KLU found no operating point (gmin and source
-    stepping both failed), while the default solver found one in about a minute. On the
-    merged extraction KLU reached one through gmin stepping, and the transient then stopped
-    40 ps in; that case takes the same way. The
-    whole transient without KLU took twice the CPU time, so only the operating point is
-    taken from the default solver: every node voltage goes into the deck as a nodeset, and
-    the deck runs again under KLU. Returns the log and the CPU time of every run.
-    """
-    with open(deck, "w") as handle:
-        handle.write(text)
-    log_path = os.path.join(folder, "lane.log")
-    try:
-        output = spice.run(deck, folder, expect=[table_name])
-        return output, spice.cpu_seconds(output)
-    except spice.SimulationError:
-        failed = spice.read_log(log_path)
-        if not (spice.operating_point_failed(failed) or spice.stopped_before(failed, EARLY_STOP)):
-            raise
-    os.replace(log_path, os.path.join(folder, "lane.failed0.log"))
-    cpu = spice.cpu_seconds(failed)
-    log(f"the lane deck found no operating point under KLU, or stopped in its first clock cycle, "
-        f"after {cpu:.1f} CPU s; taking its operating point from a run of its own as nodesets")
-
-    # operating point alone, under KLU with a lower shunt, else under the default solver
-    # At ss on the merged extraction the default solver had not found it after 20 CPU
-    # minutes, while KLU with 1 Mohm on every node found it through gmin stepping.
-    raw_name = "lane_op.raw"
-    op_deck = os.path.join(folder, "lane_op.sp")
-    op_output = None
-    for shunt in (OP_SHUNT, None):
-        with open(op_deck, "w") as handle:
-            handle.write(operating_point_deck(text, raw_name, shunt))
-        try:
-            op_output = spice.run(op_deck, folder, expect=[raw_name])
-            break
-        except spice.SimulationError:
-            if shunt is None:
-                raise
-            cpu += spice.cpu_seconds(spice.read_log(os.path.join(folder, "lane_op.log")))
-            log("the operating point under KLU with a 1 Mohm shunt failed; trying the default solver")
-    cpu += spice.cpu_seconds(op_output)
-    voltages = read_operating_point(os.path.join(folder, raw_name))
-    log(f"the operating point gives {len(voltages)} nodesets "
-        f"in {spice.cpu_seconds(op_output):.1f} CPU s")
-
-    with open(deck, "w") as handle:
-        handle.write(with_nodesets(text, voltages))
-    output = spice.run(deck, folder, expect=[table_name])
-    return output, cpu + spice.cpu_seconds(output)
 
 
 def sampler_groups(table, code, settle_time):
@@ -528,12 +415,15 @@ def analyse_lane(corner, bits, start, table, code, settle_time, pattern):
     return results
 
 
-def model_codes(corner, pattern):
-    """Boost from the model, rotator code and trims from the RTL's loops closed on the model."""
+def model_codes(corner, pattern, runs):
+    """Boost from the model, rotator code and trims from the RTL's loops closed on the model.
+
+    runs holds the results of the model's block runs (model.link.block_runs).
+    """
     from model import link as link_model
     from model import loop
 
-    link = link_model.at_corner(corner)
+    link = link_model.at_corner(corner, runs)
     log(f"model at {corner.name}: boost {link.boost}, noise-free eye {link.eye_height_v * 1e3:.1f} mV, "
         f"{link.eye_width_ui:.3f} UI, eye centre at code {link.centre_code()}")
     training = loop.train(link, os.path.join(corner.folder, "loop"), pattern=pattern)
@@ -681,15 +571,25 @@ def main():
         check_request(arguments.corner, arguments.pattern)
     corner = Corner(arguments)
 
-    # codes from the logic on the model, or by hand
+    # block runs for the model beside the pad sizing
+    # Each step runs in a process of its own and its decks one at a time, so that the
+    # steps that do not need each other's results share the wall time.
+    from model import link as link_model
+
     link = None
     peaks = {"vce_peak_v": 0.0, "lv_peak_v": 0.0}
-    if arguments.code is not None and arguments.boost is not None:
+    hand = arguments.code is not None and arguments.boost is not None
+    steps = [(size_pad, corner)] if hand else [(size_pad, corner)] + link_model.block_runs(corner)
+    log(f"running the pad sizing{'' if hand else ' beside the block runs for the model'} at {corner.name}")
+    (pad_added, pad_total), *block_results = spice.side_by_side(*steps)
+
+    # codes from the logic on the model, or by hand
+    if hand:
         code, boost = arguments.code, arguments.boost
         trims = parse_trims(arguments.trims) if arguments.trims else [0, 0, 0, 0]
         log("codes given by hand; the model and the logic are not run")
     else:
-        link, trained = model_codes(corner, arguments.pattern)
+        link, trained = model_codes(corner, arguments.pattern, block_results)
         code, boost, trims = trained.rotator_code, link.boost, list(trained.trims)
         peaks = dict(link.block_figures)
         figure("model_height_mv", link.eye_height_v * 1e3)
@@ -701,11 +601,13 @@ def main():
     for sampler, trim in enumerate(trims):
         figure(f"trim{sampler}", trim)
 
-    # bench transmitter pad
-    pad_added, pad_total = size_pad(corner)
     figure("pad_capacitance_ff", pad_total * 1e15)
 
-    bits, start, table, output, cpu = run_lane(corner, code, boost, trims, arguments.pattern, pad_added)
+    # lane deck, with the demux power run of the energy figure beside it at tt
+    steps = [(run_lane, corner, code, boost, trims, arguments.pattern, pad_added)]
+    if corner.name == "tt":
+        steps.append((demux_power, corner))
+    (bits, start, table, output, cpu), *demux = spice.side_by_side(*steps)
     log(f"the lane deck took {cpu:.1f} CPU seconds")
     peaks = worst_peaks(peaks, spice.figures(output))
     for line in output.splitlines():
@@ -720,17 +622,18 @@ def main():
     results = analyse_lane(corner, bits, start, table, code, settle, arguments.pattern)
 
     # energy with the ten 1:8 demuxes and the divider chain, at tt only
-    if corner.name == "tt":
-        divider, demux = demux_power(corner)
-        results["cmos_power_mw"] = (divider + 10 * demux) * 1e3
+    if demux:
+        divider, one_demux = demux[0]
+        results["cmos_power_mw"] = (divider + 10 * one_demux) * 1e3
         results["energy_pj"] = measure.energy_per_bit(
-            [results["lane_power_mw"] * 1e-3, divider, 10 * demux], BIT_RATE)
+            [results["lane_power_mw"] * 1e-3, divider, 10 * one_demux], BIT_RATE)
     if link is not None:
         results["model_height_err_pct"] = relative_error(link.eye_height_v * 1e3, results["eye_height_mv"])
         results["model_width_err_pct"] = relative_error(link.eye_width_ui, results["eye_width_ui"])
     results.update(peaks)
     results["deck_cpu_s"] = cpu
     results["cpu_s"] = bench_cpu_seconds()
+    results["wall_s"] = time.monotonic() - STARTED
     for name, value in results.items():
         figure(name, value)
     return 0

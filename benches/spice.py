@@ -1,8 +1,11 @@
 # ngspice runs and their outputs
+import concurrent.futures
+import multiprocessing
 import os
 import re
 import resource
 import subprocess
+import sys
 
 import numpy as np
 
@@ -188,3 +191,146 @@ def run_with_fallback(deck, text, folder, expect=(), log=print):
         cpu += failed_cpu
         log(f"{stem}: failed after {failed_cpu:.1f} CPU s; running it again {change}")
         text = changed
+
+
+# Operating point from a run of its own, as nodesets
+
+def operating_point_deck(text, raw_name, shunt=None):
+    """The deck cut to its operating point, writing every node.
+
+    With a shunt, the deck keeps KLU and takes that shunt resistance on every node;
+    without, it runs under the default solver.
+    """
+    circuit = text.split("\n.control\n", 1)[0]
+    circuit = re.sub(r"^\.tran .*$", "", circuit, flags=re.MULTILINE)
+    if shunt is None:
+        circuit = without_klu(circuit)
+        if circuit is None:
+            raise SimulationError("the deck has no KLU option line to take off")
+    else:
+        circuit, count = re.subn(r"^(\.option klu\b.*\brshunt=)\S+", rf"\g<1>{shunt:g}", circuit,
+                                 flags=re.MULTILINE)
+        if count != 1:
+            raise SimulationError("the deck has no KLU option line with a shunt to change")
+    return circuit + f""".control
+op
+set filetype=ascii
+write {raw_name}
+.endc
+.end
+"""
+
+
+def read_operating_point(path):
+    """Node voltages of an ASCII raw file of one operating point, without the devices' inner nodes."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().split("\n")
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        variables = [lines[first + index].split() for index in range(count)]
+        values = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise SimulationError(f"cannot read the operating point {path}: {error}") from None
+    if len(values) != count + 1 or any(len(variable) != 3 for variable in variables):
+        raise SimulationError(f"the operating point {path} holds {len(values) - 1} values "
+                              f"for {count} variables, or a garbled variable line")
+    try:
+        numbers = [float(value) for value in values[1:]]
+    except ValueError as error:
+        raise SimulationError(f"the operating point {path} holds a value that is no number: {error}") from None
+    voltages = {}
+    for (_, name, kind), value in zip(variables, numbers):
+        if kind == "voltage" and "#" not in name:
+            if not np.isfinite(value):
+                raise SimulationError(f"the operating point {path} gives {name} = {value}")
+            voltages[name] = value
+    if not voltages:
+        raise SimulationError(f"the operating point {path} holds no node voltage")
+    return voltages
+
+
+def with_nodesets(text, voltages):
+    """The deck with a nodeset on every node, after its own nodeset line."""
+    found = re.search(r"^\.nodeset .*$", text, re.MULTILINE)
+    if not found:
+        raise SimulationError("the deck has no nodeset line to follow")
+    lines = [f".nodeset {name}={value:.6g}" for name, value in sorted(voltages.items())]
+    return text.replace(found.group(0), found.group(0) + "\n" + "\n".join(lines), 1)
+
+
+OP_SHUNT = 1e6
+
+
+def run_with_nodesets(deck, text, folder, expect=(), early_stop=0.0, log=print):
+    """Write and run a deck; if its operating point fails, give it nodesets from a run of its own.
+
+    A deck whose operating point fails (gmin and source stepping both failed), or whose
+    transient stops with "Timestep too small" before early_stop, has its operating point
+    found alone: under KLU with an OP_SHUNT shunt on every node, and if that fails under
+    the default solver. Every node voltage of it then goes into the deck as a nodeset, and
+    the deck runs once more as it was. The first log is kept as DECK.failed0.log. Returns
+    the last log and the CPU time of every run.
+    """
+    stem = os.path.splitext(os.path.basename(deck))[0]
+    log_path = os.path.join(folder, f"{stem}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    try:
+        output = run(deck, folder, expect=expect)
+        return output, cpu_seconds(output)
+    except SimulationError:
+        failed = read_log(log_path)
+        if not (operating_point_failed(failed) or stopped_before(failed, early_stop)):
+            raise
+    os.replace(log_path, os.path.join(folder, f"{stem}.failed0.log"))
+    cpu = cpu_seconds(failed)
+    log(f"{stem}: no operating point, or a stop before {early_stop * 1e12:.0f} ps, after {cpu:.1f} CPU s; "
+        f"taking its operating point from a run of its own as nodesets")
+
+    # operating point alone, under KLU with a lower shunt, else under the default solver
+    raw_name = f"{stem}_op.raw"
+    op_deck = os.path.join(folder, f"{stem}_op.sp")
+    op_output = None
+    for shunt in (OP_SHUNT, None):
+        with open(op_deck, "w") as handle:
+            handle.write(operating_point_deck(text, raw_name, shunt))
+        try:
+            op_output = run(op_deck, folder, expect=[raw_name])
+            break
+        except SimulationError:
+            if shunt is None:
+                raise
+            cpu += cpu_seconds(read_log(os.path.join(folder, f"{stem}_op.log")))
+            log(f"{stem}: the operating point under KLU with a {OP_SHUNT / 1e6:g} Mohm shunt failed; "
+                f"trying the default solver")
+    cpu += cpu_seconds(op_output)
+    voltages = read_operating_point(os.path.join(folder, raw_name))
+    log(f"{stem}: the operating point gives {len(voltages)} nodesets in {cpu_seconds(op_output):.1f} CPU s")
+
+    with open(deck, "w") as handle:
+        handle.write(with_nodesets(text, voltages))
+    output = run(deck, folder, expect=expect)
+    return output, cpu + cpu_seconds(output)
+
+
+# Independent runs side by side
+
+def side_by_side(*calls):
+    """Results of each (function, argument, ...) call, every call in a process of its own.
+
+    Each process runs its decks one at a time, so run() still measures each deck's own CPU
+    time, and the caller's RUSAGE_CHILDREN holds them all once this returns. Every call
+    runs to its end before the first failure, in the order given, is raised.
+    """
+    if not calls or any(not call or not callable(call[0]) for call in calls):
+        raise ValueError("side_by_side takes (function, argument, ...) tuples")
+
+    # flush first, so that no forked process prints the parent's buffer again
+    sys.stdout.flush()
+    sys.stderr.flush()
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(calls), mp_context=context) as pool:
+        futures = [pool.submit(call[0], *call[1:]) for call in calls]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]

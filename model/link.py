@@ -323,16 +323,23 @@ def start_bench(corner, tag):
     return link, eye, link_path
 
 
-def at_corner(corner):
-    """Link from the front-end ac and the sampler block bench run now at `corner`.
-
-    corner is a benches.corner.Corner. The block runs' stress peaks and CPU seconds are
-    kept in link.block_figures.
-    """
+def block_runs(corner):
+    """The sampler block bench and the front-end ac at `corner`, each a call for spice.side_by_side."""
     from model import blocks
 
-    sampler = blocks.sampler_figures(corner)
-    front_end = blocks.front_end_ac(corner)
+    return [(blocks.sampler_figures, corner), (blocks.front_end_ac, corner)]
+
+
+def at_corner(corner, runs=None):
+    """Link from the front-end ac and the sampler block bench run now at `corner`.
+
+    corner is a benches.corner.Corner. runs holds the results of block_runs when the caller
+    has run them beside its own; otherwise the two run here side by side. The block runs'
+    stress peaks and CPU seconds are kept in link.block_figures.
+    """
+    from benches import spice
+
+    sampler, front_end = runs if runs is not None else spice.side_by_side(*block_runs(corner))
     grid = frequency_grid()
     front_ends = [pulse.interpolate_response(front_end.frequency, response, grid)
                   for response in front_end.sampler]

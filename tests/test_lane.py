@@ -207,7 +207,7 @@ def test_operating_point_is_read_as_node_voltages(tmp_path):
     print("op raw file: node voltages kept, inner device nodes and currents left out")
     path = tmp_path / "op.raw"
     path.write_text(RAW)
-    assert lane.read_operating_point(str(path)) == {"v(vcc)": 2.625, "v(xdut.xbank.xfront.xm0_ea)": 1.5}
+    assert lane.spice.read_operating_point(str(path)) == {"v(vcc)": 2.625, "v(xdut.xbank.xfront.xm0_ea)": 1.5}
 
 
 @pytest.mark.parametrize("text", [
@@ -222,12 +222,12 @@ def test_garbled_operating_point_fails(tmp_path, text):
     path = tmp_path / "op.raw"
     path.write_text(text)
     with pytest.raises(lane.spice.SimulationError):
-        lane.read_operating_point(str(path))
+        lane.spice.read_operating_point(str(path))
 
 
 def test_missing_operating_point_fails(tmp_path):
     with pytest.raises(lane.spice.SimulationError):
-        lane.read_operating_point(str(tmp_path / "none.raw"))
+        lane.spice.read_operating_point(str(tmp_path / "none.raw"))
 
 
 def fake_lane_runs(monkeypatch, tmp_path, first_log):
