@@ -40,6 +40,9 @@ PAD_TARGET = 200e-15
 PAD_RESOLUTION = 0.1e-15
 PAD_FREQUENCY = 8e9
 
+# ngspice's default is 7
+TRUNCATION_TOLERANCE = 14
+
 # Sampler outputs are read this long after their clock, inside the 250 ps they hold.
 SAMPLE_READ = 150e-12
 
@@ -228,6 +231,9 @@ XMO iref refd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=21.36u pd=
 * 0.1 nA) cut the run time by a tenth.
 {spice.SOLVER}
 {nodesets(levels, 'xdut.')}
+* Twice the default truncation error tolerance took a fifth fewer time points at ss, with
+* the eye within 1.5 mV and 0.003 UI (lane-cpu-time.rst).
+.option trtol={TRUNCATION_TOLERANCE}
 
 * transmitter: zero differential at the operating point, pattern from one UI on
 Vtxp txsp 0 {pwl(times, positive)}

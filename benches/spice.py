@@ -285,8 +285,8 @@ def run_with_nodesets(deck, text, folder, expect=(), early_stop=0.0, log=print):
             raise
     os.replace(log_path, os.path.join(folder, f"{stem}.failed0.log"))
     cpu = cpu_seconds(failed)
-    log(f"{stem}: no operating point, or a stop before {early_stop * 1e12:.0f} ps, after {cpu:.1f} CPU s; "
-        f"taking its operating point from a run of its own as nodesets")
+    log(f"the {stem} deck found no operating point, or stopped before {early_stop * 1e12:.0f} ps, after "
+        f"{cpu:.1f} CPU s; taking its operating point from a run of its own as nodesets")
 
     # operating point alone, under KLU with a lower shunt, else under the default solver
     raw_name = f"{stem}_op.raw"
@@ -302,11 +302,12 @@ def run_with_nodesets(deck, text, folder, expect=(), early_stop=0.0, log=print):
             if shunt is None:
                 raise
             cpu += cpu_seconds(read_log(os.path.join(folder, f"{stem}_op.log")))
-            log(f"{stem}: the operating point under KLU with a {OP_SHUNT / 1e6:g} Mohm shunt failed; "
-                f"trying the default solver")
+            log(f"the operating point of the {stem} deck under KLU with a {OP_SHUNT / 1e6:g} Mohm shunt "
+                f"failed; trying the default solver")
     cpu += cpu_seconds(op_output)
     voltages = read_operating_point(os.path.join(folder, raw_name))
-    log(f"{stem}: the operating point gives {len(voltages)} nodesets in {cpu_seconds(op_output):.1f} CPU s")
+    log(f"the operating point of the {stem} deck gives {len(voltages)} nodesets "
+        f"in {cpu_seconds(op_output):.1f} CPU s")
 
     with open(deck, "w") as handle:
         handle.write(with_nodesets(text, voltages))

@@ -4,9 +4,96 @@ Lane deck CPU time
 The lane deck runs the transistor receiver for 224 UI (14.06 ns) with the bench
 transmitter, the channel, four pulse clock pairs through 50 ohm and a cmos_dff on each
 converter output, under KLU with gmin stepping from the bias block's levels
-(lane-operating-point.rst). The deck is allowed 8 CPU minutes at tt. The whole lane bench
-also runs the front end and a sampler for the model, the RTL on the model, the pad sizing
-and, at tt, the CMOS demux power run.
+(lane-operating-point.rst) and a truncation error tolerance of 14 (``trtol``, twice
+ngspice's default). The deck is allowed 8 CPU minutes a corner. The whole lane bench also
+runs the front end and a sampler for the model, the RTL on the model, the pad sizing and,
+at tt, the CMOS demux power run.
+
+Steps side by side
+------------------
+
+The bench runs each step that needs no other step's result in a process of its own
+(``spice.side_by_side``), and each process runs its ngspice decks one at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - runs side by side
+     - waits for
+   * - block runs
+     - sampler block bench to its aperture, front-end ac at every boost, pad sizing
+     - nothing
+   * - codes
+     - the RTL on the model in Icarus
+     - both block runs
+   * - lane
+     - lane deck, and at tt the CMOS demux power run
+     - the codes and the pad
+
+The bench holds up to three ngspice runs at once, so it uses more than one core for part
+of its wall time. Its CPU time and every figure are the same as when the steps ran one
+after the other. The longest path is the sampler block bench, the RTL and the lane deck.
+The bench prints its wall time as ``wall_s``.
+
+With the steps in sequence (commit 952f594), ``signoff sim signoff/sawrex.toml lane
+--corner tt`` took 551 s of wall time and 543 CPU s, of which 304 s of deck (2026-12-21,
+07:51 UTC, load 1 to 3). With the steps side by side and ``trtol=14`` it took 462 s and
+528 CPU s, of which 281 s of deck (09:00 UTC, load about 7). The front-end ac (38 CPU s),
+the demux power run (26 s) and the pad sizing (1 s) came off the longest path, and the rest
+of the saving is the deck's. At ss, where there is no demux power run, the steps side by
+side save only the front-end ac, about 40 s.
+
+Attempts at ss on the extracted bank front
+------------------------------------------
+
+In the CI run of e9efa68 the deck took 432, 811, 515 and 462 CPU s at tt, ss, ff and
+ss_cold, so ss is where it misses most. ``signoff sim signoff/sawrex.toml lane --corner ss``
+(2026-12-21, 08:06 to 08:23 UTC, extracted bank front, beside other benches at a load of 5
+to 7) took 821.8 CPU s of deck: 61.4 s for the KLU run whose operating point failed, 26.4 s
+for the operating point alone under KLU with 1 Mohm, and 734.1 s for the transient with
+that operating point as nodesets. The bench gave 0 errors in 144 bits and an eye of
+120.65 mVppd and 0.7920 UI, as in the README.
+
+Each attempt below ran that transient deck (with its nodesets) at ss alone with ``ngspice
+-b``, one run at a time, with ``rusage all`` after the run and one change. A figure passes
+when errors and bits are unchanged, the eye is within 3% in height and 0.01 UI in width of
+the run without a change, and the stress peaks are within 5 mV. The CPU times were taken
+beside other workers' simulations (load 4 to 7 on eight cores) and vary by 10 to 30% from
+run to run, so the accepted and rejected time points are the firmer measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - CPU s
+     - time points accepted / rejected, Newton iterations
+     - result
+   * - none
+     - 660.3
+     - 6592 / 899, 30353
+     - 0 errors in 144 bits, eye 120.65 mVppd and 0.7920 UI, VCE 1.4383 V, lv 1.2561 V
+   * - clocks as B sources, ``tanh(5.46 sin(2 pi t / 250 ps))`` scaled to the same levels,
+       so 16 ps from 10 to 90% as the pulse ramps, through the same 50 ohm and with no
+       breakpoints
+     - 368.2, stopped
+     - 715 / 248, 6562
+     - stopped with "Timestep too small" at 2.543 ns, 0.43 ns after the clocks start, on
+       the bias block's xq1, as the harmonic clocks did before (lane-timestep-nan.rst)
+   * - ``trtol=14`` (default 7)
+     - 596.6
+     - 5687 / 320, 25859
+     - 0 errors in 144 bits, eye 119.28 mVppd (-1.1%) and 0.7894 UI (-0.003), VCE
+       1.4384 V, lv 1.2556 V
+
+The deck now runs with ``trtol=14``: it takes a fifth fewer time points and a seventh fewer
+Newton iterations, and its figures stay within the tolerance above. Clock sources without
+breakpoints still stop at ss even with ``chgtol=1e-15``, so the pulse clocks stay.
+
+The KLU run whose operating point fails costs 61 CPU s at ss before the operating point is
+found alone. Running the operating point alone first at every corner would save that at ss
+and ff, but would add a run at tt and ss_cold, where KLU finds the operating point
+directly. That was not measured, so the bench still tries KLU first.
 
 Runs on the schematics of 2026-12-20
 ------------------------------------
