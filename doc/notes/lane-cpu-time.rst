@@ -39,7 +39,7 @@ The bench prints its wall time as ``wall_s``.
 With the steps in sequence (commit 952f594), ``signoff sim signoff/sawrex.toml lane
 --corner tt`` took 551 s of wall time and 543 CPU s, of which 304 s of deck (2026-12-21,
 07:51 UTC, load 1 to 3). With the steps side by side and ``trtol=14`` it took 462 s and
-528 CPU s, of which 281 s of deck (09:00 UTC, load about 7). The front-end ac (38 CPU s),
+528 CPU s, of which 281 s of deck (08:58 UTC, load about 7). The front-end ac (38 CPU s),
 the demux power run (26 s) and the pad sizing (1 s) came off the longest path, and the rest
 of the saving is the deck's. At ss, where there is no demux power run, the steps side by
 side save only the front-end ac, about 40 s.
@@ -94,6 +94,74 @@ The KLU run whose operating point fails costs 61 CPU s at ss before the operatin
 found alone. Running the operating point alone first at every corner would save that at ss
 and ff, but would add a run at tt and ss_cold, where KLU finds the operating point
 directly. That was not measured, so the bench still tries KLU first.
+
+Runs at the four corners
+------------------------
+
+Each corner below ran once with ``signoff sim signoff/sawrex.toml lane --corner C`` on
+2026-12-21, one corner at a time, with the steps side by side and ``trtol=14``, on the
+extracted bank front, beside other workers' benches (load 3 to 7). The CI run of e9efa68
+(steps in sequence, ``trtol`` 7, all eight cores busy) is given for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - ss_cold
+   * - run, UTC
+     - 08:58 to 09:05
+     - 09:07 to 09:22
+     - 09:25 to 09:33
+     - 09:37 to 09:46
+   * - errors in bits compared
+     - 0 in 144
+     - 0 in 144
+     - 0 in 136
+     - 0 in 136
+   * - eye, mVppd / UI
+     - 106.58 / 0.8460
+     - 119.28 / 0.7894
+     - 111.45 / 0.8324
+     - 101.04 / 0.8473
+   * - eye in the CI run, mVppd / UI
+     - 107.0 / 0.849
+     - 120.7 / 0.792
+     - 111.7 / 0.836
+     - 101.7 / 0.851
+   * - failed KLU run / operating point alone / transient, CPU s
+     - none / none / 281.5
+     - 69.6 / 31.9 / 636.8
+     - 41.5 / 12.5 / 305.7
+     - none / none / 377.7
+   * - lane deck, CPU s
+     - 281.5
+     - 738.4
+     - 359.7
+     - 377.7
+   * - lane deck in the CI run, CPU s
+     - 432
+     - 811
+     - 515
+     - 462
+   * - whole bench, CPU s / wall s
+     - 528 / 462
+     - 957 / 925
+     - 543 / 500
+     - 613 / 560
+   * - whole bench in the CI run, CPU s
+     - 730
+     - 1064
+     - 736
+     - 670
+
+Every eye is within 0.7% in height and 0.004 UI in width of the CI run, with 0 errors in
+the same bits, and the VCE and lv peaks are within 1 mV of it (1.5155 / 1.3086 V at tt,
+1.4384 / 1.2556 V at ss, 1.5674 / 1.3671 V at ff, 1.5926 / 1.2963 V at ss_cold). The deck
+misses its 480 CPU s at ss only. There the KLU run that fails and the operating point
+alone cost 101 CPU s, and the transient 637 s, against 282 to 378 s at the other corners.
 
 Runs on the schematics of 2026-12-20
 ------------------------------------
