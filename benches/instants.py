@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-from benches import lane, spice, stress  # noqa: E402
+from benches import spice, stress  # noqa: E402
 from benches.corner import Corner, add_corner_arguments, bias_levels, includes  # noqa: E402
 from model import codes  # noqa: E402
 
@@ -669,9 +669,9 @@ class Runner:
         """Node voltages of the deck's operating point, under KLU with a 1 Mohm shunt, else the default solver."""
         raw_name = "start_op.raw"
         path = os.path.join(self.corner.folder, "start_op.sp")
-        for shunt in (lane.OP_SHUNT, None):
+        for shunt in (spice.OP_SHUNT, None):
             with open(path, "w") as handle:
-                handle.write(lane.operating_point_deck(text, raw_name, shunt))
+                handle.write(spice.operating_point_deck(text, raw_name, shunt))
             try:
                 output = spice.run(path, self.corner.folder, expect=[raw_name])
             except spice.SimulationError:
@@ -681,7 +681,7 @@ class Runner:
                 log("the operating point alone under KLU with a 1 Mohm shunt failed; trying the default solver")
                 continue
             self.cpu += spice.cpu_seconds(output)
-            voltages = lane.read_operating_point(os.path.join(self.corner.folder, raw_name))
+            voltages = spice.read_operating_point(os.path.join(self.corner.folder, raw_name))
             log(f"the operating point alone gives {len(voltages)} node voltages in {spice.cpu_seconds(output):.1f} CPU s")
             return voltages
 
