@@ -18,8 +18,11 @@ ff_slow_rc    ff    bcs    wcs               2.625 V  1.26 V    0 °C
 
 Every crossing is expressed directly. ``process`` picks the MOS and diode libraries, and
 ``res``, ``cap`` and ``hbt`` pick ``cornerRES``, ``cornerCAP`` and ``cornerHBT`` each on its
-own, as the deck headers of the runs show. Both supplies still move together. A high 2.5 V
-supply with a low 1.2 V supply, or the reverse, is not covered.
+own, as the deck headers of the runs show. Two more corners skew the supplies apart, since
+each may sit 5% either way on its own: skew_vcc_high (ss MOS, wcs HBT, res and cap, 2.625 V
+and 1.14 V, 105 °C) and skew_vcc_low (ff MOS, bcs HBT, res and cap, 2.375 V and 1.26 V,
+0 °C). ``signoff/supplies.toml`` runs the demux bench at both in CI
+(``doc/notes/demux-skewed-supplies.rst``).
 
 Running them
 ------------
@@ -197,6 +200,33 @@ The first runs at ss_cold_high and ff_hot_low were made on the previous ``samp_m
 single input devices and a 5.6 uA trim unit, and gave a trim range of -18.4 / +17.3 mV and
 -21.0 / +19.7 mV. The figures above are from the present design. Nothing was changed in the
 sampler from these runs.
+
+Skewed supplies
+---------------
+
+The ctle and sampler benches ran once at each skew, with ``signoff sim BENCH --corner C`` on
+a configuration that adds the two skew corners to ``signoff/sawrex.toml`` (2026-12-21,
+schematics, the sampler bench before its run count was trimmed, which leaves its figures
+unchanged). Both ran beside other simulations.
+
+=========================  ==============  ==============  ==========
+figure                     skew_vcc_high   skew_vcc_low    limit
+=========================  ==============  ==============  ==========
+ctle_linear, dB            1.53            1.94            at least 0
+ctle VCE / lv peak, V      1.384 / 1.141   1.336 / 1.261   1.6 / 1.32
+ctle CPU, s                322             157
+trim_min_mv                -25.2           -27.9           at most -24
+trim_max_mv                23.5            25.8            at least 22.5
+trim_step_mv               1.64            **2.03**        1.05 to 1.95
+sampler swing, mV          294             204
+sampler VCE / lv peak, V   1.581 / 1.212   1.299 / 1.299   1.6 / 1.32
+sampler CPU, s             472             284
+=========================  ==============  ==============  ==========
+
+At skew_vcc_low the trim step is 2.03 mV, over its 1.95 mV limit, while the range and the
+stress rows are met. The latch swing there is the smallest of every run (204 mV, against
+216 mV at ff). No run isolated the cause. At skew_vcc_high every ctle and sampler row
+is met, with the sampler's VCE peak 19 mV under its limit.
 
 Thin margins
 ------------
