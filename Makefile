@@ -9,7 +9,7 @@ CONFIG := signoff/sawrex.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check lane demux eye jtol channel channel-check stimulus-check stress stress-check tests signoff clean lint logic crossed
+.PHONY: all check lane demux eye jtol channel channel-check stimulus-check stress stress-check tests signoff clean lint logic crossed supplies
 
 all: check
 
@@ -29,7 +29,9 @@ lane: $(VENV)/ready
 	LANE_PATTERN=$(PATTERN) signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # CMOS 1:8 demux bench
+# Check the corner first, because signoff empties the bench's last run before it reads it.
 demux: $(VENV)/ready
+	$(PYTHON) corners/known.py $(CONFIG) $(CORNER)
 	signoff sim $(CONFIG) demux --corner $(CORNER)
 
 # draw the sampler bank front into build/gds/samp_bank_front.gds, and for layout also sign it
@@ -57,7 +59,7 @@ layout: extracted
 # each block's shortest bench at the crossed corners, outside check and CI
 CROSSED_CONFIG := corners/crossed.toml
 CROSSED_BENCHES ?= ctle rl sampler phase demux
-CROSSED_CORNERS ?= ss_cold_high ff_hot_low ss_fast_rc ff_slow_rc
+CROSSED_CORNERS ?= ss_cold_high ff_hot_low ss_fast_rc ff_slow_rc skew_vcc_high skew_vcc_low
 CROSSED_LOGS := build/crossed
 
 # Keep the printout and the logs of every run, because signoff clears a bench's folder on
@@ -88,6 +90,11 @@ crossed: $(VENV)/ready
 	done; \
 	echo "make crossed: every run ran, $$missed rows missed"; \
 	echo "make crossed: printouts in $(CROSSED_LOGS)/BENCH.CORNER.log, each run's own logs in $(CROSSED_LOGS)/BENCH.CORNER/"
+
+# demux bench with VCC and VDD 5% apart in opposite directions
+SUPPLIES_CONFIG := signoff/supplies.toml
+supplies: $(VENV)/ready
+	signoff run $(SUPPLIES_CONFIG)
 
 # statistical eye and bathtub of the model at a corner, and doc/bathtub.png
 MODEL ?=

@@ -20,3 +20,8 @@ carries less than 0.3 mA there. The converter still switches with 160 to
 210 ps of delay. A higher tap (0.47 of the collector instead of 0.43) lifts the
 source by 50 mV but pushes the pair towards its linear region and leaves the
 clock high for only 150 ps at ss, so the tap stays at 0.43.
+
+The tap and the NMOS pair described here were later replaced. With VCC at 2.625 V and VDD
+at 1.14 V the tap followed VCC into the pair's linear region and the converted clock
+stopped. The converter now folds the pair's currents into the 1.2 V domain through hv PMOS
+common gates and compares them in a current mirror (``demux-skewed-supplies.rst``).
