@@ -59,7 +59,7 @@ layout: extracted
 # each block's shortest bench at the crossed corners, outside check and CI
 CROSSED_CONFIG := corners/crossed.toml
 CROSSED_BENCHES ?= ctle rl sampler phase demux
-CROSSED_CORNERS ?= ss_cold_high ff_hot_low ss_fast_rc ff_slow_rc skew_vcc_high skew_vcc_low
+CROSSED_CORNERS ?= ss_cold_high ff_hot_low ss_fast_rc ff_slow_rc skew_vcc_high skew_vcc_low ff_cold_vcc_low ff_hot_vcc_high
 CROSSED_LOGS := build/crossed
 
 # Keep the printout and the logs of every run, because signoff clears a bench's folder on

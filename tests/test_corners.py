@@ -63,7 +63,7 @@ def test_check_follows_includes():
     print("reading the corners of corners/crossed.toml through its include")
     names = known.check("corners/crossed.toml", "skew_vcc_low")
     assert names[:4] == ["tt", "ss", "ff", "ss_cold"]
-    assert names[-2:] == list(SKEWS)
+    assert all(skew in names[4:] for skew in SKEWS)
 
 
 @pytest.mark.parametrize("config, corner", [("signoff/sawrex.toml", "skew_vcc_high"),

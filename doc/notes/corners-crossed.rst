@@ -18,11 +18,21 @@ ff_slow_rc    ff    bcs    wcs               2.625 V  1.26 V    0 °C
 
 Every crossing is expressed directly. ``process`` picks the MOS and diode libraries, and
 ``res``, ``cap`` and ``hbt`` pick ``cornerRES``, ``cornerCAP`` and ``cornerHBT`` each on its
-own, as the deck headers of the runs show. Two more corners skew the supplies apart, since
-each may sit 5% either way on its own: skew_vcc_high (ss MOS, wcs HBT, res and cap, 2.625 V
-and 1.14 V, 105 °C) and skew_vcc_low (ff MOS, bcs HBT, res and cap, 2.375 V and 1.26 V,
-0 °C). ``signoff/supplies.toml`` runs the demux bench at both in CI
-(``doc/notes/demux-skewed-supplies.rst``).
+own, as the deck headers of the runs show. Four more corners skew the supplies apart, since
+each may sit 5% either way on its own.
+
+===============  ====  =====  ================  =======  ========  ======
+corner           MOS   HBT    res and cap       vdd      vdd_lv    temp
+===============  ====  =====  ================  =======  ========  ======
+skew_vcc_high    ss    wcs    wcs               2.625 V  1.14 V    105 °C
+skew_vcc_low     ss    wcs    wcs               2.375 V  1.26 V    105 °C
+ff_cold_vcc_low  ff    bcs    bcs               2.375 V  1.26 V    0 °C
+ff_hot_vcc_high  ff    bcs    bcs               2.625 V  1.14 V    105 °C
+===============  ====  =====  ================  =======  ========  ======
+
+``signoff/supplies.toml`` runs the demux bench at the first two in CI
+(``doc/notes/demux-skewed-supplies.rst``). The other two come from runs that showed the
+sampler's smallest latch swing and the demux bench's highest VCE.
 
 Running them
 ------------

@@ -17,3 +17,10 @@ after the start, and the converter's steady peak keeps only a few millivolts of 
 ss_cold. The bisection runs recorded in ``doc/notes/instants.rst`` gave 1.591 V at ss_cold
 on an earlier extraction with 1.95 ns runs from the default operating point. No run has
 separated the start from the converter itself, so the fix is open.
+
+With the converter whose pair currents fold into the 1.2 V domain
+(``doc/notes/demux-skewed-supplies.rst``), the pair's collectors sit lower and its tail
+resistor drops more. The same walk at ss_cold on that converter (``signoff sim
+signoff/sawrex.toml instants --corner ss_cold``, 2026-12-21, extracted bank front) gave
+``vce_peak_v = 1.5294`` V, 71 mV under the limit, with a spacing error of 0.302 ps in
+109 CPU s. The row is met there, so nothing more was changed for it.
