@@ -387,3 +387,113 @@ benches. Each was shown on a run.
        models carry a body capacitance to vss of the same order, so nothing was tied.
      - ``doc/notes/layout-bank.rst`` (names against the PolyRes shapes of the GDS); DRC and
        LVS of ``signoff/bank.toml``.
+
+Review of the logic, model, corners and drawn bank
+--------------------------------------------------
+
+The landed slice was read again as a whole: the changed blocks, the benches, the RTL, the
+model and the sign-off files. A clean clone ran ``.ci/run``, short decks of the CMOS divider
+and of the clock converter ran at skewed supplies, and a behavioural copy of the CDR filter
+ran against jitter. The channel, its pulse response and the statistical eye were checked
+against independent code with no fault found. Each finding below was shown on a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Each supply may sit 5% either way on its own, but every corner moved both together.
+       At ss and 105 °C with VCC at 2.625 V and VDD at 1.14 V, the clock converter's
+       comparator input (a tap at 0.43 of a collector, following VCC) put its NMOS pair in
+       triode, the converted 2 GHz clock peaked at 0.64 V in the demux bench, and the ÷8
+       chain stopped.
+     - The slice stops inside its operating range
+     - The converter's HBT pair now feeds hv PMOS common gates that fold its currents into
+       lv NMOS diodes on the 1.2 V side, with their gate level from a replica, so the
+       comparator's levels no longer follow VCC (``analog/cml2cmos.sp``).
+     - ``signoff/supplies.toml`` runs the demux bench in CI at skew_vcc_high (ss, 105 °C,
+       2.625 and 1.14 V) and skew_vcc_low (ss, 105 °C, 2.375 and 1.26 V): every demux row
+       met except ``lv_demux`` (pending, as at the locked corners). The crossed corners gain
+       four skews; ``doc/notes/demux-skewed-supplies.rst`` and ``doc/notes/corners-
+       crossed.rst``.
+   * - T2
+     - Row ``lv_demux`` named node d1 of ``cmos_div8`` as its cause, but a probe of the
+       divider with its loads at ff puts tog, d2, b1n and s1, m1 and m2 of every flip-flop
+       over 1.32 V as well, so a fix of d1 alone leaves the row near 1.39 V.
+     - Pending reason incomplete
+     - The reasons of ``lv_demux`` and ``lv_lane`` name every node over 1.32 V in a hand probe
+       of the ff demux deck (434 pairs), and the fix to try: both clock phases generated once
+       and matched in delay, transmission gates with equal devices, and a divider whose
+       next-state nodes are always driven. The redesign waits until the whole specification
+       is built, since eight attempts are recorded.
+     - ``signoff/pending``; ``doc/notes/demux-cmos-stress.rst``; rows ``lv_demux`` and
+       ``lv_lane`` (unmet).
+   * - T3
+     - Random samples through the vote rule give window sums of about 53 rms, and 76% of
+       window positions give four quiet windows in a row, so the CDR's lock bit rose on a
+       dead, noisy line and the sequencer ended in CHECK time-out, blaming the checker.
+     - Wrong status on the commonest field fault
+     - The PRBS checker flags each 128-bit word that follows the pattern in either polarity
+       with at least 16 transitions, and ``cdr_filter`` counts a window as quiet only when
+       48 of its 64 words pass. A window with fewer than 8 sets a no-signal flag, and an
+       acquire time-out with that flag ends in STATUS 5 (no signal).
+     - Logic-bench cases ``idle_line_reports_no_signal`` (synthetic samplers with the
+       model's noise), ``idle_line`` (loop on the model),
+       ``stuck_at_zero_reports_no_signal`` and ``stuck_at_one_reports_no_signal``; row
+       ``logic_failures``; ``doc/notes/logic-lock-detector.rst``.
+   * - T4
+     - READY was never left: a lane that sticks at 0 or loses lock after bring-up still
+       read ready and done.
+     - A dead lane reads ready
+     - In READY, a loss of PRBS lock or a run longer than the pattern allows sets STATUS 6
+       (lost lock) and a sticky bit, and the sequencer returns to ACQUIRE with the filter's
+       lock judgement restarted.
+     - Logic-bench cases ``ready_lost_when_the_line_sticks``,
+       ``ready_regained_after_a_long_run_in_prbs31`` and
+       ``prbs7_runs_within_its_limit_keep_ready``; ``doc/notes/logic-ready-
+       supervision.rst``.
+   * - T5
+     - ``offset_cal`` cleared its refused flag only in IDLE, so a retry that succeeded after
+       a disturbed end-code check left STATUS saying refused.
+     - Wrong status
+     - ``offset_cal`` clears its refused flag when an end-code check passes.
+     - Logic-bench case ``calibration_after_a_disturbed_check``; ``doc/notes/logic-
+       calibration-refused.rst``. A write to the new status bits is refused (case
+       ``new_status_bits_are_read_only``).
+   * - T6
+     - The loop's demux latency was a fixed estimate of two CLK250 cycles, and the jitter
+       bench ran with no sampler offset at +200 ppm only.
+     - Small (``jtol_10m`` has 5.7 times its limit)
+     - The model and the AMI library take the latency from the demux bench's measured
+       sample-to-DATA time at the corner, and the jitter bench runs with the offset bench's
+       residual offsets at both signs of the frequency offset.
+     - Not built yet. It comes with the model-latency part of the flow, AMI and datasheet
+       work, and stands in ``signoff/pending`` (row ``model-latency``).
+   * - T7
+     - ``.ci/run`` took 82 minutes on a clean clone against 60 at most: the ten offset samples
+       7660 CPU s (eight ended at their time-out), the slice instants 3325, the lane 3255 and
+       the sampler 1953, then 1920 s of planted faults, most of it the lane under
+       boost2_open.
+     - Blocks the remaining work from landing
+     - The offset deck starts from held clocks and the bias block's levels with a 10 ps step
+       and no gain step, so no sample reruns. The instants bench finds the eight instants in
+       one transient, a data edge walking over the samplers in 0.75 ps steps, with the
+       bisection kept as a hand-run option. The lane bench runs its independent steps side
+       by side and its deck with trtol 14. The sampler bench decides fewer bracket ends. CI
+       runs the small configurations beside the main one. One transient for many sampler
+       decisions moved the trim thresholds by up to 0.7 mV and was left out.
+     - The README's CPU table and the time of ``.ci/run`` from the CI run; rows ``sampler-cpu``, ``offset-cpu``, ``instants-cpu``, ``bench-cpu`` and ``ci-time`` in
+       ``signoff/pending`` while a bench is over its budget; ``doc/notes/sampler-bench-cpu.rst``, ``offset-bench.rst``, ``instants.rst`` and ``lane-cpu-time.rst``.
+   * - T8
+     - The extracted bank front holds 200 nets tied to ground through 1e15 ohm each, and no
+       offset sample finished on it.
+     - Offset rows unmeasured on the drawn bank
+     - Findings D7 and D8: each net is a poly resistor body, and the offset deck runs under
+       KLU with the lane's shunt and tolerances.
+     - Rows ``offset_trimmed``, ``vce_offset`` and ``lv_offset`` over ten samples on the
+       extracted front; ``doc/notes/layout-bank.rst``.
