@@ -214,29 +214,37 @@ sampler from these runs.
 Skewed supplies
 ---------------
 
-The ctle and sampler benches ran once at each skew, with ``signoff sim BENCH --corner C`` on
-a configuration that adds the two skew corners to ``signoff/sawrex.toml`` (2026-12-21,
-schematics, the sampler bench before its run count was trimmed, which leaves its figures
-unchanged). Both ran beside other simulations.
+The ctle and sampler benches ran once at each of the four skews, with ``signoff sim CONFIG
+BENCH --corner C`` on configurations that add one or two of these corners to
+``signoff/sawrex.toml`` (2026-12-21, schematics, beside other simulations). The runs at
+skew_vcc_high and ff_cold_vcc_low used the sampler bench before its run count was trimmed,
+which leaves its figures unchanged.
 
-=========================  ==============  ==============  ==========
-figure                     skew_vcc_high   skew_vcc_low    limit
-=========================  ==============  ==============  ==========
-ctle_linear, dB            1.53            1.94            at least 0
-ctle VCE / lv peak, V      1.384 / 1.141   1.336 / 1.261   1.6 / 1.32
-ctle CPU, s                322             157
-trim_min_mv                -25.2           -27.9           at most -24
-trim_max_mv                23.5            25.8            at least 22.5
-trim_step_mv               1.64            **2.03**        1.05 to 1.95
-sampler swing, mV          294             204
-sampler VCE / lv peak, V   1.581 / 1.212   1.299 / 1.299   1.6 / 1.32
-sampler CPU, s             472             284
-=========================  ==============  ==============  ==========
+=========================  ===============  ===============  ===============  =================  =============
+figure                     skew_vcc_high    skew_vcc_low     ff_cold_vcc_low  ff_hot_vcc_high    limit
+=========================  ===============  ===============  ===============  =================  =============
+ctle_linear, dB            1.53             1.37             1.94             1.67               at least 0
+ctle VCE / lv peak, V      1.384 / 1.141    1.383 / 1.261    1.336 / 1.261    1.454 / 1.141      1.6 / 1.32
+ctle CPU, s                322              192              157              141
+trim_min_mv                -25.2            -26.2            -27.9            -27.0              at most -24
+trim_max_mv                23.5             24.4             25.8             25.2               at least 22.5
+trim_step_mv               1.64             1.73             **2.03**         1.86               1.05 to 1.95
+sampler swing, mV          294              281              204              290
+sampler VCE / lv peak, V   1.581 / 1.212    1.332 / 1.311    1.299 / 1.299    **1.654** / 1.193  1.6 / 1.32
+sampler CPU, s             472              338              284              343
+=========================  ===============  ===============  ===============  =================  =============
 
-At skew_vcc_low the trim step is 2.03 mV, over its 1.95 mV limit, while the range and the
-stress rows are met. The latch swing there is the smallest of every run (204 mV, against
-216 mV at ff). No run isolated the cause. At skew_vcc_high every ctle and sampler row
-is met, with the sampler's VCE peak 19 mV under its limit.
+Every ctle row is met at the four skews. At ff_cold_vcc_low the trim step is 2.03 mV, over
+its 1.95 mV limit, while the range and the stress rows are met. The latch swing there is the
+smallest of every run (204 mV, against 216 mV at ff). No run isolated the cause.
+
+At ff_hot_vcc_high the sampler bench misses ``vce_sampler`` with 1.654 V, on the HBTs of
+collectors c3 and c4 of an ``ed_decoder`` that the bench hangs on the sampler as a load.
+The demux crossed run at the same corner found 1.660 V on an HBT of an early/late decoder
+of ``phase_decision`` and 1.652 V on a ``cml_div2`` tail
+(``doc/notes/demux-skewed-supplies.rst``). The locked ff corner runs at 0 °C, and
+ff_hot_low at 2.375 V, so no corner before reached fast HBTs at 105 °C with the 2.5 V supply
+high. The decoder has not been changed, and the rows stand in ``signoff/pending``.
 
 Thin margins
 ------------
