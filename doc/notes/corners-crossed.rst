@@ -246,6 +246,18 @@ of ``phase_decision`` and 1.652 V on a ``cml_div2`` tail
 ff_hot_low at 2.375 V, so no corner before reached fast HBTs at 105 °C with the 2.5 V supply
 high. The decoder has not been changed, and the rows stand in ``signoff/pending``.
 
+Demux at ss_fast_rc with the folded converter
+---------------------------------------------
+
+With the clock converter that folds its pair currents into the 1.2 V domain, the demux bench
+at ss_fast_rc (``signoff sim corners/crossed.toml demux --corner ss_fast_rc``, 2026-12-21,
+schematic, 220 CPU s) no longer stops: the divider counts, and every CML and CMOS capture
+margin, the VCE row (1.395 V) and the lv row (1.315 V) are met. The converted clock is high
+for 201 ps, though, and the CMOS 1:8 demux gives 93 errors in 128 bits. The runs of
+``doc/notes/demux-skewed-supplies.rst`` found the CMOS chain's errors moving with that high
+time, with 0 errors near 218 to 222 ps at ss and ss_cold, so the row stands in
+``signoff/pending``. No run has yet isolated the race.
+
 Thin margins
 ------------
 

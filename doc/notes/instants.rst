@@ -320,3 +320,23 @@ period and a spacing between edges (3.1 ns a run), took 80 to 110 s a step on th
 schematic, and the 156.25 ps slots cut the run to 1.95 ns. The walk needs one operating
 point and 3.2 ns. A three-round walk (4.45 ns) took 354 CPU s at ss with its operating
 point held, plus 33 s for the operating point alone, so the walk was cut to two rounds.
+
+Start at ss with the folded converter
+-------------------------------------
+
+With the clock converter that folds its pair currents into the 1.2 V domain, the
+operating point alone at ss failed under KLU with the 1 Mohm shunt, on the bias block's
+first HBT. In the clean-clone ``.ci/run`` of 159842e (2026-12-21) the bench then tried
+the default solver, which failed after most of the run's time, and balanced clocks
+without KLU, which failed too, and it ended on static clocks under KLU. That run met
+``instant_spacing`` with 0.838 ps (S7 to S0) and took 1354 CPU s. A static start is known
+to put S4 to S7 early by 0.5 to 1.5 ps (finding D3 of ``doc/design_review.rst``), so this
+figure holds that offset as well. At tt,
+ff and ss_cold the held start still serves.
+
+An operating point under KLU with a 100 kohm shunt on every node converged at ss in about
+30 CPU s, where 1 Mohm and 10 Mohm failed, but a 1 Mohm run with nodesets from it still
+failed. Used directly as the held start it left no master margin reaching 100 mV within
+60 ps of its clock crossing, at ss and at tt alike (hand runs of ``signoff sim
+signoff/sawrex.toml instants``, 2026-12-21), so the shunt had moved the held state too far
+and the change was taken out. The ss start stays open in ``signoff/pending``.

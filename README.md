@@ -19,8 +19,9 @@ calls up, down or hold. CML 1:2 demuxes and an sg13_lv CMOS 1:8 demux at 1.2 V l
 ## Results
 
 Unless a table says otherwise, the figures below come from one run of `.ci/run` on a clean
-clone of commit e9efa68 (2026-12-21), in which `signoff run signoff/sawrex.toml` ran every
-bench at every corner that its rows name. The sampler bank's masters and clock buffers are
+clone of commit 159842e (2026-12-21), in which `signoff run signoff/sawrex.toml` ran every
+bench at every corner that its rows name, and `signoff run signoff/supplies.toml` ran the
+demux bench at the two skewed-supply corners. The sampler bank's masters and clock buffers are
 drawn (see Layout), and every bench that includes the bank (lane, model, jitter, offset and
 instants) simulated their extraction. The ctle, rl, sampler, phase and demux benches hold no
 drawn block and ran on the hand-written schematics. Corners: tt (2.5 V and 1.2 V, 27 °C), ss
@@ -29,9 +30,9 @@ drawn block and ran on the hand-written schematics. Corners: tt (2.5 V and 1.2 V
 "model" come from the statistical model, fed by block runs at the corner. CPU times were
 taken with all eight cores busy.
 
-Rows lv_lane (ff) and lv_demux (every corner) are missed, and stand with the parts that are
-not built yet in `signoff/pending`. The run ended in SIGNOFF OPEN, with every failure on
-that list.
+Rows lv_lane (ff) and lv_demux (every corner, both skews) are missed, and stand with the
+parts that are not built yet in `signoff/pending`. Both configurations ended in SIGNOFF
+OPEN, with every failure on that list, and `signoff/bank.toml` in SIGNOFF PASS.
 
 ### Lane (`make lane`, PRBS7 through the channel into the transistor receiver)
 
@@ -39,17 +40,18 @@ that list.
 |---|---|---|---|---|---|
 | errors, data and phase calls | 0 | 0 | 0 | 0 | 0 |
 | bits compared | 144 | 144 | 136 | 136 | at least 127 |
-| calls that differ from the vote rule (groups) | 0 (40) | 0 (40) | 0 (40) | 0 (39) | counted in the errors |
-| eye at the sampler inputs, mVppd | 107.0 | 120.7 | 111.7 | 101.7 | at least 70, at ss |
-| eye width, UI | 0.849 | 0.792 | 0.836 | 0.851 | at least 0.40, at ss |
+| calls that differ from the vote rule (groups) | 0 (40) | 0 (40) | 0 (39) | 0 (39) | counted in the errors |
+| eye at the sampler inputs, mVppd | 106.6 | 119.3 | 111.5 | 101.1 | at least 70, at ss |
+| eye width, UI | 0.846 | 0.789 | 0.833 | 0.847 | at least 0.40, at ss |
 | pads' DC difference, mV | 2.8 | 3.3 | 2.5 | 2.9 | at most 10 |
 | pad capacitance at its bias, fF | 200.1 | 200.0 | 200.0 | 200.1 | at least 200 |
-| energy, lane, ten CMOS 1:8 and the ÷8 chain, pJ/bit | 14.4 | | | | at most 22, at tt |
-| model eye against the transistor eye, height / width, % | 7.4 / 1.3 | 5.8 / 0.4 | 2.9 / 0.2 | 8.8 / 1.5 | at most 20 / 20 |
-| peak VCE of any npn13G2, V | 1.515 | 1.438 | 1.567 | 1.592 | at most 1.6 |
-| peak across any sg13_lv device, V | 1.309 | 1.256 | **1.367** | 1.296 | at most 1.32 |
+| energy, lane, ten CMOS 1:8 and the ÷8 chain, pJ/bit | 15.9 | | | | at most 22, at tt |
+| model eye against the transistor eye, height / width, % | 7.9 / 1.7 | 7.0 / 0.7 | 3.1 / 0.6 | 9.5 / 2.0 | at most 20 / 20 |
+| peak VCE of any npn13G2, V | 1.467 | 1.364 | 1.552 | 1.522 | at most 1.6 |
+| peak across any sg13_lv device, V | 1.310 | 1.244 | **1.369** | 1.281 | at most 1.32 |
 | BOOST / rotator code / trims D0 to D3 | 2 / 240 / 0 0 0 −1 | 2 / 247 / −1 0 −1 0 | 4 / 236 / 0 0 0 −1 | 1 / 244 / −1 0 0 −1 | |
-| lane deck / whole bench CPU, s | 432 / 730 | **811** / 1064 | **515** / 736 | 462 / 670 | deck at most 480 |
+| lane deck / whole bench CPU, s | 280 / 524 | 251 / 467 | 420 / 616 | 321 / 508 | deck at most 480 |
+| whole bench wall time, s | 581 | 543 | 682 | 579 | |
 
 The bench runs the model's block runs at the corner, lets the RTL close its calibration and
 CDR loops on the model in Icarus, and runs the transistor lane for 224 UI at the codes the
@@ -58,7 +60,11 @@ transistor samples of every group, reading the calls after their 1:2 demux. Thes
 144 bits a corner, far too few to say anything about a low error rate. The ff miss of the lv
 row is on the lane's cmos_dff loads (`doc/notes/lane-load-stress.rst`). On the schematic
 bank (the `.ci/run` of commit 83e114a) the lane also gave 0 errors at every corner, with eyes
-of 102.7 to 116.6 mVppd. Outside CI the schematic lane also ran once with PRBS31 at each
+of 102.7 to 116.6 mVppd. The bench runs the model's block runs beside the pad sizing, and at
+tt the demux power run beside the deck, and the deck runs with trtol 14
+(`doc/notes/lane-cpu-time.rst`). The energy rose from 14.4 to 15.9 pJ/bit with the folded
+clock converter, which draws 0.9 mA from VCC instead of 0.4 mA. Outside CI the schematic
+lane also ran once with PRBS31 at each
 corner, with 0 errors (`doc/notes/lane-prbs31.rst`).
 
 ### Demux (`make demux`)
@@ -66,13 +72,33 @@ corner, with 0 errors (`doc/notes/lane-prbs31.rst`).
 | figure | tt | ss | ff | ss_cold | limit |
 |---|---|---|---|---|---|
 | CMOS 1:8 errors / bits, 2 Gb/s a stream | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / at least 127 |
-| CML 1:2 capture, worst setup / hold, ps | 73.8 / 65.6 | 78.6 / 55.8 | 72.2 / 71.0 | 76.7 / 60.5 | at least 30 each |
-| CMOS first stage, worst setup / hold, ps | 189.3 / 268.4 | 277.1 / 91.3 | 134.4 / 308.8 | 259.9 / 88.4 | at least 30 each |
-| peak VCE, V | 1.520 | 1.446 | 1.566 | 1.599 | at most 1.6 |
-| peak across any sg13_lv device, V | **1.396** | **1.327** | **1.426** | **1.365** | at most 1.32 |
-| CPU, s | 264 | 217 | 296 | 250 | at most 300 |
+| CML 1:2 capture, worst setup / hold, ps | 73.6 / 65.7 | 78.5 / 55.5 | 71.8 / 71.1 | 76.4 / 60.8 | at least 30 each |
+| CMOS first stage, worst setup / hold, ps | 177.3 / 279.7 | 251.3 / 134.7 | 128.3 / 319.7 | 249.2 / 139.3 | at least 30 each |
+| peak VCE, V | 1.468 | 1.366 | 1.552 | 1.521 | at most 1.6 |
+| peak across any sg13_lv device, V | **1.395** | **1.335** | **1.423** | **1.367** | at most 1.32 |
+| CPU, s | 236 | 289 | 254 | 219 | at most 300 |
 
-The lv row is missed on node d1 of `cmos_div8` (`doc/notes/demux-cmos-stress.rst`).
+The lv row is missed on node d1 of `cmos_div8`, and on the flip-flops of the divider and
+the demuxes as well (`doc/notes/demux-cmos-stress.rst`). The clock converter folds its pair
+currents into the 1.2 V domain, so that its levels no longer follow VCC
+(`doc/notes/demux-skewed-supplies.rst`).
+
+### Skewed supplies (`make supplies`)
+
+The specification lets each supply sit 5% either way on its own. `signoff/supplies.toml`
+runs the demux bench at ss, wcs passives and HBTs and 105 °C, with VCC and VDD 5% apart.
+
+| figure | skew_vcc_high (2.625 V, 1.14 V) | skew_vcc_low (2.375 V, 1.26 V) | limit |
+|---|---|---|---|
+| CMOS 1:8 errors / bits | 0 / 128 | 0 / 128 | 0 / at least 127 |
+| CML 1:2 capture, worst setup / hold, ps | 75.5 / 56.4 | 78.4 / 55.5 | at least 30 each |
+| CMOS first stage, worst setup / hold, ps | 253.0 / 132.8 | 204.3 / 238.9 | at least 30 each |
+| peak VCE, V | 1.596 | 1.366 | at most 1.6 |
+| peak across any sg13_lv device, V | **1.335** | **1.447** | at most 1.32 |
+| CPU, s | 277 | 225 | at most 300 |
+
+The lv row is missed on the same divider node as at the locked corners. The converter before
+the fold stopped the divider at skew_vcc_high.
 
 ### Phase decision (phase bench, driven by eight transistor samplers)
 
@@ -81,7 +107,7 @@ The lv row is missed on node d1 of `cmos_div8` (`doc/notes/demux-cmos-stress.rst
 | calls that differ from the vote rule | 0 | 0 | 0 | 0 | 0 |
 | worst capture setup / hold, ps | 73.8 / 42.5 | 73.7 / 51.3 | 73.8 / 42.5 | 73.7 / 42.5 | at least 30 each |
 | peak VCE / lv, V | 1.424 / 1.201 | 1.343 / 1.141 | 1.553 / 1.261 | 1.248 / 1.141 | 1.6 / 1.32 |
-| CPU, s | 141 | 215 | 230 | 191 | at most 300 |
+| CPU, s | 132 | 194 | 184 | 157 | at most 300 |
 
 The margin trials stop at 73.75 ps, so a setup of 73.75 ps is a lower bound.
 
@@ -95,7 +121,7 @@ The margin trials stop at 73.75 ps, so a setup of 73.75 ps is a lower bound.
 | output peak below the 1 dB compression point, PRBS7 through the channel at BOOST 7, dB | 1.66 | 1.47 | 2.03 | 1.68 | at least 0 |
 | MUTE switch, ohm | 33 | 56 | 23 | 41 | |
 | peak VCE / lv, ctle bench, V | 1.372 / 1.201 | 1.383 / 1.141 | 1.414 / 1.260 | 1.438 / 1.141 | 1.6 / 1.32 |
-| CPU, ctle bench, s | 138 | 202 | 137 | 149 | at most 300 |
+| CPU, ctle bench, s | 115 | 183 | 116 | 131 | at most 300 |
 
 ### Sampler (sampler bench) and offset after trim (offset bench)
 
@@ -106,13 +132,13 @@ The margin trials stop at 73.75 ps, so a setup of 73.75 ps is a lower bound.
 | clock-to-output, ps | 23.5 | 34.6 | 17.5 | 26.6 | |
 | aperture, ps | 19.2 | 22.7 | 16.5 | 20.2 | |
 | peak VCE / lv, V | 1.417 / 1.257 | 1.332 / 1.205 | 1.548 / 1.304 | 1.239 / 1.232 | 1.6 / 1.32 |
-| CPU, s | **393** | **392** | **352** | **346** | at most 300 |
+| CPU, s | **326** | **310** | 290 | 286 | at most 300 |
 
 The offset bench holds 10 fixed-seed mismatch samples at tt on the extracted bank front.
 offset_cal searches in Icarus with MUTE set, and each data sampler's threshold is then
-found by a ramp at the pads. The worst data sampler after trim was 0.63 to 1.84 mV (limit
-5 mV) over the ten samples, with trim codes from −6 to +8. The peaks were 1.451 V collector
-to emitter and 1.305 V across lv terminals. The samples took 311 to 373 CPU s each, 57 CPU
+found by a ramp at the pads. The worst data sampler after trim was 0.73 to 1.69 mV (limit
+5 mV) over the ten samples, with trim codes from −6 to +6. The peaks were 1.450 V collector
+to emitter and 1.304 V across lv terminals. The samples took 130 to 169 CPU s each, 26 CPU
 minutes in all, against 10 for the ten (`doc/notes/offset-bench.rst`). On the schematic
 bank, before the front was drawn, the same bench gave 0.42 to 2.01 mV.
 
@@ -123,20 +149,24 @@ bank, before the front was drawn, the same bench gave 0.42 to 2.01 mV.
 | boost / rotator code the model picks | 2 / 50 | 2 / 57 | 4 / 46 | 1 / 53 | |
 | statistical eye at 1e-12, mV / UI | 86.0 / 0.691 | 91.6 / 0.616 | 88.3 / 0.678 | 81.2 / 0.691 | |
 | timing margin, UI | 0.581 | 0.498 | 0.556 | 0.605 | at least 0.22, at tt (stretch) |
-| CPU, s | 239 | 207 | 182 | 172 | at most 300 |
+| CPU, s | 211 | 207 | 174 | 176 | at most 300 |
 
 The statistical figures are estimates with 0.6 ps rms random jitter and 1 mVrms of noise at
 the pads. The jitter bench at ss closes the RTL's loops on the model and tracks 200 ppm: it
 tolerated 1.126 UIpp of sinusoidal jitter at 0.3 MHz (limit 1.0) and at least 0.525 UIpp
-from 10 to 100 MHz (limit 0.1), in 277 CPU s. `doc/bathtub.png`, `doc/jtol.png` and
+from 10 to 100 MHz (limit 0.1), in 225 CPU s. `doc/bathtub.png`, `doc/jtol.png` and
 `doc/training.png` are drawn by `make eye MODEL=stat` and `make jtol`. They were last drawn
 in commit 83e114a, on the schematic bank, and not redrawn on the extracted one.
 
 ### Logic (logic bench)
 
-The cocotb bench runs 32 cases in Icarus, with the loops closed on the typical link of the
+The cocotb bench runs 40 cases in Icarus, with the loops closed on the typical link of the
 model: 0 failures (row logic_failures) and 0 unknown outputs after reset (row
-logic_reset_unknowns), in 50 CPU s. Two planted faults are caught: a decoder with its up and
+logic_reset_unknowns), in 58 CPU s. An idle line, on the model or on synthetic samplers
+with the model's noise, and lines stuck at zero or one end in NO_SIGNAL without reaching
+CHECK. A line that sticks after READY, or a PRBS31 stream with a run of 64 zeros, leaves
+READY with LOST_LOCK, and a calibration whose first end-code check is disturbed ends
+calibrated, not refused. Two planted faults are caught: a decoder with its up and
 down branches swapped (phase bench, row phase_rule) and a successive-approximation search
 that decides the wrong way (logic bench, row logic_failures). A third, BOOST[2] left open
 in rx_cml, is caught by row model_eye_height at the corners where the picked boost has bit 2
@@ -146,40 +176,66 @@ set.
 
 | figure | tt | ss | ff | ss_cold | limit |
 |---|---|---|---|---|---|
-| slice: worst spacing error, ps | 0.260 | 0.884 | 0.727 | 0.201 | at most 3 |
-| slice: start, solver | balanced, default | static, KLU | static, KLU | balanced, KLU | |
-| slice: CPU, s | **1027** | **821** | **672** | **636** | at most 300 |
-| bank alone: worst spacing error, ps | 0.001 | 0.388 | 0.374 | 0.376 | at most 3 |
-| bank alone: peak VCE / lv, V | 1.371 / 1.201 | 1.274 / 1.141 | 1.506 / 1.261 | 1.260 / 1.141 | 1.6 / 1.32 |
-| bank alone: CPU, s | 238 | 242 | 239 | 237 | at most 300 |
+| slice: worst spacing error, ps | 0.188 | 0.838 | 0.205 | 0.302 | at most 3 |
+| slice: clock to instant, ps | 7.84 | 7.28 | 7.74 | 8.34 | |
+| slice: peak VCE / lv, V | 1.475 / 1.248 | 1.372 / 1.189 | 1.573 / 1.299 | 1.529 / 1.208 | 1.6 / 1.32 |
+| slice: start | balanced, held | static, KLU | balanced, held | balanced, held | |
+| slice: CPU, s | **331** | **1354** | 117 | 120 | at most 300 |
+| bank alone: worst spacing error, ps | 0.208 | 0.248 | 0.439 | 0.224 | at most 3 |
+| bank alone: peak VCE / lv, V | 1.386 / 1.202 | 1.287 / 1.143 | 1.518 / 1.261 | 1.306 / 1.142 | 1.6 / 1.32 |
+| bank alone: CPU, s | 87 | 84 | 51 | 52 | at most 300 |
 
 The slice run holds the whole CML section with all twelve clock buffers and every clock load
 (`doc/notes/instants.rst`); the bank run holds the drawn front alone with its slaves and bias
-block as schematic loads (`signoff/bank.toml`). Both bisect each instant in six steps (a
-0.375 ps bracket, so the bank's errors are at the resolution of the search). At ss and ff
-the extracted slice finds no operating point with balanced clocks and starts from static
-ones, which heats one transistor of each clock pair and puts S4 to S7 0.5 to 0.9 ps early.
+block as schematic loads (`signoff/bank.toml`). Both find the eight instants in one transient:
+the data edge walks over the samplers in 0.75 ps steps from slot to slot, and one fit of a
+shared margin curve to the masters' outputs gives the instants, to a stated resolution of
+0.375 ps. The operating point comes from a run of its own under KLU and holds every node at
+the start. At ss, with the folded clock converter, that run failed and the bench ended on
+static clocks, which heats one transistor of each clock pair and puts S4 to S7 early, so the
+ss figure holds that offset. `--bisect` keeps the six-step bisection as a hand-run
+cross-check. In hand runs at tt on the converter before the fold, the walk's spacings agreed
+with the bisection within its 0.375 ps bracket (`doc/notes/instants.rst`).
 
 ### Crossed corners
 
-Outside CI, `make crossed` runs the ctle, rl, sampler, phase and demux benches at four
-crossings of the specification's ranges. At ss_fast_rc the demux and sampler benches give no
-figure, and at ss_cold_high and ff_slow_rc the sampler's lv peak or trim range and the demux
-lv peak are missed (`doc/notes/corners-crossed.rst`, `signoff/pending`).
+Outside CI, `make crossed` runs the ctle, rl, sampler, phase and demux benches at eight
+crossings of the specification's ranges, four of them with the two supplies 5% apart. At
+ss_fast_rc the demux and sampler benches give no figure, and at ss_cold_high and ff_slow_rc
+the sampler's lv peak or trim range and the demux lv peak are missed. The ctle and sampler
+benches ran once at each of the four skews (2026-12-21, schematics): every ctle row is met,
+the trim step is 2.03 mV at ff_cold_vcc_low against at most 1.95 mV, and at ff_hot_vcc_high
+(ff, 105 °C, 2.625 V) an `ed_decoder` reaches 1.654 V collector to emitter in the sampler
+bench and 1.660 V in the demux bench, against 1.6 V (`doc/notes/corners-crossed.rst`,
+`doc/notes/demux-skewed-supplies.rst`, `signoff/pending`).
 
 ### Run time
 
-`.ci/run` of commit e9efa68 on a clean clone with an empty HOME took 64 minutes 59 seconds
-on 8 cores, against 30 aimed at and 60 at most. For its first 9 minutes a hand run of
-`make layout` shared the cores. `signoff/bank.toml` passed in about 6 minutes. The
-specification part of `signoff/sawrex.toml` took 1988 s and the three planted faults 1553 s,
-all three caught. The longest benches were the slice instants (3156 CPU s over the four
-corners), the lane (3200 CPU s) and the ten offset samples (3449 CPU s).
+`.ci/run` of commit 159842e on a clean clone with an empty HOME took 53 minutes 22 seconds on
+8 cores, against 30 aimed at and 60 at most. `signoff/bank.toml` (in SIGNOFF PASS) and
+`signoff/supplies.toml` ran beside `signoff/sawrex.toml`. The specification part of
+`signoff/sawrex.toml` took 2072 s and its three planted faults 1056 s, all three caught. The
+longest run was the slice instants at ss (1354 CPU s), whose held start failed and which
+ended on static clocks; no other run of the specification was left in its last 5 minutes. The
+other benches' CPU times are in the tables above. The ten offset samples took 1535 CPU s in
+all.
 
-`.ci/run` of commit fc93494, whose decks are the same text as those of e9efa68, took 59
-minutes 25 seconds on a clean clone with nothing else running: the specification 1835 s and
-the faults 1466 s, all three caught, with the same row figures. Its lane deck took 714 CPU s
-at ss and 447 at ff.
+| bench | tt | ss | ff | ss_cold | budget |
+|---|---|---|---|---|---|
+| lane deck | 280 | 251 | 420 | 321 | 480 |
+| lane bench (wall) | 524 (581) | 467 (543) | 616 (682) | 508 (579) | |
+| model | 211 | 207 | 174 | 176 | 300 |
+| demux | 236 | 289 | 254 | 219 | 300 |
+| sampler | **326** | **310** | 290 | 286 | 300 |
+| ctle | 115 | 183 | 116 | 131 | 300 |
+| rl | 18 | 45 | 16 | 14 | 300 |
+| phase | 132 | 194 | 184 | 157 | 300 |
+| instants, slice | **331** | **1354** | 117 | 120 | 300 |
+| instants, bank alone | 87 | 84 | 51 | 52 | 300 |
+| jtol | | 225 | | | 300 |
+| offset, each of ten samples | 130 to 169 | | | | 600 for all ten |
+| logic (no corner) | 58 | | | | 300 |
+| demux, skew_vcc_high / skew_vcc_low | 277 / 225 | | | | 300 |
 
 ### Deviations from the plan
 
@@ -231,9 +287,9 @@ line), and the data bus gives 61.2 and 59.4 fF on inp and inn.
 `signoff run signoff/bank.toml` (kind analog) checks the block: zero errors in the kit's
 KLayout DRC deck, an LVS match in Magic and netgen (579 devices, 560 after the merge), and
 the spacing of its eight instants from a deck of the block alone with bench clocks through
-50 ohm. In the `.ci/run` of commit e9efa68 that configuration ended in SIGNOFF PASS: DRC and
-LVS passed, and the bank's spacing error was 0.001 to 0.388 ps at the four corners (limit
-3 ps). A planted fault, the clock wire from buffer 5 to master 5 left off
+50 ohm. In the `.ci/run` of commit 159842e that configuration ended in SIGNOFF PASS: DRC and
+LVS passed, and the bank's spacing error was 0.208 to 0.439 ps at the four corners (limit
+3 ps), found in one transient to a resolution of 0.375 ps. A planted fault, the clock wire from buffer 5 to master 5 left off
 (`tests/faults/bank_clock_open.patch`), fails LVS. `make layout` ran to its end on a fresh
 clone of commit 2daaebd in 17 minutes, with the same verdict and a lane at tt of 0 errors in
 144 bits. In `signoff/sawrex.toml` the block has its layout key, so every bench that uses
@@ -296,7 +352,8 @@ virtual environment in `.venv` from `requirements.txt` on first use.
 |---|---|
 | `make check` | the test command: the tests of the project's measurement code, the channel check, the generated-file checks and the RTL lint |
 | `make lane CORNER=tt` | PRBS7 through the channel into the transistor receiver at the codes the RTL finds on the model; `PATTERN=prbs31` for a hand run |
-| `make demux CORNER=tt` | the CML-to-CMOS crossing with the whole CMOS clock path, then the CMOS 1:8 demux alone |
+| `make demux CORNER=tt` | the CML-to-CMOS crossing with the whole CMOS clock path, then the CMOS 1:8 demux alone; `CONFIG=signoff/supplies.toml CORNER=skew_vcc_high` for a skewed-supply corner |
+| `make supplies` | `signoff run signoff/supplies.toml`, the demux bench with the two supplies 5% apart |
 | `make eye MODEL=stat CORNER=tt` | the statistical eye and bathtub of the model, and `doc/bathtub.png` |
 | `make jtol` | jitter tolerance at ss, `doc/jtol.png` and `doc/training.png` |
 | `make logic` | the RTL's cocotb bench and reset test |
