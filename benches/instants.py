@@ -666,24 +666,14 @@ class Runner:
         return STARTS[self.start][2]
 
     def operating_point(self, text):
-        """Node voltages of the deck's operating point, under KLU with a 1 Mohm shunt, else the default solver."""
-        raw_name = "start_op.raw"
-        path = os.path.join(self.corner.folder, "start_op.sp")
-        for shunt in (spice.OP_SHUNT, None):
-            with open(path, "w") as handle:
-                handle.write(spice.operating_point_deck(text, raw_name, shunt))
-            try:
-                output = spice.run(path, self.corner.folder, expect=[raw_name])
-            except spice.SimulationError:
-                self.cpu += spice.cpu_seconds(spice.read_log(os.path.join(self.corner.folder, "start_op.log")))
-                if shunt is None:
-                    raise StartFailed("the operating point alone failed under both solvers") from None
-                log("the operating point alone under KLU with a 1 Mohm shunt failed; trying the default solver")
-                continue
-            self.cpu += spice.cpu_seconds(output)
-            voltages = spice.read_operating_point(os.path.join(self.corner.folder, raw_name))
-            log(f"the operating point alone gives {len(voltages)} node voltages in {spice.cpu_seconds(output):.1f} CPU s")
-            return voltages
+        """Node voltages of the deck's operating point from a run of its own (spice.operating_point_alone)."""
+        try:
+            voltages, cpu = spice.operating_point_alone(text, self.corner.folder, "start_op", log=log)
+        except spice.OperatingPointFailed as error:
+            self.cpu += error.cpu
+            raise StartFailed(str(error)) from None
+        self.cpu += cpu
+        return voltages
 
     def simulate(self, name, edges):
         path = os.path.join(self.corner.folder, f"{name}.sp")

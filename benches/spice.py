@@ -262,6 +262,44 @@ def with_nodesets(text, voltages):
 OP_SHUNT = 1e6
 
 
+class OperatingPointFailed(SimulationError):
+    """Neither solver found the operating point alone; cpu holds the CPU time of both runs."""
+
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
+
+
+def operating_point_alone(text, folder, stem, log=print):
+    """Node voltages of the deck's operating point from a run of its own, and its CPU time.
+
+    The run goes under KLU with an OP_SHUNT shunt on every node, and if that fails under the
+    default solver, as STEM.sp writing STEM.raw in folder. OperatingPointFailed is raised
+    when both fail.
+    """
+    raw_name = f"{stem}.raw"
+    op_deck = os.path.join(folder, f"{stem}.sp")
+    cpu = 0.0
+    for shunt in (OP_SHUNT, None):
+        with open(op_deck, "w") as handle:
+            handle.write(operating_point_deck(text, raw_name, shunt))
+        try:
+            output = run(op_deck, folder, expect=[raw_name])
+        except SimulationError:
+            cpu += cpu_seconds(read_log(os.path.join(folder, f"{stem}.log")))
+            if shunt is None:
+                raise OperatingPointFailed(f"the operating point alone ({stem}) failed under both solvers",
+                                           cpu) from None
+            log(f"the operating point alone ({stem}) under KLU with a {OP_SHUNT / 1e6:g} Mohm shunt "
+                f"failed; trying the default solver")
+            continue
+        cpu += cpu_seconds(output)
+        voltages = read_operating_point(os.path.join(folder, raw_name))
+        log(f"the operating point alone ({stem}) gives {len(voltages)} node voltages "
+            f"in {cpu_seconds(output):.1f} CPU s")
+        return voltages, cpu
+
+
 def run_with_nodesets(deck, text, folder, expect=(), early_stop=0.0, log=print):
     """Write and run a deck; if its operating point fails, give it nodesets from a run of its own.
 
@@ -288,26 +326,8 @@ def run_with_nodesets(deck, text, folder, expect=(), early_stop=0.0, log=print):
     log(f"the {stem} deck found no operating point, or stopped before {early_stop * 1e12:.0f} ps, after "
         f"{cpu:.1f} CPU s; taking its operating point from a run of its own as nodesets")
 
-    # operating point alone, under KLU with a lower shunt, else under the default solver
-    raw_name = f"{stem}_op.raw"
-    op_deck = os.path.join(folder, f"{stem}_op.sp")
-    op_output = None
-    for shunt in (OP_SHUNT, None):
-        with open(op_deck, "w") as handle:
-            handle.write(operating_point_deck(text, raw_name, shunt))
-        try:
-            op_output = run(op_deck, folder, expect=[raw_name])
-            break
-        except SimulationError:
-            if shunt is None:
-                raise
-            cpu += cpu_seconds(read_log(os.path.join(folder, f"{stem}_op.log")))
-            log(f"the operating point of the {stem} deck under KLU with a {OP_SHUNT / 1e6:g} Mohm shunt "
-                f"failed; trying the default solver")
-    cpu += cpu_seconds(op_output)
-    voltages = read_operating_point(os.path.join(folder, raw_name))
-    log(f"the operating point of the {stem} deck gives {len(voltages)} nodesets "
-        f"in {cpu_seconds(op_output):.1f} CPU s")
+    voltages, op_cpu = operating_point_alone(text, folder, f"{stem}_op", log=log)
+    cpu += op_cpu
 
     with open(deck, "w") as handle:
         handle.write(with_nodesets(text, voltages))

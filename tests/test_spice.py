@@ -199,6 +199,22 @@ def test_failed_operating_point_under_the_shunt_falls_back_to_the_default_solver
     assert len(said) == 3 and (tmp_path / "deck.failed0.log").is_file()
 
 
+def test_operating_point_alone_failing_under_both_solvers_carries_their_cpu(monkeypatch, tmp_path):
+    print("operating point alone: KLU and the default solver both fail, and the error holds both runs' CPU")
+    decks = fake_runs(monkeypatch, tmp_path, [OP_FAILED, OP_FAILED])
+    with pytest.raises(spice.OperatingPointFailed, match="both solvers") as failure:
+        spice.operating_point_alone(NODESET_DECK, str(tmp_path), "start_op", log=lambda message: None)
+    assert len(decks) == 2 and "klu" in decks[0] and "klu" not in decks[1]
+    assert failure.value.cpu == pytest.approx(7.0 + 7.0)
+
+
+def test_operating_point_alone_reads_the_voltages_and_its_cpu(monkeypatch, tmp_path):
+    print("operating point alone: a KLU run that passes gives the node voltages and its own CPU time")
+    decks = fake_runs(monkeypatch, tmp_path, [])
+    voltages, cpu = spice.operating_point_alone(NODESET_DECK, str(tmp_path), "deck_op", log=lambda message: None)
+    assert len(decks) == 1 and voltages == {"v(a)": 1.25} and cpu == pytest.approx(3.0)
+
+
 def test_nodesets_are_not_tried_on_a_late_stop_or_a_deck_that_passes(monkeypatch, tmp_path):
     print("nodesets: a deck that passes runs once, and a stop after early_stop is raised")
     decks = fake_runs(monkeypatch, tmp_path, [])
