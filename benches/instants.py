@@ -667,8 +667,11 @@ class Runner:
 
     def operating_point(self, text):
         """Node voltages of the deck's operating point from a run of its own (spice.operating_point_alone)."""
+        # Go straight to the next start when KLU fails, because the default solver has not
+        # found this operating point on the extracted slice in any recorded run (1078 CPU s at ss).
         try:
-            voltages, cpu = spice.operating_point_alone(text, self.corner.folder, "start_op", log=log)
+            voltages, cpu = spice.operating_point_alone(text, self.corner.folder, "start_op", log=log,
+                                                        fallback=False)
         except spice.OperatingPointFailed as error:
             self.cpu += error.cpu
             raise StartFailed(str(error)) from None

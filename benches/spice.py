@@ -270,25 +270,26 @@ class OperatingPointFailed(SimulationError):
         self.cpu = cpu
 
 
-def operating_point_alone(text, folder, stem, log=print):
+def operating_point_alone(text, folder, stem, log=print, fallback=True):
     """Node voltages of the deck's operating point from a run of its own, and its CPU time.
 
-    The run goes under KLU with an OP_SHUNT shunt on every node, and if that fails under the
-    default solver, as STEM.sp writing STEM.raw in folder. OperatingPointFailed is raised
-    when both fail.
+    The run goes under KLU with an OP_SHUNT shunt on every node, and if that fails and
+    fallback is set, under the default solver, as STEM.sp writing STEM.raw in folder.
+    OperatingPointFailed is raised when every attempt fails.
     """
     raw_name = f"{stem}.raw"
     op_deck = os.path.join(folder, f"{stem}.sp")
     cpu = 0.0
-    for shunt in (OP_SHUNT, None):
+    for shunt in (OP_SHUNT, None) if fallback else (OP_SHUNT,):
         with open(op_deck, "w") as handle:
             handle.write(operating_point_deck(text, raw_name, shunt))
         try:
             output = run(op_deck, folder, expect=[raw_name])
         except SimulationError:
             cpu += cpu_seconds(read_log(os.path.join(folder, f"{stem}.log")))
-            if shunt is None:
-                raise OperatingPointFailed(f"the operating point alone ({stem}) failed under both solvers",
+            if shunt is None or not fallback:
+                solvers = "both solvers" if fallback else "KLU"
+                raise OperatingPointFailed(f"the operating point alone ({stem}) failed under {solvers}",
                                            cpu) from None
             log(f"the operating point alone ({stem}) under KLU with a {OP_SHUNT / 1e6:g} Mohm shunt "
                 f"failed; trying the default solver")

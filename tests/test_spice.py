@@ -208,6 +208,16 @@ def test_operating_point_alone_failing_under_both_solvers_carries_their_cpu(monk
     assert failure.value.cpu == pytest.approx(7.0 + 7.0)
 
 
+def test_operating_point_alone_without_fallback_stops_after_klu(monkeypatch, tmp_path):
+    print("operating point alone: with fallback off, a failed KLU run is the last, and its CPU is carried")
+    decks = fake_runs(monkeypatch, tmp_path, [OP_FAILED, OP_FAILED])
+    with pytest.raises(spice.OperatingPointFailed, match="under KLU") as failure:
+        spice.operating_point_alone(NODESET_DECK, str(tmp_path), "start_op", log=lambda message: None,
+                                    fallback=False)
+    assert len(decks) == 1 and "klu" in decks[0]
+    assert failure.value.cpu == pytest.approx(7.0)
+
+
 def test_operating_point_alone_reads_the_voltages_and_its_cpu(monkeypatch, tmp_path):
     print("operating point alone: a KLU run that passes gives the node voltages and its own CPU time")
     decks = fake_runs(monkeypatch, tmp_path, [])

@@ -340,3 +340,12 @@ failed. Used directly as the held start it left no master margin reaching 100 mV
 60 ps of its clock crossing, at ss and at tt alike (hand runs of ``signoff sim
 signoff/sawrex.toml instants``, 2026-12-21), so the shunt had moved the held state too far
 and the change was taken out. The ss start stays open in ``signoff/pending``.
+
+With the default-solver attempt of the operating point alone left out of the held start,
+a failed KLU run (47 CPU s at ss) goes straight to the next start. In ``signoff sim
+signoff/sawrex.toml instants --corner ss`` on the extracted front (2026-12-21), balanced
+clocks without KLU then failed in the transient's operating point with NaN on the clock
+inputs after 366 CPU s, and static clocks under KLU ran the walk: 0.838 ps (S7 to S0), as
+in the CI run, in 618 CPU s against 1354. Balanced clocks without KLU are kept as the
+second start, because they served at tt before the held start existed.
+
