@@ -146,6 +146,7 @@ eight distinct fits (DC gain within 1e-4, magnitude within 0.05 dB to 16 GHz at 
 a UI, delay within 0.01 ps), every aggressor row, the calls of 40 frames against
 ``model/receiver.py`` on a fixed pattern that reaches up, down, hold and toggle, an early
 and a late clock, the filter against the RTL's arithmetic on 3000 fixed words at four gain
-pairs (with the sign of a step, the wrap and the saturation), the first code change after
-the latency, the clock times at +200 and -200 ppm over 280,000 PRBS7 bits, eight garbled
+pairs (with the sign of a step, the wrap and the saturation), the library's order of words
+and filter steps against ``rtl/widen.sv`` and ``rtl/cdr_filter.sv`` in Icarus over 160
+frames at latencies of 2 and 3 cycles, the first code change after the latency, the clock times at +200 and -200 ppm over 280,000 PRBS7 bits, eight garbled
 parameter strings, and the file's writer and checker.

@@ -253,6 +253,48 @@ def test_loop_filter_matches_rtl_arithmetic(library):
         assert library_filter(library, balances, kp_shift, ki_shift) == rtl_filter(balances, kp_shift, ki_shift)
 
 
+def pipeline_codes(frames, kp_shift, ki_shift, latency_cycles):
+    """Code that each frame is sampled with, as the library orders the words and the filter."""
+    balances = [2 * (bin(frames[2 * word]).count("1") + bin(frames[2 * word + 1]).count("1")) - 32
+                for word in range(len(frames) // 2)]
+    steps, _ = rtl_filter(balances, kp_shift, ki_shift)
+    codes = []
+    for frame in range(len(frames)):
+        applied = [word for word in range(len(balances)) if 2 * word + latency_cycles + 5 <= frame]
+        codes.append(steps[applied[-1]] if applied else 0)
+    return codes
+
+
+@pytest.mark.parametrize("latency_cycles", [2, 3])
+def test_filter_pipeline_matches_the_rtl_in_icarus(tmp_path, monkeypatch, latency_cycles):
+    import json
+
+    from cocotb_tools.runner import get_results, get_runner
+
+    generator = np.random.default_rng(11)
+    frames = [int(value) for value in generator.integers(0, 1 << 16, 160)]
+    frames[:24] = [0xFFFF] * 12 + [0] * 4 + [0xFFFF] * 8
+    case = {"frames": frames, "latency_cycles": latency_cycles, "kp_shift": 2, "ki_shift": 7,
+            "output": str(tmp_path / "codes.json")}
+
+    print(f"running widen and cdr_filter in Icarus at a latency of {latency_cycles}", flush=True)
+    runner = get_runner("icarus")
+    sources = [ROOT / "rtl" / "widen.sv", ROOT / "rtl" / "cdr_filter.sv", ROOT / "tests" / "cases" / "ami_filter_top.sv"]
+    runner.build(sources=sources, hdl_toplevel="ami_filter_top", build_args=["-g2012"],
+                 build_dir=tmp_path / "sim_build", timescale=("1ns", "1ps"), log_file=tmp_path / "build.log")
+    # The runner hands the simulator this process's module path
+    monkeypatch.syspath_prepend(str(ROOT / "tests" / "cases"))
+    environment = {"AMI_FILTER_CASE": json.dumps(case), "COCOTB_REWRITE_ASSERTION_FILES": "ami_filter_cocotb.py"}
+    results = tmp_path / "results.xml"
+    runner.test(test_module="ami_filter_cocotb", hdl_toplevel="ami_filter_top", build_dir=tmp_path / "sim_build",
+                test_dir=tmp_path, results_xml=str(results), extra_env=environment, log_file=tmp_path / "sim.log")
+    assert get_results(results) == (1, 0)
+
+    codes = json.loads((tmp_path / "codes.json").read_text())
+    assert len(set(codes)) > 10
+    assert codes == pipeline_codes(frames, 2, 7, latency_cycles)
+
+
 @pytest.mark.parametrize("latency_cycles", [2, 3])
 def test_first_code_change_waits_for_the_latency(library, latency_cycles):
     samples_a_ui = 8
