@@ -117,9 +117,10 @@ feeds them (one to hold the first frame, one to pair it, one in the balance regi
 two to the next 125 MHz edge). The rotator's delay follows each code change the short way
 round, so the instants move continuously through a wrap.
 
-The clock times follow the IBIS convention that pyibis-ami's ``getWave`` also states: each
-is half a UI before a data sampling instant, which is the instant of the edge sampler
-before it, in seconds. A call returns at most one time a bit of its block, in time order,
+The clock times follow the IBIS 7.0 specification (the clock_times argument of
+AMI_GetWave), which puts each one exactly half a symbol time before the data is sampled,
+as pyibis-ami's ``getWave`` also states. Each is therefore the instant of the edge sampler
+before a data sampler, in seconds from the first sample. A call returns at most one time a bit of its block, in time order,
 and fills the rest of those places and one more with -1. The times lag the waveform by
 about one frame, because a frame is decided only once its last sample has arrived. Note
 that pyibis-ami's ``getWave`` joins each call's whole clock array, so you should keep only
@@ -129,6 +130,11 @@ The output parameter string of each call gives the code, the frequency register 
 cycle, the frames decided, the counts of up and down calls and each new frame's 16 calls
 (bit g for group g, 1 meaning up), for example
 ``(sawrex_rx (code 57)(frequency_codes -1.627686)(frames 2912)(calls_up 16649)(calls_down 29943)(call_words 65535 0))``.
+
+pyibis-ami's ``get_responses`` deconvolves the channel from the Init output by least
+squares on a square matrix of the row size. With a row of 4096 samples that took about
+200 CPU s in numpy's ``lstsq``, whatever the library does, so you should keep the row
+short or call ``getWave`` alone.
 
 Not modelled
 ------------
