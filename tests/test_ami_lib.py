@@ -453,3 +453,26 @@ def test_committed_ami_file_loads_in_pyibis_ami(library, corner):
     assert model.msg.decode().startswith("Sawrex receiver: boost 4")
     stored = write_ami.read_ami()[{"typ": "tt", "min": "ss", "max": "ff"}[corner]]
     assert sum(model.initOut) * step == pytest.approx(stored["ctle"][4]["gain"], rel=1e-3)
+
+
+def test_ami_writer_command_line(tmp_path, capsys):
+    import json
+
+    paths = []
+    for figure in (corner_figures(1.0, "tt"), corner_figures(0.9, "ss"), corner_figures(1.1, "ff")):
+        path = tmp_path / f"{figure['corner']}.json"
+        path.write_text(json.dumps(figure))
+        paths.append(str(path))
+    output = tmp_path / "sawrex_rx.ami"
+    assert write_ami.main(["write", *paths, "--output", str(output)]) == 0
+    assert write_ami.main(["check", paths[1], "--file", str(output)]) == 0
+
+    # A moved fit, a garbled figures file and a missing one each fail the check
+    moved = corner_figures(0.9, "ss")
+    moved["ctle"][0]["pole_hz"] *= 1.002
+    (tmp_path / "moved.json").write_text(json.dumps(moved))
+    assert write_ami.main(["check", str(tmp_path / "moved.json"), "--file", str(output)]) == 1
+    (tmp_path / "garbled.json").write_text('{"corner": "ss", "ctle": [')
+    assert write_ami.main(["check", str(tmp_path / "garbled.json"), "--file", str(output)]) == 1
+    assert write_ami.main(["check", str(tmp_path / "absent.json"), "--file", str(output)]) == 1
+    assert "boost 0 pole_hz" in capsys.readouterr().err
