@@ -16,7 +16,7 @@ least squares moved its quadratic far above the band and used it as a real pole 
 stable or runs past 10 THz: every frequency from 10 MHz to 10 THz and the quality from
 0.01 to 10, from the free fit as the start. The refit was needed at tt boost 1 and 2, ss
 boost 0, 6 and 7, and ff boost 0 and 1, and some parameters sit on a bound (a pole at
-10 THz, which drops out of the band, or a quality of 0.01). The ratios are then fitted within 0.19 to 0.86 dB up to
+10 THz, which drops out of the band, or a quality of 0.01). The ratios are then fitted within 0.14 to 0.86 dB up to
 40 GHz and 0.14 to 0.82 dB up to 16 GHz at every code and corner. A form with a second
 zero would fit the two stages better, but the specification's model and the library keep
 the form of ``model.link.front_end_form``.
