@@ -109,9 +109,10 @@ jtol: $(VENV)/ready
 	signoff sim $(CONFIG) jtol --corner ss
 	$(PYTHON) -m benches.jtol --plot build/signoff/sawrex.sim.jtol/spec/jtol/ss
 
-# channel netlist, its checks and its plot
+# channel netlist, its checks and its plot, then the channel's COM from pychopmarg
 channel: $(VENV)/ready
 	$(PYTHON) channel/make_channel.py
+	$(PYTHON) -m channel.com
 
 # own tests of the benches' measurement code and the channel
 tests: $(VENV)/ready
