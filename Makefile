@@ -9,7 +9,7 @@ CONFIG := signoff/sawrex.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check lane demux eye jtol channel channel-check stimulus-check stress stress-check tests signoff clean lint logic crossed supplies
+.PHONY: all check lane demux eye jtol channel channel-check datasheet stimulus-check stress stress-check tests signoff clean lint logic crossed supplies
 
 all: check
 
@@ -113,6 +113,10 @@ jtol: $(VENV)/ready
 channel: $(VENV)/ready
 	$(PYTHON) channel/make_channel.py
 	$(PYTHON) -m channel.com
+
+# doc/datasheet.md from the last sign-off runs in build/signoff, the channel's COM and doc/eyes.png
+datasheet: $(VENV)/ready
+	$(PYTHON) doc/datasheet.py
 
 # own tests of the benches' measurement code and the channel
 tests: $(VENV)/ready
