@@ -533,7 +533,9 @@ def model_folders(signoff=SIGNOFF):
 
 def statistical_eyes(folders, corners):
     rows = []
-    for folder in sorted(folders, key=lambda path: corners.index(path.name) if path.name in corners else 99):
+    for folder in folders:
+        if folder.name not in corners:
+            raise DatasheetError(f"model bench folder {folder.name} is no corner of the main run")
         figures = bench_figures(folder)
         needed = ["stat_height_mv", "stat_width_ui", "boost", "noise_mv"]
         missing = [name for name in needed if name not in figures]
@@ -652,8 +654,10 @@ def write_datasheet(signoff=SIGNOFF, output=OUTPUT, pending=PENDING, root=ROOT, 
             runs.append(read_run(name, signoff, root))
     items = read_pending(pending)
     pending_rows = {key for key, _ in items}
-    folders = model_folders(signoff)
-    eyes = statistical_eyes(folders, runs[0].configuration.corners)
+    corners = runs[0].configuration.corners
+    folders = sorted(model_folders(signoff),
+                     key=lambda path: corners.index(path.name) if path.name in corners else len(corners))
+    eyes = statistical_eyes(folders, corners)
 
     # Check the committed plots before drawing anything
     for name, _, _ in PLOTS:
