@@ -606,7 +606,7 @@ def draw_eyes(folders, path=EYE_PLOT):
             axis.plot(span, wave[start:start + 2 * per_ui + 1] * 1e3, color="tab:blue",
                       linewidth=0.5, alpha=0.4)
         axis.set_title(f"{link.corner}, boost {link.boost}")
-        axis.set_xlabel("UI from the eye centre")
+        axis.set_xlabel("UI from the statistical eye centre")
         axis.grid(True, alpha=0.3)
     axes[0][0].set_ylabel("sampler input, mV")
     figure.tight_layout()
