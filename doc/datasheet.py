@@ -218,7 +218,12 @@ def read_configuration(path, root=ROOT):
     corners = [corner["name"] for corner in merged.get("corner", [])]
     details = {corner["name"]: corner for corner in merged.get("corner", [])}
     bench_cells = {bench["name"]: bench.get("cell", []) for bench in merged.get("bench", [])}
-    drawn = {cell["name"] for cell in merged.get("cell", []) if "layout" in cell}
+    # Take a cell as drawn where its own layout key or the library's pattern names a layout
+    library = merged.get("library", {})
+    explicit = {cell["name"]: cell["layout"] for cell in merged.get("cell", []) if "layout" in cell}
+    drawn = {name for name, layout in explicit.items() if layout}
+    if library.get("layout"):
+        drawn |= {name for name in library.get("cells", []) if name not in explicit}
     configuration = Configuration(merged.get("name", path.stem), merged.get("kind", ""), corners,
                                   rows, bench_cells, drawn)
     configuration.corner_details = details
@@ -370,10 +375,19 @@ def source(run, row, netlists):
         return "model"
     else:
         kind = "transistors"
-    if configuration.kind == "analog":
-        names = {netlist for netlist in netlists if netlist}
-        return f"{kind}, {' and '.join(sorted(names)) or 'no netlist named'}"
     drawn = sorted(set(configuration.bench_cells.get(row.bench, [])) & configuration.drawn_cells)
+
+    # Kind analog names the netlist it simulated for every figure
+    if configuration.kind == "analog":
+        names = set(netlists)
+        unknown = names - {"layout", "schematic"}
+        if unknown or not names:
+            raise DatasheetError(f"row {row.name}: netlists {sorted(names)} are neither layout nor schematic")
+        if names == {"layout"}:
+            return f"{kind}, extracted {', '.join(drawn) or 'layout'}"
+        if names == {"schematic"}:
+            return f"{kind}, schematic"
+        return f"{kind}, schematic and extracted layout"
     if drawn:
         return f"{kind}, extracted {', '.join(drawn)}"
     return f"{kind}, schematic"

@@ -139,3 +139,24 @@ def test_whole_datasheet(signoff, tmp_path):
     assert "`signoff run signoff/sawrex.toml` (signoff 1.6c), OPEN" in text
     assert "| tt | 85.2 | 0.688 | 0.550 | 2 | 1.12 |" in text
     assert (tmp_path / "eyes.png").stat().st_size > 1000
+
+
+def test_drawn_cells():
+    print("checking which cells the configurations take as drawn")
+    drawn = {name: datasheet.read_configuration(ROOT / "signoff" / f"{name}.toml").drawn_cells
+             for name in ("sawrex", "supplies", "bank")}
+    assert drawn == {"sawrex": {"samp_bank_front"}, "supplies": set(), "bank": {"samp_bank_front"}}
+
+
+def test_analog_run_names_its_layout(signoff):
+    print("checking the made-up bank run: the figure comes from the extracted bank")
+    run = datasheet.read_run("bank", signoff)
+    cells = table_line(datasheet.performance_table(run, set()), "worst deviation of the eight")
+    assert cells[2:4] == ["0.25", "0.5"] and cells[-3] == "0.5 ps at ss"
+    assert cells[-2] == "transistors, extracted samp_bank_front"
+
+    print("checking that a netlist of no known kind stops the generator")
+    values = signoff / "bank" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("0.5,ps,layout", "0.5,ps,guess"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.performance_table(datasheet.read_run("bank", signoff), set())
