@@ -9,7 +9,7 @@ CONFIG := signoff/sawrex.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check lane demux eye jtol channel channel-check datasheet stimulus-check stress stress-check tests signoff clean lint logic crossed supplies
+.PHONY: all check lane demux ibis eye jtol channel channel-check datasheet stimulus-check stress stress-check tests signoff clean lint logic crossed supplies
 
 all: check
 
@@ -33,6 +33,10 @@ lane: $(VENV)/ready
 demux: $(VENV)/ready
 	$(PYTHON) corners/known.py $(CONFIG) $(CORNER)
 	signoff sim $(CONFIG) demux --corner $(CORNER)
+
+# receiver pin figures for the IBIS model at CORNER: C_comp, termination and clamp currents
+ibis: $(VENV)/ready
+	signoff sim $(CONFIG) ibis --corner $(CORNER)
 
 # draw the sampler bank front into build/gds/samp_bank_front.gds, and for layout also sign it
 # off, extract it, run the lane at CORNER on it and write doc/layout.png
