@@ -280,3 +280,15 @@ def test_writer_refuses_a_supply_off_its_corner():
 def test_corner_conditions_come_from_the_limits_file():
     print("ibis test: tt, ss and ff supply and temperature from signoff/sawrex.limits.toml")
     assert write_ibis.corner_conditions() == CONDITIONS
+
+
+def test_committed_file_parses_and_names_the_ami_files():
+    print("ibis test: the committed ibis/sawrex.ibs parses in pyibis-ami and holds three corners")
+    accepted, message = write_ibis.pyibisami_accepts(write_ibis.IBIS_FILE)
+    assert accepted, message
+    committed = write_ibis.read(write_ibis.IBIS_FILE)
+    assert committed["voltage_range"] == pytest.approx([2.5, 2.375, 2.625])
+    assert committed["gnd_clamp"].shape == (len(pin.TABLE_VOLTAGES), 4)
+    assert np.all(np.isfinite(committed["gnd_clamp"]))
+    assert committed["executables"] == ["Executable Linux_gcc_64 libsawrex_rx.so sawrex_rx.ami"]
+    assert 150e-15 < committed["c_comp"][0] < 220e-15
