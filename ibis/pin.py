@@ -14,8 +14,9 @@ TABLE_VOLTAGES = tuple(float(v) for v in np.round(np.concatenate([
 
 # Single-pin sweeps start near the pads' bias and run both ways in 25 mV steps, so that
 # every table row lands on a sweep point at every corner (VCC is a multiple of 25 mV).
-# Above VCC + 2 V the sweep stopped at ff: the MUTE switch's well lifts vcm past VCC and
-# the bias block's loop loses its operating point, so the power clamp starts 2 V above VCC.
+# The power clamp starts 2 V above VCC, not at 2 x VCC. Beyond that the sweep stops under
+# KLU at ff, once the MUTE switch's well has lifted vcm far past VCC. The default solver
+# gets through to 2 x VCC, but the deck then takes about 15 times as long.
 SWEEP_STEP = 0.025
 SWEEP_LOW = -2.7
 ABOVE_VCC = 2.0

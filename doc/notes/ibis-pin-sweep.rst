@@ -38,9 +38,10 @@ What the runs showed
 | A single-pin sweep above VCC stopped with "Timestep too small" on the bias block's
   feedback transistor (xbias.xq1): at 4.80 V at ff and at 5.35 V at tt. The MUTE
   switch's well lifts vcm with the pin (3.8 V at a 5.3 V pin at tt), so vcm sits far
-  above VCC. The DC iteration limit raised to 200 did not carry the sweep past it. The
-  sweep therefore stops 2 V above VCC, and [POWER Clamp] starts there instead of at
-  2 x VCC.
+  above VCC. A DC iteration limit of 200, a 0.005 V step and gmin of 1e-10 each stopped
+  within 20 mV of the same place at ff. The same deck without KLU ran to 5.325 V (2 x VCC at ff)
+  with vcm at 4.5 V, but took 33 CPU s against 2. The sweep therefore stays under KLU
+  and stops 2 V above VCC, and [POWER Clamp] starts there instead of at 2 x VCC.
 | The eight sampler masters on ctle2's outputs moved C_comp at tt by 1e-5 of its value,
   but their operating point needs gmin stepping, and the deck took 28 CPU s instead
   of 1.5. ctle2 therefore drives its estimated wiring only.
