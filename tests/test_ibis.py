@@ -292,3 +292,15 @@ def test_committed_file_parses_and_names_the_ami_files():
     assert np.all(np.isfinite(committed["gnd_clamp"]))
     assert committed["executables"] == ["Executable Linux_gcc_64 libsawrex_rx.so sawrex_rx.ami"]
     assert 150e-15 < committed["c_comp"][0] < 220e-15
+
+
+def test_bench_names_and_reads_the_printed_rows():
+    print("ibis test: the bench's figure names and its row look-up, which fails off the table")
+    from ibis import bench
+
+    assert [bench.label(v) for v in (-1.0, -0.5, 0.0, 2.0)] == ["m1p0", "m0p5", "0p0", "2p0"]
+    table = [[-0.5, -3e-3], [0.0, -1e-3], [0.5, 2e-3]]
+    assert bench.current_at(table, 0.5) == 2e-3
+    assert bench.current_at(table, -0.5) == -3e-3
+    with pytest.raises(SystemExit):
+        bench.current_at(table, 1.0)
