@@ -15,8 +15,8 @@ if ROOT not in sys.path:
 from benches import measure, spice, stress  # noqa: E402
 from benches.corner import Corner, add_corner_arguments, bias_levels, pwl  # noqa: E402
 from benches.demux_timing import (TimingError, capture_distances, circular_phase,  # noqa: E402
-                                  crossings, requirement, sample, settled_levels, slot_values,
-                                  transition_time)
+                                  clock_cycles, crossings, output_delays, requirement, sample,
+                                  settled_levels, slot_values, transition_time)
 from benches.prbs import prbs  # noqa: E402
 
 CLOCK_PERIOD = 250e-12
@@ -30,6 +30,7 @@ CALL_SWING = 0.25
 
 SOURCES_STOP = 3.4e-9
 SOURCES_FROM = 0.9e-9
+LATENCY_STOP = 2.8e-9
 LADDER_FROM = 1.0e-9
 LADDER_WINDOWS = {"setup": (40e-12, 3e-12, 16), "hold": (25e-12, 3e-12, 16)}
 LADDER_RUNS = 3
@@ -47,6 +48,7 @@ BITS_OFFSETS = (0, 64)
 BITS_STOP = 42.5e-9
 BITS_STEP = 40e-12
 WORD_READ = 1e-9
+WORD_PERIOD = 8 * DIVIDED_PERIOD
 PROBE_CURRENT = 20e-6
 
 # Streams of the 1:2 demuxes, as in rx_cml
@@ -271,14 +273,14 @@ Xcm{name}n m{name}n 0 cparasitic c=4f
 Xs{name} m{name}p m{name}n c{name}p c{name}n {name}p {name}n vbh vgn vcc vdd 0 samp_slave"""
 
 
-def crossing_deck(corner, levels):
-    count = int(np.ceil(SOURCES_STOP / CLOCK_PERIOD)) + 2
-    vcc, vdd = corner.vcc, corner.vdd
-    samples = group_samples(count)
-    circuit = f"""* Sawrex demultiplexer crossing, corner {corner.name}
-{header(corner, levels, ["phase_decision"])}
+def crossing_samples():
+    """The sampler values that the crossing deck sends, by sampler name."""
+    return group_samples(int(np.ceil(SOURCES_STOP / CLOCK_PERIOD)) + 2)
 
-* solver
+
+def crossing_supplies(vcc, vdd):
+    """Solver, supplies and bias of the decks that hold the CML and CMOS blocks together."""
+    return f"""* solver
 * The operating point converges only with vbh and vgn set from a run of the bias block
 * alone, a 1 Gohm shunt on every node (nanoamps), more iterations than the default and the
 * ramped supply below. Gmin stepping starts at once, because plain Newton iteration never
@@ -294,7 +296,17 @@ Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Vddl vddl 0 PWL(0 0 {CMOS_RAMP[0]:.4e} 0 {CMOS_RAMP[1]:.4e} {vdd})
 Iref 0 iref 100u
-Xbias iref vbh vgn vcm vcc 0 bias
+Xbias iref vbh vgn vcm vcc 0 bias"""
+
+
+def crossing_deck(corner, levels):
+    samples = crossing_samples()
+    count = len(samples["d0"])
+    vcc, vdd = corner.vcc, corner.vdd
+    circuit = f"""* Sawrex demultiplexer crossing, corner {corner.name}
+{header(corner, levels, ["phase_decision"])}
+
+{crossing_supplies(vcc, vdd)}
 
 * bench clocks, pairs 0, 2 and 3
 {clock_pair('ck0', 0, vcc)}
@@ -344,7 +356,7 @@ Xdmx o0 ckd clk250 w0 w1 w2 w3 w4 w5 w6 w7 vddl 0 cmos_demux8
 {chr(10).join(f"Xfs{k} o{k} cks{k} f{k} vddl 0 cmos_dff" for k in (1, 8, 9))}
 """
     lets = {"k0": "v(k0p) - v(k0n)", "div": "v(hp) - v(hn)", "ckc": "v(ckc)", "cks": "v(xdmx.cks)",
-            "first": "v(xdmx.s0)"}
+            "first": "v(xdmx.s0)", "clk250": "v(clk250)"}
     for stream, name in enumerate(INPUTS):
         lets[f"in{stream}"] = f"v({name}p) - v({name}n)"
         lets[f"pin{stream}"] = f"v({name}p)"
@@ -435,17 +447,8 @@ def analyse_crossing(table, vdd):
             # end of the run, so they are timed above but give no launch.
             if (stream, branch) not in LAUNCH_STREAMS:
                 continue
-            offsets = {}
-            for direction in (1, -1):
-                offsets[direction] = [edge - launch_rises[np.argmin(np.abs(launch_rises - edge))]
-                                      for edge in edges[sense == direction]]
-                if not offsets[direction]:
-                    raise TimingError(f"converted stream {stream} q{branch} has no edge in one direction")
-            result["launch"][(stream, branch)] = {
-                "rise": float(np.mean(offsets[1])), "fall": float(np.mean(offsets[-1])),
-                "rise_time": transition_time(time, pin, 0.0, vdd, 1, start),
-                "fall_time": transition_time(time, pin, 0.0, vdd, -1, start),
-            }
+            result["launch"][(stream, branch)] = launch_shape(time, pin, launch_rises, vdd, start,
+                                                             f"converted stream {stream} q{branch}")
 
     # the first CMOS stage of Xdmx, on stream 0 q0
     pin_edges, _ = crossings(time, table["o00"], half, 0, after=start - DIVIDED_PERIOD)
@@ -456,7 +459,203 @@ def analyse_crossing(table, vdd):
     log(f"first CMOS stage on stream 0 q0: {wrong} wrong of {int(kept.sum())} captures")
     result["errors"] += wrong
     result["captures"] += int(kept.sum())
+
+    # D0 samples to the converted bits of the demux on r0
+    result["sample_delay"] = sample_delays(table, crossing_samples()["d0"], vdd, result["stream"][0]["phase"],
+                                           result["launch"])
     return result
+
+
+def bit_start(edge, direction, shape):
+    """Start of a converted bit at the mean of its stream's rising and falling launch offsets."""
+    return edge - shape["rise" if direction > 0 else "fall"] + 0.5 * (shape["rise"] + shape["fall"])
+
+
+def word_waits(table, vdd, launch):
+    """Wait from the start of a converted bit of r0 to the CLK250 rise that sends it as a word's oldest bit.
+
+    The first stage takes the bit on the cks rise inside it, and seven more rises shift it
+    to the last stage, whose bit the word register takes on the next CLK250 rise. CLK250
+    rises between two shifts, a phase the deck measures on every rise in its window, or
+    on the falls when it holds none, because the divider starts in any state.
+    """
+    time = table["time"]
+    half = vdd / 2
+    shifts, _ = crossings(time, table["cks"], half, 1, after=SOURCES_FROM - DIVIDED_PERIOD)
+    for direction, name in ((1, "rising"), (-1, "falling")):
+        words, _ = crossings(time, table["clk250"], half, direction, after=shifts[0] if len(shifts) else None)
+        if len(words):
+            break
+    phases = np.array([word - shifts[shifts < word][-1] for word in words])
+    if len(phases) == 0:
+        raise TimingError("CLK250 never moves after the first CMOS shift of the deck")
+    if np.any(phases < 0.15 * DIVIDED_PERIOD) or np.any(phases > 0.85 * DIVIDED_PERIOD):
+        raise TimingError(f"CLK250 moves {phases.min() * 1e12:.0f} to {phases.max() * 1e12:.0f} ps after a shift, "
+                          f"too near one to tell which bit the word takes")
+    log(f"CLK250 {name} {np.mean(phases) * 1e12:.1f} ps after a shift of the first stages")
+
+    waits = {}
+    for branch in BRANCHES:
+        shape = launch[(0, branch)]
+        edges, sense = crossings(time, table[f"o0{branch}"], half, 0, after=SOURCES_FROM)
+        found = []
+        for edge, direction in zip(edges, sense):
+            start = bit_start(edge, direction, shape)
+            inside = shifts[(shifts >= start) & (shifts < start + DIVIDED_PERIOD)]
+            if len(inside):
+                found.append(inside[0] - start + 7 * DIVIDED_PERIOD + np.mean(phases))
+        if not found:
+            raise TimingError(f"no first-stage shift falls inside a converted q{branch} bit of r0")
+        waits[branch] = float(np.mean(found))
+    return waits
+
+
+def sample_delays(table, samples, vdd, phase, launch):
+    """Time from a D0 sample to the start of its bit on each converted branch of the demux on r0.
+
+    Sample k is taken as pair 0 rises at FIRST_RISE + k clock periods, and the realigned
+    stream holds it from `phase` later for one clock period. Branch q1 captures the slot
+    that holds a rising divider edge and q0 the one that holds a falling edge, and both
+    outputs move after the next rising edge. Every converted edge must change to the sample
+    that this places in it. An edge counts from the mean of its branch's rising and falling
+    launch offsets, as the CMOS decks launch their bits. Returns the mean delay by branch.
+    """
+    time = table["time"]
+    divider_edges, divider_sense, _ = divider_timing(table, SOURCES_FROM)
+    divider_rises = divider_edges[divider_sense > 0]
+    divider_falls = divider_edges[divider_sense < 0]
+    delays = {}
+    for branch in BRANCHES:
+        shape = launch[(0, branch)]
+        edges, sense = crossings(time, table[f"o0{branch}"], vdd / 2, 0, after=SOURCES_FROM)
+        found = []
+        for edge, direction in zip(edges, sense):
+            # the rising divider edge that moved the output, and the capture it passes on
+            moved = divider_rises[divider_rises < edge]
+            if branch == 0 and len(moved):
+                moved = divider_falls[divider_falls < moved[-1]]
+            if len(moved) == 0:
+                continue
+            capture = moved[-1]
+            index = int(np.floor((capture - FIRST_RISE - phase) / CLOCK_PERIOD))
+            if not 2 <= index < len(samples) or samples[index] != (direction > 0) \
+                    or samples[index - 2] == samples[index]:
+                raise TimingError(f"the converted q{branch} edge at {edge * 1e12:.1f} ps does not carry "
+                                  f"D0 sample {index} as its divider capture places it")
+            found.append(bit_start(edge, direction, shape) - (FIRST_RISE + index * CLOCK_PERIOD))
+        if not found:
+            raise TimingError(f"the converted q{branch} stream of r0 has no edge to time a sample by")
+        delays[branch] = float(np.mean(found))
+        log(f"D0 sample to its converted q{branch} bit: {delays[branch] * 1e12:.1f} ps over {len(found)} edges")
+    return delays
+
+
+def launch_shape(time, pin, launch_rises, vdd, start, name):
+    """Edges of a converted stream against the converted clock rise nearest each, and their ramps."""
+    edges, sense = crossings(time, pin, vdd / 2, 0, after=start)
+    offsets = {}
+    for direction in (1, -1):
+        offsets[direction] = [edge - launch_rises[np.argmin(np.abs(launch_rises - edge))]
+                              for edge in edges[sense == direction]]
+        if not offsets[direction]:
+            raise TimingError(f"{name} has no edge in one direction")
+    return {
+        "rise": float(np.mean(offsets[1])), "fall": float(np.mean(offsets[-1])),
+        "rise_time": transition_time(time, pin, 0.0, vdd, 1, start),
+        "fall_time": transition_time(time, pin, 0.0, vdd, -1, start),
+    }
+
+
+# Latency deck: the path of D0 alone, from its sampler slave to the word register
+
+def latency_samples(count):
+    """D0 samples 0, 0, 1, 1 over and over, so that both branches of its demux change on every bit."""
+    return (np.arange(count) // 2 % 2).astype(np.int8)
+
+
+def latency_deck(corner, levels):
+    """D0 through its realign flip-flop, its 1:2 demux and both converters into the CMOS chain.
+
+    The deck is the crossing deck cut to the path of D0. Every realign flip-flop, decoder
+    load and 1:2 demux that loads the clocks and r0 stays, with its inputs held, and the
+    decoder on r0 steers its currents into the comparator's 200 ohm loads. The vote
+    comparators, the other decoders and the second sampler slave are left out.
+    """
+    count = int(np.ceil(LATENCY_STOP / CLOCK_PERIOD)) + 2
+    vcc, vdd = corner.vcc, corner.vdd
+    edges = [FIRST_RISE + k * CLOCK_PERIOD + INSTANTS["d0"] + SAMPLER_DELAY for k in range(1, count)]
+    source = differential_source("sd0", "d0p", "d0n", latency_samples(count), edges, DATA_EDGE,
+                                 vcc, vcc - CALL_SWING, SAMPLER_OHMS)
+    circuit = f"""* Sawrex sample-to-DATA latency, corner {corner.name}
+{header(corner, levels)}
+
+{crossing_supplies(vcc, vdd)}
+
+* bench clocks, pairs 0 and 2
+{clock_pair('ck0', 0, vcc)}
+{clock_pair('ck2', 2, vcc)}
+
+* D0 from a source of the slave's impedance, and a held level for the other inputs
+{source}
+Vholdp holdps 0 {vcc}
+Vholdn holdns 0 {vcc - CALL_SWING:.4f}
+Rholdp holdps holdp {SAMPLER_OHMS:.4g}
+Rholdn holdns holdn {SAMPLER_OHMS:.4g}
+Xwd0p d0p 0 cparasitic c=20f          ; 100 um from the sampler bank
+Xwd0n d0n 0 cparasitic c=20f
+
+* second clock buffers with the loads of rx_cml
+Xcb0 ck0p ck0n k0p k0n vbh vgn vcc vdd 0 clk_buf
+Xcb2 ck2p ck2n k2p k2n vbh vgn vcc vdd 0 clk_buf
+Xcd0p k0p 0 cparasitic c=78f           ; six clock pairs and 150 um
+Xcd0n k0n 0 cparasitic c=78f
+Xcd2p k2p 0 cparasitic c=30f           ; 150 um to eight clock pairs
+Xcd2n k2n 0 cparasitic c=30f
+
+* realign flip-flops and the decoder on r0, as in phase_decision
+XRD0 d0p d0n k2p k2n r0p r0n vbh vgn vcc vdd 0 realign
+XRD1 holdp holdn k2p k2n r1p r1n vbh vgn vcc vdd 0 realign
+XRE0 holdp holdn k2p k2n s0p s0n vbh vgn vcc vdd 0 realign
+XRE1 holdp holdn k2p k2n s1p s1n vbh vgn vcc vdd 0 realign
+Xwr0p r0p 0 cparasitic c=12f           ; 60 um to two decoders
+Xwr0n r0n 0 cparasitic c=12f
+XD0 r0p r0n s0p s0n r1p r1n up down trans vbh vgn vcc vdd 0 ed_decoder
+XRup vcc up 0 rsil w=1u l=27.7u        ; the comparator's 200 ohm loads
+XRdown vcc down 0 rsil w=1u l=27.7u
+XRtrans vcc trans 0 rsil w=1u l=27.7u
+
+* divider and the five 1:2 demultiplexers, four of them holding
+Xdiv k0p k0n hp hn vbh vgn vcc vdd 0 cml_div2
+Xdm0 r0p r0n hp hn y00p y00n y01p y01n vbh vgn vcc vdd 0 cml_demux2
+{chr(10).join(f"Xdm{k} holdp holdn hp hn y{k}0p y{k}0n y{k}1p y{k}1n vbh vgn vcc vdd 0 cml_demux2" for k in range(1, 5))}
+
+* converters of both branches of r0 and of the divider
+Xcv0 y00p y00n o0 vbh vgn vcc vddl 0 cml2cmos
+Xcv1 y01p y01n o1 vbh vgn vcc vddl 0 cml2cmos
+Xcvc hp hn ckc vbh vgn vcc vddl 0 cml2cmos
+
+* CMOS clock path and the 1:8 demultiplexer on q0, as in the crossing deck
+Xdiv8 ckc ckd clk250 vddl 0 cmos_div8
+Xdmx o0 ckd clk250 w0 w1 w2 w3 w4 w5 w6 w7 vddl 0 cmos_demux8
+{chr(10).join(f"Xcw{k} w{k} 0 cparasitic c=10f            ; 50 um to the logic" for k in range(8))}
+{chr(10).join(f"Xlb{k} ckd clk250 cks{k} clks{k} vddl 0 cmos_demux8_clocks" for k in range(1, 10))}
+Xfs1 o1 cks1 f1 vddl 0 cmos_dff
+"""
+    lets = {"k0": "v(k0p) - v(k0n)", "div": "v(hp) - v(hn)", "ckc": "v(ckc)", "cks": "v(xdmx.cks)",
+            "clk250": "v(clk250)", "in0": "v(r0p) - v(r0n)", "o00": "v(o0)", "o01": "v(o1)"}
+    return circuit, lets, f"tran 1p {LATENCY_STOP:.4e} 0 5p", latency_samples(count)
+
+
+def analyse_latency(table, vdd, samples):
+    """Sample-to-DATA time of the latency deck, by the same steps as the crossing deck's."""
+    time = table["time"]
+    edges, _ = crossings(time, table["in0"], 0.0, 0, after=SOURCES_FROM)
+    phase = circular_phase(edges, CLOCK_PERIOD, FIRST_RISE)
+    launch_rises, _ = crossings(time, table["ckc"], vdd / 2, 1, after=SOURCES_FROM - DIVIDED_PERIOD)
+    launch = {(0, branch): launch_shape(time, table[f"o0{branch}"], launch_rises, vdd, SOURCES_FROM,
+                                        f"converted q{branch} of r0") for branch in BRANCHES}
+    crossing = {"sample_delay": sample_delays(table, samples, vdd, phase, launch)}
+    return sample_to_data(crossing, word_waits(table, vdd, launch))
 
 
 # Ladder deck: the demultiplexers from sources of CML impedance, edges moved toward their captures
@@ -796,7 +995,11 @@ def search_cmos(corner, crossing, ohms):
 
 
 def bits_run(corner, crossing, ohms):
-    """PRBS7 at 2 Gb/s into two 1:8 demuxes, launched as the crossing deck measured; returns errors and bits."""
+    """PRBS7 at 2 Gb/s into two 1:8 demuxes, launched as the crossing deck measured.
+
+    Returns the errors, the bits compared, the stress peaks, the CPU time and the word
+    timing (word_timing) of the run.
+    """
     streams = []
     sent = {}
     count = int((CMOS_START + BITS_STOP) / DIVIDED_PERIOD) + 2
@@ -820,6 +1023,7 @@ def bits_run(corner, crossing, ohms):
     rises, _ = crossings(time, table["clk250"], half, 1, after=CMOS_START + 8.5 * DIVIDED_PERIOD)
     rises = rises[rises + WORD_READ <= time[-1]]
     errors = compared = 0
+    offsets = {}
     for index in range(len(streams)):
         words = np.column_stack([sample(time, table[f"w{index}{k}"], rises + WORD_READ, half) for k in range(8)])
         received = words.reshape(-1)
@@ -828,7 +1032,66 @@ def bits_run(corner, crossing, ohms):
             f"{'no alignment' if offset is None else f'aligned at bit {offset}'}, {wrong} errors in {bits_compared}")
         errors += wrong
         compared += bits_compared
-    return errors, compared, peaks, cpu
+        offsets[index] = offset
+    timing = word_timing(table, rises, offsets, crossing, half)
+    return errors, compared, peaks, cpu, timing
+
+
+def word_timing(table, rises, offsets, crossing, half):
+    """When the words come out: DATA after CLK250, and CLK250 after the oldest bit of each stream.
+
+    rises are the CLK250 edges whose words were read and offsets the index of the first
+    word's oldest bit (q0) in each stream's bits. Bit m of a stream starts at CMOS_START +
+    m divided periods + the mean launch offset of its stream.
+    """
+    time = table["time"]
+    outputs = [table[f"w{index}{k}"] for index in offsets for k in range(8)]
+    after = output_delays(time, table["clk250"], outputs, half, after=rises[0] - DIVIDED_PERIOD)
+    if after.max() >= WORD_READ:
+        raise TimingError(f"a word output moves {after.max() * 1e12:.0f} ps after CLK250, after the word is read")
+    oldest = {}
+    for index, offset in offsets.items():
+        if offset is None:
+            raise TimingError(f"stream {index} of the bits run never aligned, so its words can't be timed")
+        start = CMOS_START + launch_offset(crossing, BITS_STREAMS[index])
+        waits = rises - (start + (offset + 8 * np.arange(len(rises))) * DIVIDED_PERIOD)
+        if np.ptp(waits) > 5e-12:
+            raise TimingError(f"the words of stream {index} leave from {waits.min() * 1e12:.1f} to "
+                              f"{waits.max() * 1e12:.1f} ps after their oldest bit, not at one time")
+        oldest[BITS_STREAMS[index][1]] = float(np.mean(waits))
+    return {"after_clk250": after, "oldest_bit": oldest}
+
+
+def sample_to_data(crossing, waits):
+    """Time from the sample of a frame's oldest bit to the CLK250 edge that puts the frame on DATA.
+
+    Each branch of the demux on r0 adds its sample-to-converted-bit delay (sample_delays) to
+    the wait of its oldest word bit, from the bits run or from the latency deck itself
+    (word_waits). The frame's oldest bit is the earlier of the two, so the longer time counts.
+    """
+    found = {branch: crossing["sample_delay"][branch] + waits[branch] for branch in waits}
+    if set(found) != set(BRANCHES):
+        raise TimingError(f"the latency needs both branches of the demux on r0, not {sorted(found)}")
+    for branch, value in sorted(found.items()):
+        log(f"oldest q{branch} bit of a word: {value * 1e9:.3f} ns from its sample to CLK250")
+    return max(found.values())
+
+
+def latency(corner):
+    """Sample-to-DATA time and CLK250 cycles at the corner from the latency deck.
+
+    Runs the bias block and the latency deck in corner.folder. Returns a dict with
+    latency_s, cycles, fraction, vce_peak_v, lv_peak_v and cpu_s.
+    """
+    levels = bias_levels(corner)
+    circuit, lets, analysis, samples = latency_deck(corner, levels)
+    table, (vce, lv), cpu = run_deck(corner, "latency", circuit, lets, analysis)
+    found = analyse_latency(table, corner.vdd, samples)
+    cycles, fraction = clock_cycles(found, WORD_PERIOD)
+    log(f"latency deck: a frame's oldest sample reaches DATA {found * 1e9:.3f} ns later, {fraction:.3f} "
+        f"CLK250 cycles, so the logic waits {cycles}")
+    return {"latency_s": found, "cycles": cycles, "fraction": fraction, "vce_peak_v": vce, "lv_peak_v": lv,
+            "cpu_s": cpu}
 
 
 def worst_side(found, side):
@@ -909,9 +1172,13 @@ def main():
         return 0
 
     # PRBS7 through the CMOS blocks alone
-    errors, bits, deck_peaks, deck_cpu = bits_run(corner, crossing, ohms)
+    errors, bits, deck_peaks, deck_cpu, timing = bits_run(corner, crossing, ohms)
     cpu += deck_cpu
     peaks.append(deck_peaks)
+    latency = sample_to_data(crossing, timing["oldest_bit"])
+    cycles, fraction = clock_cycles(latency, WORD_PERIOD)
+    log(f"a frame's oldest sample reaches DATA {latency * 1e9:.3f} ns later, {fraction:.3f} CLK250 cycles, "
+        f"so the logic waits {cycles}")
 
     # figures
     figure("tdiv_ps", crossing["tdiv"] * 1e12)
@@ -926,6 +1193,10 @@ def main():
     figure("crossing_captures", crossing["captures"])
     figure("errors", errors)
     figure("bits", bits)
+    figure("data_after_clk250_min_ps", timing["after_clk250"].min() * 1e12)
+    figure("data_after_clk250_max_ps", timing["after_clk250"].max() * 1e12)
+    figure("sample_to_data_ns", latency * 1e9)
+    figure("sample_to_data_cycles", cycles)
     figure("vce_peak_v", max(vce for vce, _ in peaks))
     figure("lv_peak_v", max(lv for _, lv in peaks))
     used = resource.getrusage(resource.RUSAGE_SELF)

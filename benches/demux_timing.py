@@ -151,3 +151,44 @@ def slot_values(time, signal, level, phase, period, origin, instants):
     middle = start + period / 2
     kept = (middle >= time[0]) & (middle <= time[-1])
     return sample(time, signal, middle[kept], level), kept
+
+
+def output_delays(time, clock, outputs, level, after=None):
+    """Delay of every output crossing from the last rising clock crossing before it.
+
+    clock and each of outputs are waveforms on time, all read at level. Crossings before
+    the first clock rise after `after` are dropped. Returns one array of delays over every
+    output.
+    """
+    rises, _ = crossings(time, clock, level, 1, after=after)
+    if len(rises) < 2:
+        raise TimingError("the clock rises fewer than twice in the window")
+    delays = []
+    for output in outputs:
+        edges, _ = crossings(time, output, level, 0, after=rises[0])
+        launching = np.searchsorted(rises, edges, side="right") - 1
+        delays.append(edges - rises[launching])
+    delays = np.concatenate(delays) if delays else np.zeros(0)
+    if len(delays) == 0:
+        raise TimingError("no output crosses its level after a clock rise")
+    return delays
+
+
+def clock_cycles(time_s, period_s):
+    """Whole clock cycles that cover a time, and the time in cycles.
+
+    A time that lands within 1 fs of a whole count takes that count, so that a time of
+    exactly two periods is two cycles and not three.
+    """
+    for name, value in (("time", time_s), ("period", period_s)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+            raise TimingError(f"the {name} must be a number, not {value!r}")
+        if not np.isfinite(value):
+            raise TimingError(f"the {name} must be finite, not {value}")
+    if period_s <= 0:
+        raise TimingError(f"the period must be above 0, not {period_s}")
+    if time_s < 0:
+        raise TimingError(f"a latency can't be negative ({time_s} s)")
+    fraction = float(time_s) / float(period_s)
+    whole = int(np.ceil(fraction - 1e-15 / period_s))
+    return whole, fraction

@@ -3,8 +3,9 @@ import numpy as np
 import pytest
 
 from benches import demux
-from benches.demux_timing import (TimingError, capture_distances, circular_phase, crossings, requirement,
-                                  sample, settled_levels, slot_values, transition_time)
+from benches.demux_timing import (TimingError, capture_distances, circular_phase, clock_cycles, crossings,
+                                  output_delays, requirement, sample, settled_levels, slot_values,
+                                  transition_time)
 
 PS = 1e-12
 
@@ -378,3 +379,199 @@ def test_demux_runs_its_decks_through_the_shared_retry(monkeypatch, tmp_path):
     assert peaks == (1.1, 0.9) and cpu == 4.0
     assert list(table["sig"]) == [1.0, 2.0]
     assert not hasattr(demux, "run_with_fallback")
+
+
+# word outputs after CLK250
+
+def steps(time, changes, low=0.0, high=1.0, edge=20 * PS):
+    """Waveform starting low that toggles at each change time, with linear edges."""
+    value = np.full_like(time, low)
+    level = low
+    for change in changes:
+        target = high if level == low else low
+        ramp = np.clip((time - change) / edge + 0.5, 0, 1)
+        value = np.where(time >= change - edge / 2, level + (target - level) * ramp, value)
+        level = target
+    return value
+
+
+def test_outputs_are_timed_from_the_last_clock_rise_before_them():
+    print("clock rising every 4 ns; outputs 450 and 520 ps after a rise, never from the rise after")
+    time = np.arange(0, 13e-9, 1 * PS)
+    clock = steps(time, [1e-9, 3e-9, 5e-9, 7e-9, 9e-9, 11e-9])
+    early = steps(time, [1e-9 + 450 * PS, 5e-9 + 450 * PS])
+    late = steps(time, [5e-9 + 520 * PS, 9e-9 + 520 * PS])
+    for outputs in ([early, late], [late, early]):
+        delays = output_delays(time, clock, outputs, 0.5)
+        assert delays.min() == pytest.approx(450 * PS, abs=1 * PS)
+        assert delays.max() == pytest.approx(520 * PS, abs=1 * PS)
+        assert len(delays) == 4
+
+
+def test_outputs_before_the_first_clock_rise_are_dropped():
+    time = np.arange(0, 9e-9, 1 * PS)
+    clock = steps(time, [1e-9, 3e-9, 5e-9, 7e-9])
+    output = steps(time, [0.5e-9, 1e-9 + 300 * PS])
+    assert output_delays(time, clock, [output], 0.5) == pytest.approx([300 * PS], abs=1 * PS)
+
+
+def test_output_timing_needs_clock_rises_and_output_edges():
+    print("a clock that never rises twice, or outputs that never move, must fail")
+    time = np.arange(0, 9e-9, 1 * PS)
+    flat = np.zeros_like(time)
+    with pytest.raises(TimingError):
+        output_delays(time, flat, [steps(time, [2e-9])], 0.5)
+    clock = steps(time, [1e-9, 3e-9, 5e-9, 7e-9])
+    with pytest.raises(TimingError):
+        output_delays(time, clock, [flat], 0.5)
+
+
+# latency in CLK250 cycles
+
+@pytest.mark.parametrize("latency, cycles, fraction", [
+    (5.108e-9, 2, 1.277),
+    (4.740e-9, 2, 1.185),
+    (3.9e-9, 1, 0.975),
+    (0.0, 0, 0.0),
+])
+def test_cycles_cover_the_latency(latency, cycles, fraction):
+    print(f"{latency * 1e9:.3f} ns is {cycles} CLK250 cycles")
+    assert clock_cycles(latency, 4e-9) == (cycles, pytest.approx(fraction))
+
+
+def test_a_whole_count_stays_and_a_femtosecond_more_takes_the_next():
+    print("8 ns is exactly 2 cycles of 4 ns; 8 ns and 2 fs is 3")
+    assert clock_cycles(8e-9, 4e-9)[0] == 2
+    assert clock_cycles(2 * 4e-9, 4e-9)[0] == 2
+    assert clock_cycles(8e-9 + 2e-15, 4e-9)[0] == 3
+    assert clock_cycles(4e-9 - 2e-15, 4e-9)[0] == 1
+
+
+@pytest.mark.parametrize("latency, period", [
+    (float("nan"), 4e-9), (-1e-12, 4e-9), ("5 ns", 4e-9), (None, 4e-9), (True, 4e-9),
+    (5e-9, 0.0), (5e-9, float("inf")),
+])
+def test_a_garbled_latency_or_period_fails(latency, period):
+    print(f"latency {latency!r} with period {period!r} must fail")
+    with pytest.raises(TimingError):
+        clock_cycles(latency, period)
+
+
+# sample to DATA
+
+def test_the_older_branch_sets_the_latency_in_either_order():
+    print("q0 4.74 ns and q1 4.49 ns: the frame's oldest bit waits 4.74 ns")
+    crossing = {"sample_delay": {0: 716 * PS, 1: 466 * PS}}
+    assert demux.sample_to_data(crossing, {0: 4024 * PS, 1: 4024 * PS}) == pytest.approx(4740 * PS)
+    crossing = {"sample_delay": {0: 466 * PS, 1: 716 * PS}}
+    assert demux.sample_to_data(crossing, {1: 4024 * PS, 0: 4024 * PS}) == pytest.approx(4740 * PS)
+    with pytest.raises(TimingError):
+        demux.sample_to_data(crossing, {0: 4024 * PS})
+
+
+def synthetic_words(oldest_wait, after, offset=6, words=5):
+    """A bits-run table whose words of both streams leave `after` CLK250 and whose oldest bit waits `oldest_wait`."""
+    crossing = {"launch": {reference: {"rise": 10 * PS, "fall": 30 * PS} for reference in demux.BITS_STREAMS}}
+    start = demux.CMOS_START + 20 * PS
+    rises = start + (offset + 8 * np.arange(words)) * demux.DIVIDED_PERIOD + oldest_wait
+    time = np.arange(0, rises[-1] + 2e-9, 2 * PS)
+    clock = np.zeros_like(time)
+    for rise in rises:
+        clock[(time >= rise) & (time < rise + 2e-9)] = 1.0
+    table = {"time": time, "clk250": clock}
+    for index in range(2):
+        for k in range(8):
+            table[f"w{index}{k}"] = steps(time, rises + after[index] + k * PS)
+    return table, rises, {0: offset, 1: offset}, crossing
+
+
+def test_word_timing_reads_data_after_clk250_and_the_oldest_bit_wait():
+    print("words 300 to 307 ps after CLK250 on one stream and 420 to 427 ps on the other; oldest bit 4.024 ns")
+    table, rises, offsets, crossing = synthetic_words(4024 * PS, (300 * PS, 420 * PS))
+    found = demux.word_timing(table, rises, offsets, crossing, 0.5)
+    assert found["after_clk250"].min() == pytest.approx(300 * PS, abs=1.5 * PS)
+    assert found["after_clk250"].max() == pytest.approx(427 * PS, abs=1.5 * PS)
+    assert found["oldest_bit"][0] == pytest.approx(4024 * PS, abs=0.1 * PS)
+    assert found["oldest_bit"][1] == pytest.approx(4024 * PS, abs=0.1 * PS)
+
+
+def test_word_timing_refuses_an_unaligned_stream_or_late_words():
+    table, rises, offsets, crossing = synthetic_words(4024 * PS, (300 * PS, 420 * PS))
+    with pytest.raises(TimingError):
+        demux.word_timing(table, rises, {0: 6, 1: None}, crossing, 0.5)
+    table, rises, offsets, crossing = synthetic_words(4024 * PS, (300 * PS, 1200 * PS))
+    with pytest.raises(TimingError):
+        demux.word_timing(table, rises, offsets, crossing, 0.5)
+
+
+def synthetic_path(converter=120 * PS, shift_phase=360 * PS, stop=6e-9):
+    """The latency deck's waveforms for an ideal path with a known sample-to-DATA time.
+
+    D0 sample k is taken at FIRST_RISE + k periods and realigned 210 ps later. The divider
+    toggles 30 ps after every pair 0 rise, q1 taking the slot of a rising edge and q0 that
+    of a falling one, and the converted bit of both starts `converter` after the next rising
+    edge. The first stage shifts 180 ps after each converted clock rise, and CLK250 rises
+    `shift_phase` after a shift.
+    """
+    period, divided = demux.CLOCK_PERIOD, demux.DIVIDED_PERIOD
+    time = np.arange(0, stop, 1 * PS)
+    count = int(stop / period) + 2
+    samples = demux.latency_samples(count)
+    sample_times = demux.FIRST_RISE + np.arange(count) * period
+    divider = sample_times + 30 * PS
+    rising = divider[1::2]
+    pair0 = np.where(((time - demux.FIRST_RISE) % period) < period / 2, 0.2, -0.2)
+    div = np.where(np.searchsorted(divider, time, side="right") % 2 == 0, 0.2, -0.2)
+    realigned = np.where(samples[np.clip(np.searchsorted(sample_times + 210 * PS, time) - 1, 0, None)] == 1,
+                         0.25, -0.25)
+    table = {"time": time, "k0": pair0, "div": div, "in0": realigned}
+    ckc = np.zeros_like(time)
+    for rise in rising:
+        ckc[(time >= rise + 20 * PS) & (time < rise + 20 * PS + divided / 2)] = 1.0
+    table["ckc"] = ckc
+    for branch in demux.BRANCHES:
+        starts = rising + converter
+        values = []
+        for rise in rising:
+            capture = rise if branch == 1 else rise - period
+            values.append(samples[int(np.floor((capture - demux.FIRST_RISE - 210 * PS) / period))])
+        level = np.zeros_like(time)
+        for start, value in zip(starts, values):
+            level[time >= start] = value
+        table[f"o0{branch}"] = level
+    shifts = rising + 20 * PS + 180 * PS
+    cks = np.zeros_like(time)
+    for shift in shifts:
+        cks[(time >= shift) & (time < shift + divided / 2)] = 1.0
+    table["cks"] = cks
+    clk250 = np.zeros_like(time)
+    for shift in shifts[::8]:
+        clk250[(time >= shift + shift_phase) & (time < shift + shift_phase + 2e-9)] = 1.0
+    table["clk250"] = clk250
+    return table, samples
+
+
+def test_latency_analysis_finds_a_known_path():
+    print("ideal path: q1 bit 400 ps after its sample, q0 650 ps; CLK250 360 ps after a shift")
+    table, samples = synthetic_path()
+    found = demux.analyse_latency(table, 1.0, samples)
+    # q0: capture 280 ps after the sample, output 250 ps later plus 120 ps of converter: 650 ps
+    # then 80 ps to the shift inside the bit, seven shifts and 360 ps to CLK250
+    expected = 650 * PS + 80 * PS + 7 * demux.DIVIDED_PERIOD + 360 * PS
+    print(f"  found {found * 1e9:.4f} ns, expected {expected * 1e9:.4f} ns")
+    assert found == pytest.approx(expected, abs=2 * PS)
+
+
+def test_latency_analysis_refuses_a_path_that_carries_the_wrong_sample():
+    print("a converted q0 stream a whole bit late must fail the check of the samples it carries")
+    table, samples = synthetic_path()
+    shifted = np.roll(table["o00"], int(demux.DIVIDED_PERIOD / PS))
+    table["o00"] = shifted
+    with pytest.raises(TimingError):
+        demux.analyse_latency(table, 1.0, samples)
+
+
+def test_latency_analysis_refuses_clk250_next_to_a_shift():
+    table, samples = synthetic_path(shift_phase=30 * PS)
+    with pytest.raises(TimingError):
+        demux.analyse_latency(table, 1.0, samples)
