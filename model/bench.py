@@ -117,10 +117,11 @@ def print_bathtub(eye):
             log(f"bathtub {position:+.3f} UI: BER {ber:.2e}")
 
 
-def loop_spread(link, link_path, folder):
+def loop_spread(link, link_path, folder, latency_cycles):
     """Earliest and latest data instants of the RTL loop on the model, on the bathtub's scale.
 
-    The loop runs from reset while it tracks LOOP_PPM. Each data instant of its last
+    The loop runs from reset while it tracks LOOP_PPM, with frames reaching the logic
+    latency_cycles of CLK250 after they are sampled. Each data instant of its last
     SPREAD_CYCLES counts, so the span holds the loop's dither and any offset of its lock
     point from the eye centre.
     """
@@ -128,7 +129,8 @@ def loop_spread(link, link_path, folder):
     from model.receiver import replay
 
     result = loop.run(os.path.join(folder, "loop"), {"name": "dither", "link": link_path,
-                                                     "cycles": LOOP_CYCLES, "ppm": LOOP_PPM})
+                                                     "cycles": LOOP_CYCLES, "ppm": LOOP_PPM,
+                                                     "demux_latency": latency_cycles})
     trace = result["trace"]
     if len(trace["code"]) < LOOP_CYCLES:
         raise RuntimeError(f"the loop on the model stopped after {len(trace['code'])} cycles")
@@ -149,10 +151,13 @@ def main():
     corner = Corner(arguments)
 
     # block runs, the link and its statistical eye
-    started = start_bench(corner, "model")
+    started = start_bench(corner, "model", latency=True)
     if started is None:
         return 1
     link, eye, link_path = started
+    latency = link.latency
+    log(f"latency deck stress, judged on the same circuits by the demux bench: VCE peak "
+        f"{latency['vce_peak_v']:.3f} V, lv peak {latency['lv_peak_v']:.3f} V")
     write_bathtub(os.path.join(corner.folder, BATHTUB_TABLE), eye, link)
     print_bathtub(eye)
     if math.isnan(eye.left_s):
@@ -160,12 +165,13 @@ def main():
 
     # clock recovery on the model
     try:
-        earliest, latest, final = loop_spread(link, link_path, corner.folder)
+        earliest, latest, final = loop_spread(link, link_path, corner.folder, latency["cycles"])
     except (RuntimeError, OSError, ValueError) as error:
         print(f"model: the loop on the model failed: {error}", file=sys.stderr, flush=True)
         return 1
-    log(f"loop on the model at {LOOP_PPM:g} ppm: state {final['state']}, data instants from "
-        f"{(earliest - eye.centre_s) / UI:+.4f} to {(latest - eye.centre_s) / UI:+.4f} UI "
+    log(f"loop on the model at {LOOP_PPM:g} ppm with {latency['cycles']} CLK250 cycles of latency: "
+        f"state {final['state']}, data instants from {(earliest - eye.centre_s) / UI:+.4f} to "
+        f"{(latest - eye.centre_s) / UI:+.4f} UI "
         f"of the eye centre over its last {SPREAD_CYCLES} cycles")
 
     # figures
@@ -179,6 +185,8 @@ def main():
     figure("noise_mv", link.noise_v * 1e3)
     figure("stat_height_mv", eye.height_v * 1e3)
     figure("stat_width_ui", eye.width_ui)
+    figure("latency_ns", latency["latency_s"] * 1e9)
+    figure("latency_cycles", latency["cycles"])
     figure("dither_ui", (latest - earliest) / UI)
     figure("timing_margin_ui", stat.timing_margin_ui(eye, earliest, latest))
     figure("vce_peak_v", link.block_figures["vce_peak_v"])

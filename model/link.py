@@ -289,21 +289,33 @@ def typical():
                  TYPICAL_SAMPLER, boost_codes=[TYPICAL_BOOST])
 
 
-def start_bench(corner, tag):
+def start_bench(corner, tag, latency=False):
     """Block runs, link and statistical eye at a bench's corner, the link saved in its folder.
 
     Returns the link, its eye and the saved file's path, or None once it has printed why the
-    block runs or the link failed. tag starts every line it prints.
+    block runs or the link failed. tag starts every line it prints. With latency set, the
+    demux bench's latency deck runs after the front-end ac, beside the sampler block bench, and
+    its result (benches.demux.latency) is kept as link.latency.
     """
     from benches import spice
+    from benches.demux_timing import TimingError
     from model import stat
 
     print(f"{tag}: block runs at {corner.name}", flush=True)
     try:
-        link = at_corner(corner)
-    except (spice.SimulationError, LinkError) as error:
+        if latency:
+            sampler, (front_end, measured) = spice.side_by_side(block_runs(corner)[0],
+                                                                (front_end_and_latency, corner))
+            link = at_corner(corner, [sampler, front_end])
+            link.latency = measured
+        else:
+            link = at_corner(corner)
+    except (spice.SimulationError, LinkError, TimingError) as error:
         print(f"{tag}: {error}", file=sys.stderr, flush=True)
         return None
+    if latency:
+        print(f"{tag}: latency deck: {link.latency['latency_s'] * 1e9:.3f} ns from a frame's oldest sample to "
+              f"CLK250, {link.latency['cycles']} cycles, in {link.latency['cpu_s']:.1f} CPU s", flush=True)
     for eye in link.boost_eyes:
         print(f"{tag}: noise-free eye at boost {eye.boost}: {eye.height * 1e3:.1f} mV, {eye.width:.3f} UI",
               flush=True)
@@ -321,6 +333,25 @@ def start_bench(corner, tag):
     link_path = os.path.join(corner.folder, "link.npz")
     link.save(link_path)
     return link, eye, link_path
+
+
+def latency_run(corner):
+    """The demux bench's latency deck at `corner`, in a folder of its own beside the block runs."""
+    import copy
+
+    from benches import demux
+
+    own = copy.copy(corner)
+    own.folder = os.path.join(corner.folder, "latency")
+    os.makedirs(own.folder, exist_ok=True)
+    return demux.latency(own)
+
+
+def front_end_and_latency(corner):
+    """The front-end ac, then the latency deck, in one process beside the sampler block bench."""
+    from model import blocks
+
+    return blocks.front_end_ac(corner), latency_run(corner)
 
 
 def block_runs(corner):

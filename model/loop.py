@@ -21,9 +21,11 @@ PATTERNS = ("prbs7", "prbs31", "idle", "zeros", "ones")
 SCENARIO_VARIABLE = "SAWREX_SCENARIO"
 
 # Scenario keys and their defaults; None marks a key that must be given.
-# demux_latency counts the CLK250 cycles that a frame waits between the receiver and the
-# DATA pins; 2 is an estimate for the CML 1:2 and CMOS 1:8 demuxes, which release each
-# 64-bit frame on the CLK250 edge after its last bit.
+# demux_latency counts the CLK250 cycles from the sample of a frame's oldest bit to the
+# CLK250 edge that puts the frame on DATA, in whole cycles. The model and jitter benches
+# pass the count of the demux latency deck at their own corner (benches.demux.latency).
+# The default of 2 is what that deck and the demux bench measured at tt, ss and ff, and
+# serves the runs that have no transistor run of their own (the logic bench, training).
 DEFAULTS = {
     "name": "loop",
     "link": None,

@@ -49,3 +49,23 @@ def test_missing_or_garbled_bathtub_fails(tmp_path, text):
         bench.read_bathtub(str(path))
     with pytest.raises(SystemExit):
         bench.read_bathtub(str(tmp_path / "none.tsv"))
+
+
+def test_loop_runs_with_the_measured_latency(monkeypatch, tmp_path):
+    from model import loop, receiver
+
+    print("the loop on the model takes the latency deck's count of CLK250 cycles")
+    seen = {}
+
+    def run(folder, scenario):
+        seen.update(scenario)
+        cycles = bench.LOOP_CYCLES
+        return {"trace": {"code": np.zeros(cycles, dtype=int), "phase_error_ui": np.zeros(cycles)},
+                "final": {"state": "READY"}}
+
+    monkeypatch.setattr(loop, "run", run)
+    monkeypatch.setattr(receiver, "replay", lambda link, codes, errors, ppm: (np.full(len(codes), -0.1),
+                                                                              np.full(len(codes), 0.1)))
+    for cycles in (3, 1):
+        bench.loop_spread(square_link(), str(tmp_path / "link.npz"), str(tmp_path), cycles)
+        assert seen["demux_latency"] == cycles

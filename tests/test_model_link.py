@@ -177,3 +177,35 @@ def test_link_rejects_bad_figures():
         link.Link("x", 0, 1e-12, 0.0, pulse_v, pulse_v, 0.0, math.nan, 1e-12, 1e-3, eye_centre_s=0.0)
     with pytest.raises(link.LinkError):
         link.Link("x", 0, 1e-12, 0.0, pulse_v, pulse_v[:5], 0.0, 0.0, 1e-12, 1e-3, eye_centre_s=0.0)
+
+
+# the latency deck beside the block runs
+
+def test_start_bench_keeps_the_latency_deck_result(monkeypatch, tmp_path, capsys):
+    print("with latency set, the latency deck's result is kept on the link and printed")
+    typical = link.typical()
+    measured = {"latency_s": 5.1e-9, "cycles": 2, "fraction": 1.275, "cpu_s": 60.0}
+    calls = []
+
+    def side_by_side(*steps):
+        calls.append([step[0].__name__ for step in steps])
+        return ["sampler", ("front end", measured)]
+
+    monkeypatch.setattr(spice, "side_by_side", side_by_side)
+    monkeypatch.setattr(link, "at_corner", lambda corner, runs=None: typical)
+    corner = type("Corner", (), {"name": "tt", "folder": str(tmp_path)})
+    found, _, _ = link.start_bench(corner, "probe", latency=True)
+    assert calls == [["sampler_figures", "front_end_and_latency"]]
+    assert found.latency is measured
+    assert "5.100 ns" in capsys.readouterr().out
+
+
+def test_start_bench_stops_when_the_latency_deck_fails(monkeypatch, tmp_path):
+    from benches.demux_timing import TimingError
+
+    def side_by_side(*steps):
+        raise TimingError("CLK250 never moves")
+
+    monkeypatch.setattr(spice, "side_by_side", side_by_side)
+    corner = type("Corner", (), {"name": "tt", "folder": str(tmp_path)})
+    assert link.start_bench(corner, "probe", latency=True) is None
