@@ -17,6 +17,7 @@ if ROOT not in sys.path:
 import cocotb  # noqa: E402
 from cocotb.triggers import FallingEdge, RisingEdge  # noqa: E402
 
+from benches import spice  # noqa: E402
 from benches.corner import Corner, add_corner_arguments  # noqa: E402
 from model import codes, stat  # noqa: E402
 from model.link import start_bench  # noqa: E402
@@ -25,6 +26,7 @@ from model.receiver import Receiver  # noqa: E402
 UI = codes.UNIT_INTERVAL
 FRAME = 16 * codes.CLOCK_PERIOD
 PPM = 200.0
+SIGNS = {"plus": 1, "minus": -1}
 LOW_FREQUENCY = 0.3e6
 HIGH_FREQUENCIES = (10e6, 20e6, 50e6, 100e6)
 REQUIRED_UIPP = {LOW_FREQUENCY: 1.0, **{frequency: 0.1 for frequency in HIGH_FREQUENCIES}}
@@ -49,9 +51,14 @@ MIN_SETTLE = 200
 WINDOW_PERIODS = 2
 MIN_WINDOW = 400
 RECOVERY = 2000
-DEMUX_LATENCY = 2
 TRACKING = ("ACQUIRE", "CHECK", "READY")
 CHECKING = ("CHECK", "READY")
+
+# Thresholds of the data samplers D0 to D3 after trim, referred to their inputs, of mismatch
+# sample 1, the worst of the ten (trimmed_mv 1.689 mV), in the offset bench's run at tt on the
+# extracted bank front (signoff sim signoff/sawrex.toml offset --corner tt, 2026-12-21). A
+# sampler that needs a positive input to turn over carries a negative offset.
+RESIDUAL_THRESHOLDS_MV = (1.68895, -1.26722, 0.116766, -1.57101)
 
 PLAN_VARIABLE = "SAWREX_JTOL_PLAN"
 PLAN = "jtol_plan.json"
@@ -139,15 +146,43 @@ def tolerance(tried):
 
 # Simulator side
 
+def residual_offsets(thresholds_mv):
+    """Offsets (V) of the data samplers whose thresholds after trim are given in mV."""
+    values = np.asarray(thresholds_mv, dtype=float)
+    if values.shape != (4,) or not np.all(np.isfinite(values)):
+        raise ValueError(f"four finite thresholds are needed, not {thresholds_mv!r}")
+    return -values * 1e-3
+
+
+def worst_over_signs(tolerances):
+    """Least tolerance at each frequency over the runs at both signs of the frequency offset."""
+    if set(tolerances) != set(SIGNS):
+        raise RuntimeError(f"tolerances of {sorted(tolerances)} ppm signs, not of {sorted(SIGNS)}")
+    frequencies = set(tolerances["plus"])
+    if set(tolerances["minus"]) != frequencies:
+        raise RuntimeError("the two signs searched different frequencies")
+    return {frequency: min(found[frequency] for found in tolerances.values()) for frequency in frequencies}
+
+
 class JitterReceiver(Receiver):
-    """Receiver that keeps, for each cycle, the lowest and highest phase error of its data instants."""
+    """Receiver that keeps, for each cycle, the lowest and highest phase error of its data instants.
+
+    Once hold_residuals is called, each data sampler's offset and trim add up to its residual,
+    whatever trim the logic applies.
+    """
 
     def __init__(self, *arguments, **keywords):
         super().__init__(*arguments, **keywords)
         self.lowest = []
         self.highest = []
+        self.residuals_v = None
+
+    def hold_residuals(self, residuals_v):
+        self.residuals_v = np.asarray(residuals_v, dtype=float)
 
     def cycle(self, rotator_code, trims, mute):
+        if self.residuals_v is not None:
+            self.offsets_v = self.residuals_v - np.array([codes.trim_voltage(trim) for trim in trims])
         result = super().cycle(rotator_code, trims, mute)
         self.lowest.append(float(self.phase_errors_ui.min()))
         self.highest.append(float(self.phase_errors_ui.max()))
@@ -172,11 +207,12 @@ async def jitter_tolerance(dut):
     eye = stat.Eye(None, None, 0.0, plan["left_s"], plan["right_s"], plan["centre_s"], UI)
     tracking = [value for value, name in STATES.items() if name in TRACKING]
     checking = [value for value, name in STATES.items() if name in CHECKING]
-    receiver = JitterReceiver(link, pattern="prbs7", seed=plan["seed"], ppm=PPM)
+    receiver = JitterReceiver(link, pattern="prbs7", seed=plan["seed"], ppm=plan["ppm"],
+                              offsets_v=plan["residuals_v"])
 
     # reset, then start the clock and the receiver as the loop driver does
     await loop.reset_and_clock(dut)
-    feeder = loop.Feeder(dut, receiver, DEMUX_LATENCY)
+    feeder = loop.Feeder(dut, receiver, plan["latency_cycles"])
     cocotb.start_soon(feeder.run())
     for _ in range(4):
         await RisingEdge(dut.CLK125)
@@ -189,6 +225,10 @@ async def jitter_tolerance(dut):
     state = STATES[dut.STATE.value.to_unsigned()]
     print(f"jtol: trained, {trained} cycles, code {dut.ROT.value.to_unsigned()}, state {state}", flush=True)
     assert state == "READY", f"the sequencer is in {state}, not READY, after {trained} cycles of training"
+
+    # The model's ideal trims cancel the offsets it trained with, so the residuals of the
+    # transistor bank are set at the sampler inputs for the trials.
+    receiver.hold_residuals(plan["residuals_v"])
 
     # search each frequency
     trials = []
@@ -228,20 +268,27 @@ async def jitter_tolerance(dut):
 
 # Host side
 
-def run_search(folder, link_path, eye, seed=1):
-    """The simulation of training and trials; its trials and cycle count."""
+def run_folder_of(folder, sign):
+    return Path(folder).resolve() / "loop" / sign / "jtol"
+
+
+def run_search(folder, link_path, eye, sign, latency_cycles, residuals_v, seed=1):
+    """The simulation of training and trials at one sign of the frequency offset; its trials and cycle count.
+
+    Each sign builds and runs the RTL in a folder of its own, so that both can run at once.
+    """
     from model import loop
 
-    folder = Path(folder).resolve()
-    run_folder = folder / "loop" / "jtol"
+    run_folder = run_folder_of(folder, sign)
     run_folder.mkdir(parents=True, exist_ok=True)
     for stale in (RESULTS, TRAINING):
         (run_folder / stale).unlink(missing_ok=True)
     plan = {"link": str(link_path), "seed": seed, "left_s": eye.left_s, "right_s": eye.right_s,
-            "centre_s": eye.centre_s,
+            "centre_s": eye.centre_s, "ppm": SIGNS[sign] * PPM, "latency_cycles": int(latency_cycles),
+            "residuals_v": [float(value) for value in residuals_v],
             "frequencies": [[frequency, REQUIRED_UIPP[frequency]] for frequency in (LOW_FREQUENCY,) + HIGH_FREQUENCIES]}
     (run_folder / PLAN).write_text(json.dumps(plan, indent=1))
-    tests, failures = loop.simulate(folder / "loop", "benches.jtol", "jitter_tolerance", run_folder,
+    tests, failures = loop.simulate(run_folder.parent, "benches.jtol", "jitter_tolerance", run_folder,
                                     {PLAN_VARIABLE: str(run_folder / PLAN)})
     if tests != 1 or failures:
         raise loop.LoopError(f"the jitter run failed in the simulator; see {run_folder / 'sim.log'}")
@@ -270,28 +317,33 @@ def draw(folder):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    run_folder = Path(folder) / "loop" / "jtol"
-    path = run_folder / RESULTS
-    if not path.is_file():
-        raise SystemExit(f"jtol: no results at {path}; run `make jtol` first")
-    trials = json.loads(path.read_text())["trials"]
+    trials = {}
+    for sign in SIGNS:
+        path = run_folder_of(folder, sign) / RESULTS
+        if not path.is_file():
+            raise SystemExit(f"jtol: no results at {path}; run `make jtol` first")
+        trials[sign] = json.loads(path.read_text())["trials"]
+    run_folder = run_folder_of(folder, "plus")
     corner = Path(folder).name
 
-    # tolerance against frequency
+    # tolerance against frequency at each sign
     figure_, axes = plt.subplots(figsize=(6.4, 4.0))
-    for passed, marker, colour in ((True, "o", "tab:green"), (False, "x", "tab:red")):
-        points = [(trial["frequency_hz"], trial["amplitude_uipp"]) for trial in trials if trial["passed"] == passed]
-        if points:
-            axes.loglog(*zip(*points), marker, color=colour, label="trial passed" if passed else "trial failed")
-    found = sorted(tolerances_of(trials).items())
-    axes.loglog(*zip(*found), "-", color="tab:blue", label="tolerance")
+    for sign, colour in (("plus", "tab:blue"), ("minus", "tab:purple")):
+        for passed, marker in ((True, "o"), (False, "x")):
+            points = [(trial["frequency_hz"], trial["amplitude_uipp"]) for trial in trials[sign]
+                      if trial["passed"] == passed]
+            if points:
+                axes.loglog(*zip(*points), marker, color=colour, fillstyle="none",
+                            label=f"{SIGNS[sign] * PPM:+g} ppm, trial {'passed' if passed else 'failed'}")
+        found = sorted(tolerances_of(trials[sign]).items())
+        axes.loglog(*zip(*found), "-", color=colour, label=f"tolerance at {SIGNS[sign] * PPM:+g} ppm")
     axes.loglog([LOW_FREQUENCY], [REQUIRED_UIPP[LOW_FREQUENCY]], "s", color="black", fillstyle="none",
                 label="specification")
     axes.loglog([HIGH_FREQUENCIES[0], HIGH_FREQUENCIES[-1]], [REQUIRED_UIPP[HIGH_FREQUENCIES[0]]] * 2, "--",
                 color="black")
     axes.set_xlabel("jitter frequency (Hz)")
     axes.set_ylabel("sinusoidal jitter (UIpp)")
-    axes.set_title(f"Jitter tolerance at 1e-12, model estimate, corner {corner}, {PPM:g} ppm", fontsize=8)
+    axes.set_title(f"Jitter tolerance at 1e-12, model estimate, corner {corner}, \u00b1{PPM:g} ppm", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     figure_.tight_layout()
@@ -312,7 +364,7 @@ def draw(folder):
     bottom.set_ylabel("trim code")
     bottom.set_xlabel("time from reset (us)")
     bottom.legend(fontsize=8)
-    top.set_title(f"Training on the model from reset, corner {corner}, PRBS7 at {PPM:g} ppm", fontsize=8)
+    top.set_title(f"Training on the model from reset, corner {corner}, PRBS7 at +{PPM:g} ppm", fontsize=8)
     for axes in (top, bottom):
         axes.grid(True, linewidth=0.3)
     figure_.tight_layout()
@@ -331,29 +383,41 @@ def main():
         return 0
     corner = Corner(arguments)
 
-    # block runs, the link and its bathtub
-    started = start_bench(corner, "jtol")
+    # block runs and the latency deck, the link and its bathtub
+    started = start_bench(corner, "jtol", latency=True)
     if started is None:
         return 1
     link, eye, link_path = started
+    residuals = residual_offsets(RESIDUAL_THRESHOLDS_MV)
+    log("data sampler offsets after trim: " + ", ".join(f"D{k} {value * 1e3:+.2f} mV"
+                                                         for k, value in enumerate(residuals)))
 
-    # training and the amplitude search in one run of the RTL on the model
+    # training and the amplitude search at both signs of the frequency offset, side by side
     try:
-        results, run_folder = run_search(corner.folder, link_path, eye)
-        tolerances = tolerances_of(results["trials"])
+        runs = spice.side_by_side(*[(run_search, corner.folder, link_path, eye, sign, link.latency["cycles"],
+                                     residuals) for sign in SIGNS])
+        found = {}
+        for sign, (results, _) in zip(SIGNS, runs):
+            found[sign] = tolerances_of(results["trials"])
+            for trial in results["trials"]:
+                log(f"{SIGNS[sign] * PPM:+g} ppm, {trial['frequency_hz'] / 1e6:g} MHz, {trial['amplitude_uipp']:.4g} "
+                    f"UIpp: {'pass' if trial['passed'] else 'fail'} ({trial['reason']})")
+        tolerances = worst_over_signs(found)
     except (RuntimeError, OSError) as error:
         print(f"jtol: {error}", file=sys.stderr, flush=True)
         return 1
-    for trial in results["trials"]:
-        log(f"{trial['frequency_hz'] / 1e6:g} MHz, {trial['amplitude_uipp']:.4g} UIpp: "
-            f"{'pass' if trial['passed'] else 'fail'} ({trial['reason']})")
+    for sign in SIGNS:
+        log(f"{SIGNS[sign] * PPM:+g} ppm: " + ", ".join(f"{frequency / 1e6:g} MHz {value:.3g} UIpp"
+                                                     for frequency, value in sorted(found[sign].items())))
 
     figure("sj_300k_uipp", tolerances[LOW_FREQUENCY])
     for frequency in HIGH_FREQUENCIES:
         figure(f"sj_{int(frequency / 1e6)}m_uipp", tolerances[frequency])
     figure("sj_hf_uipp", min(tolerances[frequency] for frequency in HIGH_FREQUENCIES))
     figure("stat_width_ui", eye.width_ui)
-    figure("loop_cycles", results["cycles"])
+    figure("latency_ns", link.latency["latency_s"] * 1e9)
+    figure("latency_cycles", link.latency["cycles"])
+    figure("loop_cycles", max(results["cycles"] for results, _ in runs))
     figure("vce_peak_v", link.block_figures["vce_peak_v"])
     figure("lv_peak_v", link.block_figures["lv_peak_v"])
     figure("cpu_s", cpu_seconds())

@@ -106,3 +106,57 @@ def test_tolerances_need_every_trial():
 def test_windows_cover_two_jitter_periods():
     assert jtol.cycles_for(2, 0.3e6, 400) == math.ceil(2 / (0.3e6 * 4e-9))
     assert jtol.cycles_for(2, 100e6, 400) == 400
+
+
+# residual offsets and the two signs of the frequency offset
+
+def test_a_positive_threshold_is_a_negative_offset():
+    print("thresholds of +1.2, -0.5, 0 and +3 mV are offsets of -1.2, +0.5, 0 and -3 mV")
+    found = jtol.residual_offsets([1.2, -0.5, 0.0, 3.0])
+    assert found == pytest.approx([-1.2e-3, 0.5e-3, 0.0, -3e-3])
+
+
+@pytest.mark.parametrize("thresholds", [[1.0, 2.0, 3.0], [1.0, math.nan, 0.0, 0.0], ["1", "2", "3", "x"]])
+def test_garbled_thresholds_fail(thresholds):
+    print(f"thresholds {thresholds!r} must fail")
+    with pytest.raises(ValueError):
+        jtol.residual_offsets(thresholds)
+
+
+def test_recorded_residuals_are_four_within_the_specification():
+    offsets = jtol.residual_offsets(jtol.RESIDUAL_THRESHOLDS_MV)
+    assert len(offsets) == 4 and np.max(np.abs(offsets)) <= 5e-3
+
+
+def test_worst_sign_is_taken_at_each_frequency_in_either_order():
+    print("+200 ppm: 1.2 and 0.5 UIpp; -200 ppm: 1.1 and 0.6 UIpp; worst 1.1 and 0.5")
+    plus = {0.3e6: 1.2, 10e6: 0.5}
+    minus = {0.3e6: 1.1, 10e6: 0.6}
+    assert jtol.worst_over_signs({"plus": plus, "minus": minus}) == {0.3e6: 1.1, 10e6: 0.5}
+    assert jtol.worst_over_signs({"minus": minus, "plus": plus}) == {0.3e6: 1.1, 10e6: 0.5}
+
+
+def test_worst_sign_needs_both_signs_on_the_same_frequencies():
+    with pytest.raises(RuntimeError):
+        jtol.worst_over_signs({"plus": {0.3e6: 1.2}})
+    with pytest.raises(RuntimeError):
+        jtol.worst_over_signs({"plus": {0.3e6: 1.2}, "minus": {10e6: 0.5}})
+
+
+def test_held_residuals_stay_at_the_inputs_whatever_the_trims():
+    from model.link import Link
+
+    print("residuals of -1, +2, 0 and +0.5 mV stay the net offsets with trims 3, -2, 0 and 1")
+    pulse = np.zeros(257)
+    pulse[64:128] = 1.0
+    link = Link(corner="test", boost=0, time_step_s=UI / 64, start_s=-UI, pulse_v=pulse, sampled_v=pulse,
+                instant_s=0.0, sensitivity_v=0.0, aperture_s=1e-12, noise_v=0.0, jitter_s=0.0, eye_centre_s=UI / 2)
+    receiver = jtol.JitterReceiver(link, noise=False, offsets_v=[0.004, 0.0, 0.0, 0.0])
+    residuals = np.array([-1e-3, 2e-3, 0.0, 0.5e-3])
+    receiver.cycle(0, [3, -2, 0, 1], False)
+    assert receiver.offsets_v == pytest.approx([0.004, 0.0, 0.0, 0.0])
+    receiver.hold_residuals(residuals)
+    for trims in ([3, -2, 0, 1], [-16, 15, 4, 0]):
+        receiver.cycle(0, trims, False)
+        trim_v = np.array(trims) * 1.5e-3
+        assert receiver.offsets_v + trim_v == pytest.approx(residuals)
