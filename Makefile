@@ -9,7 +9,7 @@ CONFIG := signoff/sawrex.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check lane demux ibis eye jtol channel channel-check datasheet stimulus-check stress stress-check tests signoff clean lint logic crossed supplies
+.PHONY: all check lane demux ibis eye jtol ami models channel channel-check datasheet stimulus-check stress stress-check tests signoff clean lint logic crossed supplies
 
 all: check
 
@@ -112,6 +112,32 @@ eye: $(VENV)/ready
 jtol: $(VENV)/ready
 	signoff sim $(CONFIG) jtol --corner ss
 	$(PYTHON) -m benches.jtol --plot build/signoff/sawrex.sim.jtol/spec/jtol/ss
+
+# IBIS-AMI model in pyibis-ami against the transistor front-end eye at CORNER (tt, ss or ff)
+ami: $(VENV)/ready
+	signoff sim $(CONFIG) ami --corner $(CORNER)
+
+# ibis/sawrex.ibs and ami/sawrex_rx.ami from the ami bench's corner figures at tt, ss and ff
+# signoff empties the bench's folder on every run, so each corner's models.json is kept
+# under build/models. The bench exits non-zero while the committed files are stale, so a
+# run counts when it wrote models.json.
+MODELS_DIR := build/models
+MODELS_RUN := build/signoff/sawrex.sim.ami/spec/ami
+models: $(VENV)/ready
+	@mkdir -p $(MODELS_DIR)
+	@for corner in tt ss ff; do \
+	  rm -f $(MODELS_DIR)/$$corner.json; \
+	  echo "signoff sim $(CONFIG) ami --corner $$corner > $(MODELS_DIR)/$$corner.log"; \
+	  signoff sim $(CONFIG) ami --corner $$corner > $(MODELS_DIR)/$$corner.log 2>&1; \
+	  if [ ! -f $(MODELS_RUN)/$$corner/models.json ]; then \
+	    tail -n 20 $(MODELS_DIR)/$$corner.log; \
+	    echo "make models: the ami bench wrote no models.json at $$corner, see $(MODELS_DIR)/$$corner.log" >&2; \
+	    exit 1; \
+	  fi; \
+	  cp $(MODELS_RUN)/$$corner/models.json $(MODELS_DIR)/$$corner.json; \
+	done
+	$(PYTHON) ibis/write_ibis.py $(MODELS_DIR)/tt.json $(MODELS_DIR)/ss.json $(MODELS_DIR)/ff.json
+	$(PYTHON) ami/write_ami.py write $(MODELS_DIR)/tt.json $(MODELS_DIR)/ss.json $(MODELS_DIR)/ff.json
 
 # channel netlist, its checks and its plot, then the channel's COM from pychopmarg
 channel: $(VENV)/ready

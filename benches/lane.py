@@ -202,11 +202,31 @@ for _k in range(5):
         PROBES[f"y{_k}{_j}"] = f"v(xdut.y{_k}{_j}p) - v(xdut.y{_k}{_j}n)"
 
 
-def lane_deck(corner, code, boost, trims, bits, start, stop, table, levels, pad_added, pattern):
+def transmitter_lines(bits, start, pad_added):
+    """Bench transmitter with its pads, the board's coupling capacitors and the channel to rxp and rxn."""
     times, positive, negative = transmitter_waveforms(bits, start)
+    return f"""* transmitter: zero differential at the operating point, pattern from one UI on
+Vtxp txsp 0 {pwl(times, positive)}
+Vtxn txsn 0 {pwl(times, negative)}
+Rtxp txsp txp 50
+Rtxn txsn txn 50
+Xtxep vtx txp 0 diodevdd_2kv
+Xtxsp vtx txp 0 diodevss_2kv
+Xtxen vtx txn 0 diodevdd_2kv
+Xtxsn vtx txn 0 diodevss_2kv
+Xtxcp txp 0 cparasitic c={pad_added:.4g}
+Xtxcn txn 0 cparasitic c={pad_added:.4g}
+
+* board coupling at the transmitter, then the channel
+* With the capacitors between the channel and the pads, the transient stalls in its first
+* picoseconds, so they sit at the transmitter end of the line.
+Cacp txp chp 100n
+Cacn txn chn 100n
+Xchannel chp chn rxp rxn channel"""
+
+
+def lane_deck(corner, code, boost, trims, bits, start, stop, table, levels, pad_added, pattern):
     trim_nodes = " ".join(f"t{sampler}{bit}" for sampler in range(4) for bit in range(5))
-    lets = "\n".join(f"let {name} = {expression}" for name, expression in PROBES.items())
-    names = " ".join(PROBES)
     circuit = f"""* Sawrex lane, {pattern.upper()} at 16 Gb/s, corner {corner.name}
 {includes(corner)}
 .include {ROOT}/channel/channel.sp
@@ -235,24 +255,7 @@ XMO iref refd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=21.36u pd=
 * the eye within 1.5 mV and 0.003 UI (lane-cpu-time.rst).
 .option trtol={TRUNCATION_TOLERANCE}
 
-* transmitter: zero differential at the operating point, pattern from one UI on
-Vtxp txsp 0 {pwl(times, positive)}
-Vtxn txsn 0 {pwl(times, negative)}
-Rtxp txsp txp 50
-Rtxn txsn txn 50
-Xtxep vtx txp 0 diodevdd_2kv
-Xtxsp vtx txp 0 diodevss_2kv
-Xtxen vtx txn 0 diodevdd_2kv
-Xtxsn vtx txn 0 diodevss_2kv
-Xtxcp txp 0 cparasitic c={pad_added:.4g}
-Xtxcn txn 0 cparasitic c={pad_added:.4g}
-
-* board coupling at the transmitter, then the channel
-* With the capacitors between the channel and the pads, the transient stalls in its first
-* picoseconds, so they sit at the transmitter end of the line.
-Cacp txp chp 100n
-Cacn txn chn 100n
-Xchannel chp chn rxp rxn channel
+{transmitter_lines(bits, start, pad_added)}
 
 * clocks
 {clock_sources(code, corner)}
@@ -275,8 +278,16 @@ Vddl vddl 0 {corner.vdd}
 
 .tran 0.5p {stop:.5e} 0 10p
 """
+    return circuit + transient_control(circuit, corner, PROBES, table)
+
+
+def transient_control(circuit, corner, probes, table):
+    """Control block that runs the transient, prints the stress peaks and writes the probes to table."""
+    lets = "\n".join(f"let {name} = {expression}" for name, expression in probes.items())
+    names = " ".join(probes)
+
     # probe the cells as this run's netlist holds them, extracted or not
-    return circuit + f""".control
+    return f""".control
 let vce_peak_v = 0
 let lv_peak_v = 0
 run
