@@ -23,7 +23,8 @@ module prbs (
     logic [30:0]  pattern_history;
     logic [127:0] checked;
     logic [30:0]  history;
-    logic [127:0] mismatch;
+    logic [7:0]   errors31;
+    logic [7:0]   errors7;
     logic [7:0]   word_errors;
     logic [7:0]   other_errors;
     logic [7:0]   transitions;
@@ -88,15 +89,39 @@ module prbs (
         else          pattern_history <= pattern[127:97];
     end
 
-    // Check the received word, or the generated one in loopback
-    assign checked = loopback ? pattern : data_word;
-    assign mismatch = mispredicted({checked, history}, select31);
-    assign word_errors = ones(mismatch);
-    assign long_run = too_long({checked, history}, select31);
-
+    // Check the received word, or the generated one in loopback.
+    // The word is registered first, because widen changes data_word half a 125 MHz cycle
+    // before this clock's edge.
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) history <= '0;
-        else          history <= checked[127:97];
+        if (!reset_n) begin
+            checked <= '0;
+            history <= '0;
+        end else begin
+            checked <= loopback ? pattern : data_word;
+            history <= checked[127:97];
+        end
+    end
+
+    // Count the mispredictions under both recurrences, and select after the counts
+    assign errors31 = ones(mispredicted({checked, history}, 1'b1));
+    assign errors7 = ones(mispredicted({checked, history}, 1'b0));
+
+    // Count each word in a cycle of its own.
+    // Lock, the counters and the judgement below act on the registered counts and run
+    // check one cycle later, because a 128-bit count and the 32-bit sum behind it take
+    // longer than one 125 MHz cycle at the slow corner.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            word_errors  <= '0;
+            other_errors <= '0;
+            transitions  <= '0;
+            long_run     <= 1'b0;
+        end else begin
+            word_errors  <= select31 ? errors31 : errors7;
+            other_errors <= select31 ? errors7 : errors31;
+            transitions  <= ones(checked ^ {checked[126:0], history[30]});
+            long_run     <= too_long({checked, history}, select31);
+        end
     end
 
     // Judge whether the word carries PRBS7 or PRBS31, whichever the checker is set for.
@@ -104,8 +129,6 @@ module prbs (
     // (the pattern inverted). It must also hold 16 transitions, because a stuck line, or a
     // dead one whose samplers read mostly one level, follows both recurrences. Random bits
     // pass with a chance of about 1e-18 a word.
-    assign other_errors = ones(mispredicted({checked, history}, !select31));
-    assign transitions = ones(checked ^ {checked[126:0], history[30]});
     assign predicted = (transitions >= FEW_TRANSITIONS)
                        && (follows(word_errors) || follows(other_errors));
 

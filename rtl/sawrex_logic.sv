@@ -30,6 +30,7 @@ module sawrex_logic (
     logic               clk125;
 
     logic [127:0]       data_word;
+    logic [127:0]       held_word;
     logic [31:0]        vote_word;
 
     logic               start, hold, select31, loopback, software_clear;
@@ -70,11 +71,18 @@ module sawrex_logic (
         .data      (DATA),
         .votes     (VOTE),
         .clk125    (clk125),
+        .clk125_pin(CLK125),
         .data_word (data_word),
         .vote_word (vote_word)
     );
 
-    assign CLK125 = clk125;
+    // Hold each data word for a whole 125 MHz cycle.
+    // widen changes data_word on the CLK250 edge where clk125 falls, which leaves half a
+    // cycle to the calibration's counts, too little at the slow corner.
+    always_ff @(posedge clk125 or negedge reset125_n) begin
+        if (!reset125_n) held_word <= '0;
+        else             held_word <= data_word;
+    end
 
     cdr_filter filter (
         .clk             (clk125),
@@ -98,7 +106,7 @@ module sawrex_logic (
         .clk         (clk125),
         .reset_n     (reset125_n),
         .enable      (calibrate),
-        .data_word   (data_word),
+        .data_word   (held_word),
         .active      (cal_active),
         .trial       (trial),
         .done        (calibrated),

@@ -5,6 +5,7 @@ module widen (
     input  logic [63:0]  data,
     input  logic [15:0]  votes,
     output logic         clk125,
+    output logic         clk125_pin,
     output logic [127:0] data_word,
     output logic [31:0]  vote_word
 );
@@ -19,7 +20,18 @@ module widen (
         else          phase <= ~phase;
     end
 
+    // Drive the divided clock through kit buffers in the flow.
+    // The SDC creates the 125 MHz clock on clock_driver's output, because OpenROAD's tree
+    // builder crashes on a generated clock at a register's own output. The pin gets a
+    // buffer of its own, because the tree builder skips a clock net that already holds
+    // the port's buffer.
+`ifdef SAWREX_FLOW
+    sg13g2_buf_1 clock_driver (.A(phase), .X(clk125));
+    sg13g2_buf_1 clock_output (.A(phase), .X(clk125_pin));
+`else
     assign clk125 = phase;
+    assign clk125_pin = phase;
+`endif
 
     // Pair two frames, the older one in the low half.
     // The pair changes on the edge where clk125 falls, so the 125 MHz domain reads it
