@@ -9,7 +9,7 @@ CONFIG := signoff/sawrex.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check lane demux ibis eye jtol ami models channel channel-check datasheet stimulus-check stress stress-check tests signoff clean lint logic crossed supplies
+.PHONY: all check lane demux ibis eye jtol ami models channel channel-check datasheet stimulus-check stress stress-check tests signoff clean lint logic crossed supplies flow netlist
 
 all: check
 
@@ -185,6 +185,14 @@ lint:
 # self-checking RTL bench with its loops closed around the model, and the reset test
 logic: $(VENV)/ready
 	signoff sim $(CONFIG) logic
+
+# the logic through the stock OpenROAD flow to detailed routing, timed at slow and fast
+flow: $(VENV)/ready
+	signoff sim $(CONFIG) flow
+
+# the logic bench on the synthesised netlist with the kit's cell models, outside CI
+netlist: $(VENV)/ready
+	$(PYTHON) -m flow.netlist
 
 check: tests channel-check stimulus-check stress-check lint
 

@@ -1,0 +1,104 @@
+OpenROAD flow of the logic
+==========================
+
+The logic (``rtl/``, top ``sawrex_logic``) is taken through the kit's stock
+OpenROAD-flow-scripts flow for ihp-sg13g2 ($FLOW_HOME, ``/opt/orfs/flow``) from the
+SystemVerilog to a detailed-routed layout. The flow stops after detailed routing with
+fillers placed, and the bench then times the routed layout at the slow and the fast
+Liberty corner, one corner to each OpenROAD session.
+
+You run it with ``make flow``, which is ``signoff sim signoff/sawrex.toml flow``. The bench
+(``python3 -m flow.bench``) writes everything under its own run folder
+(``build/signoff/sawrex.sim.flow/spec/flow/tt/``): the flow's ``WORK_HOME`` is ``orfs/``
+there, and the source tree is only read. It prints the figures of rows
+``flow_setup_slack``, ``flow_hold_slack`` and ``flow_violations`` and its wall and CPU time,
+and exits non-zero when a step fails or a report is missing or unreadable.
+
+Files
+-----
+
+================  ======================================================================
+file              contents
+================  ======================================================================
+config.mk         the flow's settings (``DESIGN_CONFIG``)
+constraint.sdc    clocks, port budgets, derates
+make_tracks.tcl   routing tracks on the cells' grid
+fastroute.tcl     global routing layers and their 0.3 adjustment
+post_cts.tcl      timing repair after the clock tree, with the SDC sourced again
+pre_route.tcl     fillers before detailed routing
+timing.tcl        extraction and timing at one corner
+bench.py          the command bench
+reports.py        the readers of the timing reports and the routing violations
+netlist.py        the logic bench on the synthesised netlist (``make netlist``)
+================  ======================================================================
+
+Settings
+--------
+
+Synthesis reads the RTL with ``read_slang`` and defines ``SAWREX_FLOW``, under which
+``widen`` drives the divided clock through a kit buffer (``widener.clock_driver``) and the
+CLK125 pin through a second one. The clock tree builder stops on a generated clock at a
+register's own output, and skips a clock net that already holds the port's buffer, so
+both are needed. ABC's buffers are removed before placement (``REMOVE_ABC_BUFFERS``),
+because in one run ``registers.select31`` reached the checker through a chain of 21 of
+them and 17 of the resizer's, which timing repair did not undo.
+
+The flow repairs timing at both corners (``CORNERS = slow fast``, the kit's
+``sg13g2_stdcell_slow_1p08V_125C`` and ``sg13g2_stdcell_fast_1p32V_m40C``) with 50 ps of
+setup and hold margin. The clock tree is built in clusters of at most 8 sinks with a
+buffer every 100 um, because Liberty's fanout limit of 8 binds the tree too. Its own timing
+repair is skipped and ``post_cts.tcl`` repairs instead, once the SDC has been sourced
+again with the tree built. Metal1 to Metal5 get tracks at 0.48 um across and 0.42 um up,
+and global routing takes 30% off each layer. Fillers (``sg13g2_fill_1`` and
+``sg13g2_fill_2``, no decaps) are placed before detailed routing, so the router sees them.
+OpenSTA aborted in ``RequiredCmp::requiredsSave`` when it timed the design in a session
+that had removed buffers with both corners loaded: in the floorplan's metrics report after
+the removal, and in one run inside the timing-driven global placement. The flow therefore
+skips the metrics reports (``SKIP_REPORT_METRICS``) and places routability-driven only.
+
+The flow's ``make lvs`` fails as installed, so the bench does not run it, and it stops
+before the flow's final stage (metal density fill, GDS and the final report).
+
+Constraints
+-----------
+
+============================  ================================================================
+item                          constraint
+============================  ================================================================
+CLK250                        4 ns at its pin
+CLK125                        generated from CLK250, divided by 2, at ``widener.clock_driver/X``
+uncertainty                   0.10 ns setup, 0.05 ns hold
+derate                        5% early and late, cells and nets
+DATA, VOTE                    against CLK250 at its pin, 0.60 ns max and 0.10 ns min
+words into CLK125             hold checked against the next CLK250 edge (multicycle)
+REG_ADDR, REG_WDATA,          against CLK125 at the registers' mean arrival, 3.0 ns max and
+REG_WRITE                     0.3 ns min
+REG_RDATA, REG_ERROR          against CLK125 at the mean arrival, 3.0 ns max and 0 ns min
+ROT, TRIM0 to TRIM3, BOOST,   against CLK125 at the mean arrival, 4.0 ns max and 0 ns min
+MUTE, STATE, STATUS
+RESET                         1.0 ns max against CLK250, removal not timed
+inputs, outputs               driven by ``sg13g2_buf_4``, 10 fF load
+============================  ================================================================
+
+DATA and VOTE leave the slice with CLK250, so their delays count from CLK250 at its pin
+and the logic's own clock tree stands against them on the hold side. The figures in the
+table are placeholders. They are to be replaced by the demux bench's DATA after CLK250,
+at ss for the maximum and at ff for the minimum, which the bench does not print yet.
+
+``widen`` loads ``data_word`` and ``vote_word`` only on the CLK250 edges where CLK125
+falls, and the 125 MHz domain takes them on the next rising CLK125 edge, 4 ns later. The
+following word leaves 4 ns after that rising edge, so the hold check of these paths is
+moved one CLK250 cycle on (``set_multicycle_path -hold 1 -start``). Without it the
+flow's hold repair put 533 buffers on them and still left -3.26 ns.
+
+Timing
+------
+
+``timing.tcl`` loads the routed layout (``5_route.odb``) with one Liberty corner,
+extracts it with the kit's OpenRCX rules and sources the SDC with the tree built. The
+rules hold one nominal corner, so the wires are scaled by 1.11 before extraction at the
+slow corner and by 0.89 at the fast one. The bench reads the worst setup (max) and hold
+(min) slack of each corner's report and prints the worst of each over both corners.
+Recovery and removal count with setup and hold. The violation count is the number of
+entries in detailed routing's DRC report, which must equal the router's last count in its
+log.
