@@ -102,3 +102,30 @@ slow corner and by 0.89 at the fast one. The bench reads the worst setup (max) a
 Recovery and removal count with setup and hold. The violation count is the number of
 entries in detailed routing's DRC report, which must equal the router's last count in its
 log.
+
+Runs
+----
+
+The flow was run by ``signoff sim signoff/sawrex.toml flow`` on the committed RTL with
+4 threads, beside other simulations on 8 cores. Its stages took the following wall and
+CPU time up to global routing:
+
+=====================  =========  ========
+stage                  wall       CPU
+=====================  =========  ========
+synthesis              1 min 25   85 s
+floorplan, placement   1 min 00   115 s
+clock tree, repair     3 min 21   570 s
+global routing, repair 5 min 52   1143 s
+=====================  =========  ========
+
+After the clock tree, the repair reached +0.052 ns of setup slack and +0.050 ns of hold
+slack at both corners (137 hold buffers, mostly on the DATA inputs). After global
+routing, its repair ended at -0.164 ns of setup slack on ``pattern_checker.word_errors``
+and +0.054 ns of hold slack, both on the flow's own estimates and not yet the bench's
+extracted timing. Detailed routing left 5234 violations after its first pass (8 minutes
+17 seconds of wall time, 32 CPU minutes), most of them shorts and spacing on Metal2, and
+carried on.
+
+The flow takes longer than the 15 minutes aimed at for CI. Global routing's incremental
+repair (``SKIP_INCREMENTAL_REPAIR``) and detailed routing are the places to cut first.
