@@ -123,9 +123,14 @@ After the clock tree, the repair reached +0.052 ns of setup slack and +0.050 ns 
 slack at both corners (137 hold buffers, mostly on the DATA inputs). After global
 routing, its repair ended at -0.164 ns of setup slack on ``pattern_checker.word_errors``
 and +0.054 ns of hold slack, both on the flow's own estimates and not yet the bench's
-extracted timing. Detailed routing left 5234 violations after its first pass (8 minutes
-17 seconds of wall time, 32 CPU minutes), most of them shorts and spacing on Metal2, and
-carried on.
+extracted timing. Detailed routing left 5234 violations after its first pass, 2882
+after the second and 2685 after the third, most of them shorts (1551) and spacing (1043)
+on Metal2, with Metal4 and Metal5 nearly unused (48 and 23 mm of 504 mm of wire). Each
+pass took about 7 to 8 minutes of wall time and 26 to 32 CPU minutes. The run was stopped
+in the fourth pass, 39 minutes after it started, so it gave no routed layout and the bench
+printed no figure.
 
-The flow takes longer than the 15 minutes aimed at for CI. Global routing's incremental
-repair (``SKIP_INCREMENTAL_REPAIR``) and detailed routing are the places to cut first.
+The flow takes far longer than the 15 minutes aimed at for CI, and detailed routing does
+not converge on this floorplan. Congestion on Metal2 is the first thing to attack (a lower
+utilization than 35%, or a smaller layer adjustment on Metal4 and Metal5), then global
+routing's incremental repair (``SKIP_INCREMENTAL_REPAIR``), which took 1143 CPU s.
