@@ -187,8 +187,9 @@ logic: $(VENV)/ready
 	signoff sim $(CONFIG) logic
 
 # the logic through the stock OpenROAD flow to detailed routing, timed at slow and fast
+FLOW_CONFIG := flow/flow.toml
 flow: $(VENV)/ready
-	signoff sim $(CONFIG) flow
+	signoff sim $(FLOW_CONFIG) flow
 
 # the logic bench on the synthesised netlist with the kit's cell models, outside CI
 netlist: $(VENV)/ready

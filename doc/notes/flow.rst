@@ -7,9 +7,9 @@ SystemVerilog to a detailed-routed layout. The flow stops after detailed routing
 fillers placed, and the bench then times the routed layout at the slow and the fast
 Liberty corner, one corner to each OpenROAD session.
 
-You run it with ``make flow``, which is ``signoff sim signoff/sawrex.toml flow``. The bench
+You run it with ``make flow``, which is ``signoff sim flow/flow.toml flow``. The bench
 (``python3 -m flow.bench``) writes everything under its own run folder
-(``build/signoff/sawrex.sim.flow/spec/flow/tt/``): the flow's ``WORK_HOME`` is ``orfs/``
+(``build/signoff/flow.sim.flow/spec/flow/tt/``): the flow's ``WORK_HOME`` is ``orfs/``
 there, and the source tree is only read. It prints the figures of rows
 ``flow_setup_slack``, ``flow_hold_slack`` and ``flow_violations`` and its wall and CPU time,
 and exits non-zero when a step fails or a report is missing or unreadable.
