@@ -33,11 +33,15 @@ SETTINGS = {
 # the phase acquisition with no frequency offset.
 IGNORE_BITS = 20000
 
-# Fits are written to 6 significant digits. A fresh fit is held to the file within 1e-3 of
-# each value, and the delay within 0.01 ps, because the delay can lie near zero.
+# Fits are written to 6 significant digits. A fresh fit is held to the file by its response,
+# not by its parameters: with a pole at the frequency bound or a quality near 0.01 the fit
+# is ill-conditioned, and 1e-6 of noise on the ac data moved single parameters by 1.6e-3.
+# The complex response may differ by 2e-3 of its value (0.017 dB, 0.11 degrees) from 10 MHz
+# to 40 GHz, the band the fit is made over.
 DIGITS = 6
-RELATIVE_TOLERANCE = 1e-3
-DELAY_TOLERANCE_S = 0.01e-12
+RESPONSE_TOLERANCE = 2e-3
+RESPONSE_BAND_HZ = (1e7, 40e9)
+RESPONSE_POINTS = 241
 
 # Bounds of a fit that the library takes
 FREQUENCY_RANGE = (1e7, 1e13)
@@ -259,6 +263,18 @@ def read_ami(path=AMI_FILE):
         return read_text(handle.read())
 
 
+def response_error(fresh, stored):
+    """Largest |H_fresh / H_stored - 1| of two fits over RESPONSE_BAND_HZ."""
+    import numpy as np
+
+    from model.link import front_end_form
+
+    grid = np.logspace(math.log10(RESPONSE_BAND_HZ[0]), math.log10(RESPONSE_BAND_HZ[1]), RESPONSE_POINTS)
+    new = front_end_form(grid, **{name: fresh[name] for name in FIT_NAMES})
+    old = front_end_form(grid, **{name: stored[name] for name in FIT_NAMES})
+    return float(np.max(np.abs(new / old - 1.0)))
+
+
 def compare(figures, path=AMI_FILE):
     """Differences between one fresh corner dict and its column in the file; empty when it agrees."""
     fresh, latency = check_figures(figures)
@@ -268,14 +284,10 @@ def compare(figures, path=AMI_FILE):
     if stored["latency_cycles"] != latency:
         problems.append(f"{corner}: latency_cycles {latency} against {stored['latency_cycles']} in the file")
     for code in range(BOOST_CODES):
-        for name in FIT_NAMES:
-            new, old = fresh[code][name], stored["ctle"][code][name]
-            if name == "delay_s":
-                agrees = abs(new - old) <= DELAY_TOLERANCE_S
-            else:
-                agrees = abs(new - old) <= RELATIVE_TOLERANCE * abs(old)
-            if not agrees:
-                problems.append(f"{corner}: boost {code} {name} {new:.6g} against {old:.6g} in the file")
+        error = response_error(fresh[code], stored["ctle"][code])
+        if not error <= RESPONSE_TOLERANCE:
+            problems.append(f"{corner}: boost {code} response differs from the file by {error:.2e} of its value, "
+                            f"more than {RESPONSE_TOLERANCE:g}")
     return problems
 
 

@@ -50,8 +50,10 @@ with an offset.
 
 ``ami/write_ami.py`` writes the file from the corner figures of tt, ss and ff
 (``write FIGURES_TT FIGURES_SS FIGURES_FF``) and checks one corner's fresh figures against
-it (``check FIGURES``). Each fit is written to 6 significant digits and held within 1e-3
-of the file, the delay within 0.01 ps. ``ctle_fits`` fits ``model.link.front_end_form``
+it (``check FIGURES``). Each fit is written to 6 significant digits. A fresh fit is held
+to the file by its response, which may differ by 2e-3 of its value from 10 MHz to 40 GHz,
+because single parameters of a fit with a pole at its bound moved by 1.6e-3 when 1e-6 of
+noise was added to the ac data. ``ctle_fits`` fits ``model.link.front_end_form``
 to the ratio of the sampler-input response to the pad response of
 ``model.blocks.front_end_ac``, one fit a boost code. Where the free fit leaves an unstable
 or unbounded response (a negative quality on a peak far above the band), it is refitted

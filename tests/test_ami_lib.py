@@ -413,8 +413,30 @@ def test_ami_file_round_trip_and_check(tmp_path):
         changed = corner_figures(1.0, "tt")
         changed["ctle"][3]["quality"] *= factor
         problems = write_ami.compare(changed, path)
-        assert len(problems) == 1 and "boost 3 quality" in problems[0]
+        assert len(problems) == 1 and "boost 3 response" in problems[0]
     assert write_ami.compare(corner_figures(0.9, "ss", 2), path)
+
+
+def test_ami_file_check_follows_the_response_not_an_ill_conditioned_parameter(tmp_path):
+    print("AMI file check: a pole moved far above the band passes, a gain 0.5% off fails")
+    path = tmp_path / "sawrex_rx.ami"
+    figures = [corner_figures(1.0, "tt"), corner_figures(0.9, "ss"), corner_figures(1.1, "ff")]
+    for figure in figures:
+        figure["ctle"][2]["pole_hz"] = 1e13
+    write_ami.write_ami(figures, path)
+
+    # the pole at the 10 THz bound moves 5% and barely changes the response below 40 GHz
+    moved = corner_figures(1.0, "tt")
+    moved["ctle"][2]["pole_hz"] = 0.95e13
+    assert write_ami.compare(moved, path) == []
+
+    # a gain 0.5% off fails in either direction
+    for factor in (1.005, 0.995):
+        changed = corner_figures(1.0, "tt")
+        changed["ctle"][2]["pole_hz"] = 1e13
+        changed["ctle"][5]["gain"] *= factor
+        problems = write_ami.compare(changed, path)
+        assert len(problems) == 1 and "boost 5 response" in problems[0]
 
 
 def test_ami_file_refuses_incomplete_figures(tmp_path):
@@ -469,10 +491,10 @@ def test_ami_writer_command_line(tmp_path, capsys):
 
     # A moved fit, a garbled figures file and a missing one each fail the check
     moved = corner_figures(0.9, "ss")
-    moved["ctle"][0]["pole_hz"] *= 1.002
+    moved["ctle"][0]["gain"] *= 1.01
     (tmp_path / "moved.json").write_text(json.dumps(moved))
     assert write_ami.main(["check", str(tmp_path / "moved.json"), "--file", str(output)]) == 1
     (tmp_path / "garbled.json").write_text('{"corner": "ss", "ctle": [')
     assert write_ami.main(["check", str(tmp_path / "garbled.json"), "--file", str(output)]) == 1
     assert write_ami.main(["check", str(tmp_path / "absent.json"), "--file", str(output)]) == 1
-    assert "boost 0 pole_hz" in capsys.readouterr().err
+    assert "boost 0 response" in capsys.readouterr().err
