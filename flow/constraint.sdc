@@ -22,11 +22,13 @@ set register_outputs [get_ports {REG_RDATA[*] REG_ERROR}]
 set slice_outputs [get_ports {ROT[*] TRIM0[*] TRIM1[*] TRIM2[*] TRIM3[*] BOOST[*] MUTE STATE[*] STATUS[*]}]
 
 # DATA and VOTE after CLK250
-# These are placeholders until the demux bench prints DATA after CLK250 at ss (max) and
-# ff (min). Both leave the slice together, so they count from CLK250 at its port and the
-# logic's own clock tree stands against them on the hold side.
-set data_after_clock_max 0.60
-set data_after_clock_min 0.10
+# From the demux bench on the schematic (signoff sim signoff/sawrex.toml demux, run of
+# 2026-12-21): DATA follows CLK250 by 450.7 to 523.9 ps at ss and 217.9 to 249.6 ps at ff.
+# Setup takes the latest at ss, hold the earliest at ff. Both leave the slice together, so
+# they count from CLK250 at its port and the logic's own clock tree stands against them on
+# the hold side.
+set data_after_clock_max 0.5239
+set data_after_clock_min 0.2179
 set_input_delay -clock CLK250 -max $data_after_clock_max $demux_inputs
 set_input_delay -clock CLK250 -min $data_after_clock_min $demux_inputs
 

@@ -69,7 +69,7 @@ CLK250                        4 ns at its pin
 CLK125                        generated from CLK250, divided by 2, at ``widener.clock_driver/X``
 uncertainty                   0.10 ns setup, 0.05 ns hold
 derate                        5% early and late, cells and nets
-DATA, VOTE                    against CLK250 at its pin, 0.60 ns max and 0.10 ns min
+DATA, VOTE                    against CLK250 at its pin, 0.5239 ns max and 0.2179 ns min
 words into CLK125             hold checked against the next CLK250 edge (multicycle)
 REG_ADDR, REG_WDATA,          against CLK125 at the registers' mean arrival, 3.0 ns max and
 REG_WRITE                     0.3 ns min
@@ -81,9 +81,11 @@ inputs, outputs               driven by ``sg13g2_buf_4``, 10 fF load
 ============================  ================================================================
 
 DATA and VOTE leave the slice with CLK250, so their delays count from CLK250 at its pin
-and the logic's own clock tree stands against them on the hold side. The figures in the
-table are placeholders. They are to be replaced by the demux bench's DATA after CLK250,
-at ss for the maximum and at ff for the minimum, which the bench does not print yet.
+and the logic's own clock tree stands against them on the hold side. The figures come
+from the demux bench on the schematic (``signoff sim signoff/sawrex.toml demux``, run of
+2026-12-21), which gives DATA after CLK250 as 450.7 to 523.9 ps at ss and 217.9 to
+249.6 ps at ff. The maximum takes the latest figure at ss and the minimum the earliest
+at ff. The runs below up to the clock tree used placeholders of 0.60 and 0.10 ns.
 
 ``widen`` loads ``data_word`` and ``vote_word`` only on the CLK250 edges where CLK125
 falls, and the 125 MHz domain takes them on the next rising CLK125 edge, 4 ns later. The
