@@ -50,6 +50,10 @@ export POST_CTS_TCL = $(SAWREX_FLOW)/post_cts.tcl
 export MAKE_TRACKS = $(SAWREX_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(SAWREX_FLOW)/fastroute.tcl
 
+# Global routing's own repair is skipped to save its run time (1143 CPU s in one run).
+# Timing was repaired after the clock tree, and the bench times the routed layout.
+export SKIP_INCREMENTAL_REPAIR = 1
+
 # Fillers only, no decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(SAWREX_FLOW)/pre_route.tcl
