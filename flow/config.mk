@@ -55,5 +55,6 @@ export FASTROUTE_TCL = $(SAWREX_FLOW)/fastroute.tcl
 export SKIP_INCREMENTAL_REPAIR = 1
 
 # Fillers only, no decaps
+# The stock flow places them after detailed routing. Placed before it, they left no room
+# for the two diodes of the antenna repair after routing, whose legalization failed.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-export PRE_DETAIL_ROUTE_TCL = $(SAWREX_FLOW)/pre_route.tcl

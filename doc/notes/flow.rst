@@ -25,7 +25,6 @@ constraint.sdc    clocks, port budgets, derates
 make_tracks.tcl   routing tracks on the cells' grid
 fastroute.tcl     global routing layers and their 0.3 adjustment
 post_cts.tcl      timing repair after the clock tree, with the SDC sourced again
-pre_route.tcl     fillers before detailed routing
 timing.tcl        extraction and timing at one corner
 bench.py          the command bench
 reports.py        the readers of the timing reports and the routing violations
@@ -48,9 +47,14 @@ The flow repairs timing at both corners (``CORNERS = slow fast``, the kit's
 setup and hold margin. The clock tree is built in clusters of at most 8 sinks with a
 buffer every 100 um, because Liberty's fanout limit of 8 binds the tree too. Its own timing
 repair is skipped and ``post_cts.tcl`` repairs instead, once the SDC has been sourced
-again with the tree built. Metal1 to Metal5 get tracks at 0.48 um across and 0.42 um up,
-and global routing takes 30% off each layer. Fillers (``sg13g2_fill_1`` and
-``sg13g2_fill_2``, no decaps) are placed before detailed routing, so the router sees them.
+again with the tree built. Metal1 to Metal5 get tracks at 0.48 um across and 0.42 um up.
+Global routing takes 80% off Metal2 and 30% off Metal3 to Metal5, which leaves Metal2 to
+the Via1 landings on the cells' pins and moves vertical runs up to Metal4. Its own
+repair after routing is skipped (``SKIP_INCREMENTAL_REPAIR``) to save run time. Fillers
+(``sg13g2_fill_1`` and ``sg13g2_fill_2``, no decaps) are placed by the stock flow after
+detailed routing and its antenna repair. With fillers placed before routing, the
+antenna repair's two diodes could not be legalized (``DPL-0036``) and the step failed.
+Fillers hold only the Metal1 rails, which they share with their neighbours.
 OpenSTA aborted in ``RequiredCmp::requiredsSave`` when it timed the design in a session
 that had removed buffers with both corners loaded: in the floorplan's metrics report after
 the removal, and in one run inside the timing-driven global placement. The flow therefore
@@ -132,7 +136,39 @@ pass took about 7 to 8 minutes of wall time and 26 to 32 CPU minutes. The run wa
 in the fourth pass, 39 minutes after it started, so it gave no routed layout and the bench
 printed no figure.
 
-The flow takes far longer than the 15 minutes aimed at for CI, and detailed routing does
-not converge on this floorplan. Congestion on Metal2 is the first thing to attack (a lower
-utilization than 35%, or a smaller layer adjustment on Metal4 and Metal5), then global
-routing's incremental repair (``SKIP_INCREMENTAL_REPAIR``), which took 1143 CPU s.
+Routing attempts
+----------------
+
+The first run above kept 30% off every routing layer in global routing, which put
+217 mm of wire on Metal2 and left the router with shorts and spacing misses there that
+three passes did not clear. Global routing itself reported no overflow (Metal2 at 31%),
+so the misses came from the detailed router's room around the pins, where every Via1
+lands on Metal2.
+
+The second run took the first run's clock tree result (``4_cts.odb``, with the
+placeholder input delays) and ran only global and detailed routing again, by the stock
+flow's ``do-route`` target, with 80% off Metal2 in global routing (given through
+``PRE_GLOBAL_ROUTE_TCL``, because the floorplan stores the adjustment) and the
+incremental repair skipped. Global routing's Metal2 demand fell from 28914 to 10107
+and Metal4's rose from 5963 to 23430, again without overflow. The global routing stage
+took 2 min 32 wall and 505 CPU s, 1 min 50 of it in pin access.
+
+===========  ==========  ======================  =========
+pass         violations  most of them            wall
+===========  ==========  ======================  =========
+1            2316        Metal2 spacing (681)    3 min 18
+2            360                                 2 min 59
+3            236         Metal2 spacing (187)    2 min 36
+4            1           Metal3 short            0 min 56
+5            1                                   under 1 s
+6            0                                   0 min 25
+===========  ==========  ======================  =========
+
+Detailed routing took 12 min 40 wall and 2600 CPU s, pin access included, and left
+103 mm of wire on Metal2 and 153 mm on Metal4. The stock flow's antenna repair after
+routing then found 2 antenna violations and failed to place its diodes
+(``DPL-0036``), because the fillers were already in place, so the run wrote no routed
+layout and gave no timing. The second run changed two things at once (the Metal2
+adjustment and the skipped repair), so it does not separate them. Shorts and spacing
+misses on Metal2 after the first pass fell from 3640 to 850, which points to the
+adjustment.
