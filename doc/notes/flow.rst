@@ -172,3 +172,12 @@ layout and gave no timing. The second run changed two things at once (the Metal2
 adjustment and the skipped repair), so it does not separate them. Shorts and spacing
 misses on Metal2 after the first pass fell from 3640 to 850, which points to the
 adjustment.
+
+The third run was the whole bench (``signoff sim flow/flow.toml flow``, 4 threads,
+beside a full sign-off run) with the committed settings and the demux bench's input
+delays. The repair after the clock tree ended at +0.052 ns of setup and +0.072 ns of
+hold slack on the flow's estimates, with 80 hold buffers, and the clock tree stage took
+3 min 54. Global routing took 2 min 31 (492 CPU s) with Metal2 at 51% and no overflow.
+Detailed routing left 2271, 372, 260, 1, 1 and 0 violations after passes 1 to 6 and took
+789 s. The antenna repair after routing then found 1 violation, placed 1 diode and
+routed again.
