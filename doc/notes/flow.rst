@@ -181,3 +181,11 @@ hold slack on the flow's estimates, with 80 hold buffers, and the clock tree sta
 Detailed routing left 2271, 372, 260, 1, 1 and 0 violations after passes 1 to 6 and took
 789 s. The antenna repair after routing then found 1 violation, placed 1 diode and
 routed again.
+The routed layout came 1656 s after the start, with an empty DRC report. The bench's
+timing then gave -0.3688 ns of setup slack at slow (TNS -2.570 ns, from
+``reset250_sync[1]`` to ``widener.data_word[67]``) and +0.0714 ns of hold slack at fast
+(+2.4997 ns setup at fast, +0.2354 ns hold at slow), 12386 cells and 179386 um2. The
+bench still exited with status 1 and printed no figure, because its slow report held a
+max fanout violator line (``pattern_checker.checked[71]``, fanout 10 against 8) between
+the cell count and the design area, which the reader rejected. The setup miss on the
+reset synchronizer, the fanout violator and the wall time beyond 15 minutes are open.
