@@ -60,33 +60,16 @@ def physical(fit):
 
 
 def bounded_fit(frequency, response, start, top):
-    """model.link.fit_front_end's least squares with every parameter held to a stable response."""
+    """model.link.fit_front_end with every parameter held to a stable response."""
     import numpy as np
-    from scipy.optimize import least_squares
 
-    from model.link import front_end_form
-
-    keep = frequency <= top
-    frequency, response = frequency[keep], response[keep]
-    weight = 1.0 / np.maximum(np.abs(response), 0.05)
-
-    def unpack(x):
-        return dict(gain=x[0], zero_hz=10 ** x[1], pole_hz=10 ** x[2], peak_hz=10 ** x[3],
-                    quality=x[4], delay_s=x[5] * 1e-12)
-
-    def residual(x):
-        error = (front_end_form(frequency, **unpack(x)) - response) * weight
-        return np.concatenate([error.real, error.imag])
+    from model.link import fit_front_end
 
     low = [1e-6, math.log10(FREQUENCY_RANGE[0]), math.log10(FREQUENCY_RANGE[0]),
            math.log10(FREQUENCY_RANGE[0]), QUALITY_RANGE[0], 0.0]
     high = [np.inf, math.log10(FREQUENCY_RANGE[1]), math.log10(FREQUENCY_RANGE[1]),
             math.log10(FREQUENCY_RANGE[1]), QUALITY_RANGE[1], 1000.0]
-    x = [start["gain"], math.log10(abs(start["zero_hz"])), math.log10(abs(start["pole_hz"])),
-         math.log10(abs(start["peak_hz"])), start["quality"], start["delay_s"] * 1e12]
-    x = np.clip(x, np.array(low) + 1e-9, np.array(high) - 1e-9)
-    result = least_squares(residual, x, bounds=(low, high))
-    return {name: float(value) for name, value in unpack(result.x).items()}
+    return fit_front_end(frequency, response, top=top, start=start, bounds=(low, high))
 
 
 def ctle_fits(front_end, top=40e9):

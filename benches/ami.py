@@ -68,15 +68,7 @@ def front_end_eye_deck(corner, boost, bits, start, stop, table, levels, pad_adde
 {includes(corner)}
 .include {ROOT}/channel/channel.sp
 
-* supplies
-Vcc vcc 0 {corner.vcc}
-Vdd vdd 0 {corner.vdd}
-Vtxs vtx 0 {corner.vcc}
-
-* chip reference, mirrored from VCC as in the lane
-Iref0 refd 0 100u
-XMR refd refd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=21.36u pd=20.76u
-XMO iref refd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=21.36u pd=20.76u
+{lane.supplies_and_reference(corner)}
 
 * operating point and solver, as in the lane
 {spice.SOLVER}

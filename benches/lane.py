@@ -225,13 +225,9 @@ Cacn txn chn 100n
 Xchannel chp chn rxp rxn channel"""
 
 
-def lane_deck(corner, code, boost, trims, bits, start, stop, table, levels, pad_added, pattern):
-    trim_nodes = " ".join(f"t{sampler}{bit}" for sampler in range(4) for bit in range(5))
-    circuit = f"""* Sawrex lane, {pattern.upper()} at 16 Gb/s, corner {corner.name}
-{includes(corner)}
-.include {ROOT}/channel/channel.sp
-
-* supplies
+def supplies_and_reference(corner):
+    """Supplies and the chip's 100 uA reference, mirrored from VCC."""
+    return f"""* supplies
 Vcc vcc 0 {corner.vcc}
 Vdd vdd 0 {corner.vdd}
 Vtxs vtx 0 {corner.vcc}
@@ -241,7 +237,16 @@ Vtxs vtx 0 {corner.vcc}
 * the lane then finds no operating point. The mirror's output stays below VCC.
 Iref0 refd 0 100u
 XMR refd refd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=21.36u pd=20.76u
-XMO iref refd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=21.36u pd=20.76u   ; 99.7 uA at 1.71 V, tt
+XMO iref refd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=21.36u pd=20.76u   ; 99.7 uA at 1.71 V, tt"""
+
+
+def lane_deck(corner, code, boost, trims, bits, start, stop, table, levels, pad_added, pattern):
+    trim_nodes = " ".join(f"t{sampler}{bit}" for sampler in range(4) for bit in range(5))
+    circuit = f"""* Sawrex lane, {pattern.upper()} at 16 Gb/s, corner {corner.name}
+{includes(corner)}
+.include {ROOT}/channel/channel.sp
+
+{supplies_and_reference(corner)}
 
 * operating point and solver
 * The bias lines and the pads are set from a run of the bias block alone, without which

@@ -186,8 +186,13 @@ def front_end_form(frequency, gain, zero_hz, pole_hz, peak_hz, quality, delay_s)
             * np.exp(-s * delay_s))
 
 
-def fit_front_end(frequency, response, top=40e9):
-    """Parameters of front_end_form fitted to a measured response up to `top`."""
+def fit_front_end(frequency, response, top=40e9, start=None, bounds=None):
+    """Parameters of front_end_form fitted to a measured response up to `top`.
+
+    start is a dict of the form's parameters to begin from; bounds, if given, holds the
+    lowest and highest value of each in the solver's terms (gain, log10 of each frequency,
+    quality, delay in ps).
+    """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
     keep = frequency <= top
@@ -204,8 +209,17 @@ def fit_front_end(frequency, response, top=40e9):
         error = (front_end_form(frequency, **unpack(x)) - response) * weight
         return np.concatenate([error.real, error.imag])
 
-    start = np.array([abs(response[0]), 9.3, 10.3, 10.2, 0.7, 2.0])
-    return {name: float(value) for name, value in unpack(least_squares(residual, start).x).items()}
+    if start is None:
+        x = np.array([abs(response[0]), 9.3, 10.3, 10.2, 0.7, 2.0])
+    else:
+        x = np.array([start["gain"], math.log10(abs(start["zero_hz"])), math.log10(abs(start["pole_hz"])),
+                      math.log10(abs(start["peak_hz"])), start["quality"], start["delay_s"] * 1e12])
+    if bounds is None:
+        result = least_squares(residual, x)
+    else:
+        low, high = (np.asarray(side, dtype=float) for side in bounds)
+        result = least_squares(residual, np.clip(x, low + 1e-9, high - 1e-9), bounds=(low, high))
+    return {name: float(value) for name, value in unpack(result.x).items()}
 
 
 def noise_gain(frequency, sampler, pads, at=NOISE_FREQUENCY):
