@@ -271,8 +271,11 @@ Review of the changed plan
      - The flow rows pass on the wrong clock
      - CLK250 is a 4 ns clock with the 125 MHz domain generated from it; input delays come from
        the demux bench's DATA-after-CLK250 at ss and ff.
-     - Rows ``flow_setup_slack`` and ``flow_hold_slack``. The flow is not built yet; the rows
-       stand in ``signoff/pending``.
+     - ``flow/constraint.sdc`` holds CLK250 at 4 ns, CLK125 generated from it, and DATA and
+       VOTE 523.9 ps (ss, setup) and 217.9 ps (ff, hold) after CLK250, from the demux bench's
+       new figures. The flow (``make flow``, outside CI) routed with 0 violations and timed
+       at -0.369 ns setup and +0.071 ns hold, but its bench printed no figure; rows
+       ``flow_setup_slack`` and ``flow_hold_slack`` stand in ``signoff/pending``.
    * - P2
      - A crossing bench without the CMOS clock driver captured about 220 ps early, and a
        CMOS-alone bench with separate data and clock sources judged its own phase.
@@ -472,8 +475,13 @@ against independent code with no fault found. Each finding below was shown on a 
      - The model and the AMI library take the latency from the demux bench's measured
        sample-to-DATA time at the corner, and the jitter bench runs with the offset bench's
        residual offsets at both signs of the frequency offset.
-     - Not built yet. It comes with the model-latency part of the flow, AMI and datasheet
-       work, and stands in ``signoff/pending`` (row ``model-latency``).
+     - The demux bench prints the sample-to-DATA time (4.88, 5.11, 4.74 and 5.07 ns at tt,
+       ss, ff and ss_cold, two CLK250 cycles at each). The model, jitter and ami benches run
+       a short latency deck at their own corner, and the loop and the AMI file take its
+       count. The jitter bench runs +200 and -200 ppm with the residual offsets of the
+       offset bench's worst sample: 1.116 UIpp at 0.3 MHz and 0.525 UIpp from 10 MHz up in
+       a hand run at ss (``doc/notes/model-latency.rst``). Rows ``jtol_300k`` and
+       ``jtol_10m``.
    * - T7
      - ``.ci/run`` took 82 minutes on a clean clone against 60 at most: the ten offset samples
        7660 CPU s (eight ended at their time-out), the slice instants 3325, the lane 3255 and

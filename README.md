@@ -197,6 +197,48 @@ ss figure holds that offset. `--bisect` keeps the six-step bisection as a hand-r
 cross-check. In hand runs at tt on the converter before the fold, the walk's spacings agreed
 with the bisection within its 0.375 ps bracket (`doc/notes/instants.rst`).
 
+### Channel (`make channel`)
+
+The channel's SDD21 is -15.0 dB at 8 GHz (`doc/channel_loss.png`). Its Channel Operating
+Margin (IEEE 802.3 Annex 93A) from pychopmarg 3.4 at 16 GBd NRZ, in one run of `python -m
+channel.com` (2026-12-21), is below. The base settings are pychopmarg's own NRZ
+configuration with its CTLE moved to 16 GBd and no transmitter FFE; the project's are
+0.6 ps rms random jitter and 1 mVrms at the pads. pychopmarg refuses a case with no DFE
+and one with no receiver FFE, so one DFE tap held at 0 and a fixed receiver FFE of one
+cursor tap stand in for them (`doc/notes/channel-com.rst`).
+
+| impairments | DFE taps | COM, dB | eye 2(As − Ani) at 1e-5, mV |
+|---|---|---|---|
+| base | 0 | 0.92 | 14.3 |
+| base | 1 | 5.33 | 62.6 |
+| project | 0 | 2.35 | 33.6 |
+| project | 1 | 8.30 | 81.5 |
+
+COM is a figure of the channel with a reference receiver, not of this receiver, and no
+compliance with a standard is claimed. The receiver's own statistical eye at 1e-12 is in
+the model table above.
+
+### Logic flow (`make flow`, outside CI)
+
+`flow/` takes the logic through the kit's stock OpenROAD flow on ihp-sg13g2 with CLK250 at
+4 ns, CLK125 generated from it, DATA and VOTE arriving 523.9 ps (slow) and 217.9 ps (fast)
+after CLK250 as the demux bench measured them at ss and ff, a 5% derate and repair at the
+slow and fast Liberty corners (`doc/notes/flow.rst`). It runs from `flow/flow.toml`,
+outside CI, because it takes about 28 minutes of wall time on 4 threads to a routed
+layout and does not pass yet. In its last run (`signoff sim flow/flow.toml flow`,
+2026-12-21), detailed routing converged to 0 violations (12,386 cells, 179,386 um², 38%
+utilisation), and timing of the extracted layout gave a worst setup slack of -0.369 ns at
+the slow corner, on the reset synchroniser into `widen`'s data word, and a worst hold slack
+of +0.071 ns at the fast one. The bench printed no figure, because the slow timing report
+held a max-fanout violation (a checker net with fanout 10 against the limit of 8) that its
+reader does not accept. Rows flow_setup_slack, flow_hold_slack and flow_violations stay
+open in `signoff/pending`. The flow's `make lvs` fails as installed and is not run.
+
+The logic bench also ran once on the synthesised netlist with the kit's cell models
+(`make netlist`, hierarchical synthesis): 40 cases, 0 failures and 0 unknown outputs after
+reset, in 648 CPU s. It is not a CI row, because it takes more than twice the 5 CPU minutes
+a bench may take (`doc/notes/logic-netlist.rst`).
+
 ### Crossed corners
 
 Outside CI, `make crossed` runs the ctle, rl, sampler, phase and demux benches at eight
@@ -305,7 +347,10 @@ reach, and each is the body of a poly resistor, not a floating well or ring
 loop filter and the 8-bit rotator code), `offset_cal` (a successive-approximation search per
 data sampler with the idle-line check), `prbs` (PRBS7 and PRBS31 generator and checker),
 `sequencer`, `regs` and the top, `sawrex_logic`. It lints clean in Icarus (`-g2012`) and in
-Yosys with `read_slang` (`make lint`).
+Yosys with `read_slang` (`make lint`). `widen` loads each word on the CLK250 edge where
+CLK125 falls, so the calibration reads a copy held for a whole CLK125 cycle, and the PRBS
+checker registers the word, then its counts, so its lock and counters act two cycles after
+a word arrives (`doc/notes/logic-word-timing.rst`).
 
 | port | direction | width | meaning |
 |---|---|---|---|
@@ -344,9 +389,10 @@ sets REG_ERROR.
 ## Using it
 
 You need the tools of this machine on PATH: ngspice 45, Icarus Verilog, Yosys with the slang
-plugin, KLayout with the kit's PCells, Magic, Netgen, Python 3.11 and `signoff`, the
-project's sign-off command. The Makefile makes a
-virtual environment in `.venv` from `requirements.txt` on first use.
+plugin, KLayout with the kit's PCells, Magic, Netgen, g++, Python 3.11 and `signoff`, the
+project's sign-off command, and for `make flow` OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME`. The Makefile makes a virtual environment in `.venv` from `requirements.txt`
+on first use, with pyibis-ami for the AMI bench and pychopmarg for the channel's COM.
 
 | command | what it does |
 |---|---|
@@ -359,7 +405,13 @@ virtual environment in `.venv` from `requirements.txt` on first use.
 | `make logic` | the RTL's cocotb bench and reset test |
 | `make lint` | the RTL in Icarus and in Yosys (slang) |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI |
-| `make channel` | rebuilds `channel/channel.sp` from `channel/make_channel.py`, checks it and draws `doc/channel_loss.png` |
+| `make channel` | rebuilds `channel/channel.sp` from `channel/make_channel.py`, checks it, draws `doc/channel_loss.png` and prints the channel's COM from pychopmarg |
+| `make ami CORNER=tt` | the IBIS and AMI models in pyibis-ami against the transistor front-end eye, at tt, ss or ff |
+| `make models` | the ami bench at tt, ss and ff, then `ibis/sawrex.ibs` and `ami/sawrex_rx.ami` written from its runs |
+| `make ibis CORNER=tt` | the receiver pin's C_comp, termination and clamp currents at one corner |
+| `make flow` | the logic through the stock OpenROAD flow to detailed routing, timed at the slow and fast corners, outside CI (`flow/flow.toml`) |
+| `make netlist` | the logic bench on the synthesised netlist with the kit's cell models, outside CI |
+| `make datasheet` | `doc/datasheet.md` and `doc/eyes.png` from the last sign-off runs in `build/signoff` |
 | `make gds` | draws the sampler bank front into `build/gds/samp_bank_front.gds` |
 | `make extracted` | extracts the drawn block and merges its parallel devices |
 | `make layout CORNER=tt` | the above, the block's sign-off, the lane on the extracted block, and `doc/layout.png` |
@@ -375,7 +427,10 @@ virtual environment in `.venv` from `requirements.txt` on first use.
 |---|---|
 | `analog/` | one subcircuit a block, hand-written for ngspice; `sampler_bank`, `phase_decision`, `rx_cml` and `rx_slice` are the parents |
 | `benches/` | block benches (ngspice decks and short scripts), the lane bench and their measurement code |
-| `channel/` | the channel generator and its generated netlist |
+| `ami/` | the IBIS-AMI library in C++, its Makefile, and the AMI parameter file with its generator (`doc/ami.rst`) |
+| `channel/` | the channel generator, its generated netlist and the channel's COM |
+| `flow/` | the logic's OpenROAD flow settings, constraints, its bench and the netlist run |
+| `ibis/` | the receiver pin runs, the IBIS file and its generator |
 | `layout/` | the script that draws the sampler bank front, the configuration that extracts it, and the merge of its extraction |
 | `model/` | the link, the receiver model, the statistical eye, the model bench and the RTL loop driver |
 | `rtl/` | the receiver's logic in SystemVerilog |
@@ -383,4 +438,4 @@ virtual environment in `.venv` from `requirements.txt` on first use.
 | `corners/` | the crossed corners, run outside CI |
 | `signoff/` | the sign-off configurations (the slice, and the drawn bank alone), the locked limits and the pending list |
 | `tests/` | tests of the project's own code, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and plots |
+| `doc/` | the datasheet and its generator, design review, design notes and plots |
