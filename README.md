@@ -19,7 +19,7 @@ calls up, down or hold. CML 1:2 demuxes and an sg13_lv CMOS 1:8 demux at 1.2 V l
 ## Results
 
 Unless a table says otherwise, the figures below come from one run of `.ci/run` on a clean
-clone of commit 159842e (2026-12-21), in which `signoff run signoff/sawrex.toml` ran every
+clone of commit 828dc2a (2026-12-21), in which `signoff run signoff/sawrex.toml` ran every
 bench at every corner that its rows name, and `signoff run signoff/supplies.toml` ran the
 demux bench at the two skewed-supply corners. The sampler bank's masters and clock buffers are
 drawn (see Layout), and every bench that includes the bank (lane, model, jitter, offset and
@@ -28,11 +28,15 @@ drawn block and ran on the hand-written schematics. Corners: tt (2.5 V and 1.2 V
 (2.375 V and 1.14 V, 105 °C), ff (2.625 V and 1.26 V, 0 °C), ss_cold (2.375 V and 1.14 V,
 0 °C). A blank cell was not run, because the row is set at other corners. Figures marked
 "model" come from the statistical model, fed by block runs at the corner. CPU times were
-taken with all eight cores busy.
+taken with all eight cores busy, on a machine that ran 2.2 to 4 times slower than in the
+earlier run of 159842e (see Run time).
 
-Rows lv_lane (ff) and lv_demux (every corner, both skews) are missed, and stand with the
-parts that are not built yet in `signoff/pending`. Both configurations ended in SIGNOFF
-OPEN, with every failure on that list, and `signoff/bank.toml` in SIGNOFF PASS.
+Rows lv_lane (ff) and lv_demux (every corner, both skews) are missed, and rows
+flow_setup_slack, flow_hold_slack and flow_violations have no figure, because the logic's
+flow runs outside CI (see Logic flow). They stand with the parts that are not built yet in
+`signoff/pending`. The specification part of `signoff/sawrex.toml` ended OPEN with 49 of
+54 rows passed and every failure on that list, `signoff/supplies.toml` in SIGNOFF OPEN and
+`signoff/bank.toml` in SIGNOFF PASS.
 
 ### Lane (`make lane`, PRBS7 through the channel into the transistor receiver)
 
@@ -50,8 +54,8 @@ OPEN, with every failure on that list, and `signoff/bank.toml` in SIGNOFF PASS.
 | peak VCE of any npn13G2, V | 1.467 | 1.364 | 1.552 | 1.522 | at most 1.6 |
 | peak across any sg13_lv device, V | 1.310 | 1.244 | **1.369** | 1.281 | at most 1.32 |
 | BOOST / rotator code / trims D0 to D3 | 2 / 240 / 0 0 0 −1 | 2 / 247 / −1 0 −1 0 | 4 / 236 / 0 0 0 −1 | 1 / 244 / −1 0 0 −1 | |
-| lane deck / whole bench CPU, s | 280 / 524 | 251 / 467 | 420 / 616 | 321 / 508 | deck at most 480 |
-| whole bench wall time, s | 581 | 543 | 682 | 579 | |
+| lane deck / whole bench CPU, s | **645** / 1201 | **597** / 1109 | **1018** / 1474 | **738** / 1163 | deck at most 480 |
+| whole bench wall time, s | 1354 | 1324 | 1677 | 1376 | |
 
 The bench runs the model's block runs at the corner, lets the RTL close its calibration and
 CDR loops on the model in Icarus, and runs the transistor lane for 224 UI at the codes the
@@ -76,7 +80,9 @@ corner, with 0 errors (`doc/notes/lane-prbs31.rst`).
 | CMOS first stage, worst setup / hold, ps | 177.3 / 279.7 | 251.3 / 134.7 | 128.3 / 319.7 | 249.2 / 139.3 | at least 30 each |
 | peak VCE, V | 1.468 | 1.366 | 1.552 | 1.521 | at most 1.6 |
 | peak across any sg13_lv device, V | **1.395** | **1.335** | **1.423** | **1.367** | at most 1.32 |
-| CPU, s | 236 | 289 | 254 | 219 | at most 300 |
+| DATA after CLK250, earliest to latest, ps | 308 to 360 | 451 to 524 | 218 to 250 | 449 to 522 | |
+| sample to DATA, ns (CLK250 cycles) | 4.881 (2) | 5.108 (2) | 4.740 (2) | 5.072 (2) | |
+| CPU, s | **495** | **614** | **539** | **457** | at most 300 |
 
 The lv row is missed on node d1 of `cmos_div8`, and on the flip-flops of the divider and
 the demuxes as well (`doc/notes/demux-cmos-stress.rst`). The clock converter folds its pair
@@ -95,7 +101,7 @@ runs the demux bench at ss, wcs passives and HBTs and 105 °C, with VCC and VDD 
 | CMOS first stage, worst setup / hold, ps | 253.0 / 132.8 | 204.3 / 238.9 | at least 30 each |
 | peak VCE, V | 1.596 | 1.366 | at most 1.6 |
 | peak across any sg13_lv device, V | **1.335** | **1.447** | at most 1.32 |
-| CPU, s | 277 | 225 | at most 300 |
+| CPU, s | **606** | **471** | at most 300 |
 
 The lv row is missed on the same divider node as at the locked corners. The converter before
 the fold stopped the divider at skew_vcc_high.
@@ -107,7 +113,7 @@ the fold stopped the divider at skew_vcc_high.
 | calls that differ from the vote rule | 0 | 0 | 0 | 0 | 0 |
 | worst capture setup / hold, ps | 73.8 / 42.5 | 73.7 / 51.3 | 73.8 / 42.5 | 73.7 / 42.5 | at least 30 each |
 | peak VCE / lv, V | 1.424 / 1.201 | 1.343 / 1.141 | 1.553 / 1.261 | 1.248 / 1.141 | 1.6 / 1.32 |
-| CPU, s | 132 | 194 | 184 | 157 | at most 300 |
+| CPU, s | **315** | **439** | **438** | **355** | at most 300 |
 
 The margin trials stop at 73.75 ps, so a setup of 73.75 ps is a lower bound.
 
@@ -121,7 +127,7 @@ The margin trials stop at 73.75 ps, so a setup of 73.75 ps is a lower bound.
 | output peak below the 1 dB compression point, PRBS7 through the channel at BOOST 7, dB | 1.66 | 1.47 | 2.03 | 1.68 | at least 0 |
 | MUTE switch, ohm | 33 | 56 | 23 | 41 | |
 | peak VCE / lv, ctle bench, V | 1.372 / 1.201 | 1.383 / 1.141 | 1.414 / 1.260 | 1.438 / 1.141 | 1.6 / 1.32 |
-| CPU, ctle bench, s | 115 | 183 | 116 | 131 | at most 300 |
+| CPU, ctle bench, s | 283 | **417** | 281 | 293 | at most 300 |
 
 ### Sampler (sampler bench) and offset after trim (offset bench)
 
@@ -132,13 +138,13 @@ The margin trials stop at 73.75 ps, so a setup of 73.75 ps is a lower bound.
 | clock-to-output, ps | 23.5 | 34.6 | 17.5 | 26.6 | |
 | aperture, ps | 19.2 | 22.7 | 16.5 | 20.2 | |
 | peak VCE / lv, V | 1.417 / 1.257 | 1.332 / 1.205 | 1.548 / 1.304 | 1.239 / 1.232 | 1.6 / 1.32 |
-| CPU, s | **326** | **310** | 290 | 286 | at most 300 |
+| CPU, s | **896** | **868** | **823** | **789** | at most 300 |
 
 The offset bench holds 10 fixed-seed mismatch samples at tt on the extracted bank front.
 offset_cal searches in Icarus with MUTE set, and each data sampler's threshold is then
 found by a ramp at the pads. The worst data sampler after trim was 0.73 to 1.69 mV (limit
 5 mV) over the ten samples, with trim codes from −6 to +6. The peaks were 1.450 V collector
-to emitter and 1.304 V across lv terminals. The samples took 130 to 169 CPU s each, 26 CPU
+to emitter and 1.304 V across lv terminals. The samples took 338 to 376 CPU s each, 60 CPU
 minutes in all, against 10 for the ten (`doc/notes/offset-bench.rst`). On the schematic
 bank, before the front was drawn, the same bench gave 0.42 to 2.01 mV.
 
@@ -149,20 +155,58 @@ bank, before the front was drawn, the same bench gave 0.42 to 2.01 mV.
 | boost / rotator code the model picks | 2 / 50 | 2 / 57 | 4 / 46 | 1 / 53 | |
 | statistical eye at 1e-12, mV / UI | 86.0 / 0.691 | 91.6 / 0.616 | 88.3 / 0.678 | 81.2 / 0.691 | |
 | timing margin, UI | 0.581 | 0.498 | 0.556 | 0.605 | at least 0.22, at tt (stretch) |
-| CPU, s | 211 | 207 | 174 | 176 | at most 300 |
+| loop latency, sample to DATA, ns (CLK250 cycles) | 4.888 (2) | 5.102 (2) | 4.758 (2) | 5.072 (2) | |
+| CPU, s | **640** | **572** | **527** | **457** | at most 300 |
 
 The statistical figures are estimates with 0.6 ps rms random jitter and 1 mVrms of noise at
-the pads. The jitter bench at ss closes the RTL's loops on the model and tracks 200 ppm: it
-tolerated 1.126 UIpp of sinusoidal jitter at 0.3 MHz (limit 1.0) and at least 0.525 UIpp
-from 10 to 100 MHz (limit 0.1), in 225 CPU s. `doc/bathtub.png`, `doc/jtol.png` and
+the pads. The model's loop waits the number of CLK250 cycles that a short latency deck on the
+D0 path measures at the corner, from a frame's oldest sample to the CLK250 edge that puts it
+on DATA (`doc/notes/model-latency.rst`). The jitter bench at ss closes the RTL's loops on
+the model and tracks +200 ppm and -200 ppm, with the residual offsets of the offset bench's
+worst sample (+1.69, -1.27, +0.12 and -1.57 mV on D0 to D3): it tolerated 1.117 UIpp of
+sinusoidal jitter at 0.3 MHz (limit 1.0) and at least 0.519 UIpp from 10 to 100 MHz (limit
+0.1), the worse of the two signs, in 796 CPU s. `doc/bathtub.png`, `doc/jtol.png` and
 `doc/training.png` are drawn by `make eye MODEL=stat` and `make jtol`. They were last drawn
 in commit 83e114a, on the schematic bank, and not redrawn on the extracted one.
+
+### IBIS-AMI (ami bench, `make ami`)
+
+The IBIS file `ibis/sawrex.ibs` carries the receiver pins with C_comp and clamp curves from
+transistor runs of rx_term loaded by ctle1 (typ tt, min ss, max ff), and names the C++
+AMI library (`doc/ami.rst`), whose Init and GetWave apply the fitted CTLE response of the
+boost code, and whose GetWave also applies the samplers, the vote rule and the CDR filter of
+the RTL with the loop latency measured on the transistors. `make models` writes both files
+from ami bench runs at tt, ss and ff, and the bench fails when its corner's column of
+either file no longer agrees with its own runs. At each corner the bench loads the two
+files in pyibis-ami, runs GetWave on the channel's PRBS7 waveform at the boost the model
+picks, and compares its eye with that of a transistor front-end deck (bench transmitter,
+channel, rx_term, both CTLE stages and the drawn sampler bank front as load, with its
+sampler clocks held still) read at the sampler inputs over 129 bits.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| boost the model picks | 2 | 2 | 4 | |
+| AMI eye in pyibis-ami, mV / UI | 118.8 / 0.880 | 131.3 / 0.810 | 116.9 / 0.830 | |
+| transistor front-end eye, mV / UI | 104.6 / 0.844 | 116.7 / 0.784 | 110.4 / 0.825 | |
+| AMI against transistor eye, height / width, % | 13.5 / 4.3 | 12.4 / 3.3 | 5.8 / 0.6 | at most 20 / 20 |
+| receiver pin C_comp at 8 GHz, fF / termination, ohm | 179.8 / 49.8 | 193.5 / 70.0 | 170.1 / 39.7 | |
+| loop latency, sample to DATA, ns (CLK250 cycles) | 4.888 (2) | 5.102 (2) | 4.758 (2) | |
+| peak VCE / lv of the eye deck, V | 1.361 / 1.200 | 1.330 / 1.140 | 1.496 / 1.260 | 1.6 / 1.32 |
+| front-end eye deck / whole bench CPU, s | 109 / **730** | 115 / **746** | 118 / **690** | bench at most 300 |
+
+The AMI eye is wider and higher than the transistor eye at every corner, by 13.5% in height
+at most. Its CTLE is a fit of one zero and three poles to the two CTLE stages, 0.79 to
+0.86 dB off their ac response up to 40 GHz (`doc/notes/ami-ctle-fit.rst`), and the eye
+deck holds its sampler clocks still, so it leaves out the masters' kickback
+(`doc/notes/ami-bench.rst`). The bench takes more than twice its 300 CPU s, most of it in
+the sampler block bench whose figures it writes into the models. The pin runs are in
+`doc/notes/ibis-pin-sweep.rst`.
 
 ### Logic (logic bench)
 
 The cocotb bench runs 40 cases in Icarus, with the loops closed on the typical link of the
 model: 0 failures (row logic_failures) and 0 unknown outputs after reset (row
-logic_reset_unknowns), in 58 CPU s. An idle line, on the model or on synthetic samplers
+logic_reset_unknowns), in 186 CPU s. An idle line, on the model or on synthetic samplers
 with the model's noise, and lines stuck at zero or one end in NO_SIGNAL without reaching
 CHECK. A line that sticks after READY, or a PRBS31 stream with a run of 64 zeros, leaves
 READY with LOST_LOCK, and a calibration whose first end-code check is disturbed ends
@@ -180,10 +224,10 @@ set.
 | slice: clock to instant, ps | 7.84 | 7.28 | 7.74 | 8.34 | |
 | slice: peak VCE / lv, V | 1.475 / 1.248 | 1.372 / 1.189 | 1.573 / 1.299 | 1.529 / 1.208 | 1.6 / 1.32 |
 | slice: start | balanced, held | static, KLU | balanced, held | balanced, held | |
-| slice: CPU, s | **331** | **1354** | 117 | 120 | at most 300 |
+| slice: CPU, s | **1320** | **723** | **316** | **319** | at most 300 |
 | bank alone: worst spacing error, ps | 0.208 | 0.248 | 0.439 | 0.224 | at most 3 |
 | bank alone: peak VCE / lv, V | 1.386 / 1.202 | 1.287 / 1.143 | 1.518 / 1.261 | 1.306 / 1.142 | 1.6 / 1.32 |
-| bank alone: CPU, s | 87 | 84 | 51 | 52 | at most 300 |
+| bank alone: CPU, s | 192 | 188 | 109 | 114 | at most 300 |
 
 The slice run holds the whole CML section with all twelve clock buffers and every clock load
 (`doc/notes/instants.rst`); the bank run holds the drawn front alone with its slaves and bias
@@ -191,8 +235,8 @@ block as schematic loads (`signoff/bank.toml`). Both find the eight instants in 
 the data edge walks over the samplers in 0.75 ps steps from slot to slot, and one fit of a
 shared margin curve to the masters' outputs gives the instants, to a stated resolution of
 0.375 ps. The operating point comes from a run of its own under KLU and holds every node at
-the start. At ss, with the folded clock converter, that run failed and the bench ended on
-static clocks, which heats one transistor of each clock pair and puts S4 to S7 early, so the
+the start. At ss, with the folded clock converter, that run failed under KLU, the bench went on to
+balanced clocks without KLU, which failed too, and ended on static clocks, which heats one transistor of each clock pair and puts S4 to S7 early, so the
 ss figure holds that offset. `--bisect` keeps the six-step bisection as a hand-run
 cross-check. In hand runs at tt on the converter before the fold, the walk's spacings agreed
 with the bisection within its 0.375 ps bracket (`doc/notes/instants.rst`).
@@ -253,31 +297,34 @@ bench and 1.660 V in the demux bench, against 1.6 V (`doc/notes/corners-crossed.
 
 ### Run time
 
-`.ci/run` of commit 159842e on a clean clone with an empty HOME took 53 minutes 22 seconds on
-8 cores, against 30 aimed at and 60 at most. `signoff/bank.toml` (in SIGNOFF PASS) and
-`signoff/supplies.toml` ran beside `signoff/sawrex.toml`. The specification part of
-`signoff/sawrex.toml` took 2072 s and its three planted faults 1056 s, all three caught. The
-longest run was the slice instants at ss (1354 CPU s), whose held start failed and which
-ended on static clocks; no other run of the specification was left in its last 5 minutes. The
-other benches' CPU times are in the tables above. The ten offset samples took 1535 CPU s in
-all.
+`.ci/run` of commit 828dc2a on a clean clone with an empty HOME started at 15:24 on 8 cores
+and reached `signoff run signoff/sawrex.toml` about 6 minutes later. The specification part
+took 3575 s (2072 s in the run of 159842e), so the run had taken 66 minutes when the three
+planted faults began, against 30 minutes aimed at and 60 at most, and the limit is missed.
+The faults were still running 20 minutes later (the boost2_open lane at ss_cold), so the
+run's total time and its verdict are not recorded here. Two things add up. Every bench whose code did not change
+took 2.2 to 4 times the CPU time it took in the run of 159842e with the same figures (ctle
+283 against 115 CPU s at tt, rl 41 against 18, phase 315 against 132, sampler 896 against
+326, the slice instants at tt 1320 against 331), so the machine ran this run far slower.
+And the ami bench (690 to 746 CPU s at each of three corners) and the latency decks of the
+model, jitter and ami benches (about 80 CPU s each at each corner) are new. The table
+gives every bench's CPU time in both runs.
 
-| bench | tt | ss | ff | ss_cold | budget |
-|---|---|---|---|---|---|
-| lane deck | 280 | 251 | 420 | 321 | 480 |
-| lane bench (wall) | 524 (581) | 467 (543) | 616 (682) | 508 (579) | |
-| model | 211 | 207 | 174 | 176 | 300 |
-| demux | 236 | 289 | 254 | 219 | 300 |
-| sampler | **326** | **310** | 290 | 286 | 300 |
-| ctle | 115 | 183 | 116 | 131 | 300 |
-| rl | 18 | 45 | 16 | 14 | 300 |
-| phase | 132 | 194 | 184 | 157 | 300 |
-| instants, slice | **331** | **1354** | 117 | 120 | 300 |
-| instants, bank alone | 87 | 84 | 51 | 52 | 300 |
-| jtol | | 225 | | | 300 |
-| offset, each of ten samples | 130 to 169 | | | | 600 for all ten |
-| logic (no corner) | 58 | | | | 300 |
-| demux, skew_vcc_high / skew_vcc_low | 277 / 225 | | | | 300 |
+| bench | 828dc2a: tt | ss | ff | ss_cold | 159842e: tt | ss | ff | ss_cold | budget |
+|---|---|---|---|---|---|---|---|---|---|
+| lane deck | 645 | 597 | 1018 | 738 | 280 | 251 | 420 | 321 | 480 |
+| lane bench | 1201 | 1109 | 1474 | 1163 | 524 | 467 | 616 | 508 | |
+| model | 640 | 572 | 527 | 457 | 211 | 207 | 174 | 176 | 300 |
+| demux | 495 | 614 | 539 | 457 | 236 | 289 | 254 | 219 | 300 |
+| sampler | 896 | 868 | 823 | 789 | 326 | 310 | 290 | 286 | 300 |
+| ctle | 283 | 417 | 281 | 293 | 115 | 183 | 116 | 131 | 300 |
+| rl | 41 | 134 | 40 | 39 | 18 | 45 | 16 | 14 | 300 |
+| phase | 315 | 439 | 438 | 355 | 132 | 194 | 184 | 157 | 300 |
+| instants, slice | 1320 | 723 | 316 | 319 | 331 | 1354 | 117 | 120 | 300 |
+| ami | 730 | 746 | 690 | | | | | | 300 |
+| jtol | | 796 | | | | 225 | | | 300 |
+| offset, each of ten samples | 338 to 376 | | | | 130 to 169 | | | | 600 for all ten |
+| logic (no corner) | 186 | | | | 58 | | | | 300 |
 
 ### Deviations from the plan
 
