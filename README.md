@@ -326,6 +326,14 @@ gives every bench's CPU time in both runs.
 | offset, each of ten samples | 338 to 376 | | | | 130 to 169 | | | | 600 for all ten |
 | logic (no corner) | 186 | | | | 58 | | | | 300 |
 
+### Release
+
+`signoff run signoff/sawrex.toml --release` was started once, on commit f707ae6
+(2026-12-21), and stopped after 50 minutes, before its model, sampler, phase, ctle and logic
+benches and its planted faults had run, so that the clean-clone CI run could be made within
+the same session. It gave no verdict. A release would fail today in any case, because rows
+lv_lane, lv_demux and the three flow rows are open.
+
 ### Deviations from the plan
 
 - The drawn block holds, besides npn13G2, rsil and sg13_lv devices, the sg13_hv cascodes and
