@@ -337,7 +337,7 @@ def corner_of(where, corners):
     """Corner of a values.csv place: the corner itself or one of its mismatch samples."""
     if where in corners:
         return where
-    match = re.fullmatch(r"(.+?)_sample_?\d+", where)
+    match = re.fullmatch(r"(.+?)[ _]sample[ _]?\d+", where)
     if match and match.group(1) in corners:
         return match.group(1)
     raise DatasheetError(f"{where!r} is no corner of the configuration ({', '.join(corners)})")

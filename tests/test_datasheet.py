@@ -160,3 +160,11 @@ def test_analog_run_names_its_layout(signoff):
     values.write_text(values.read_text().replace("0.5,ps,layout", "0.5,ps,guess"))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.performance_table(datasheet.read_run("bank", signoff), set())
+
+
+def test_corner_of_reads_a_mismatch_sample_as_printed_by_signoff():
+    print("datasheet: 'tt sample 1' belongs to tt, a sample of an unknown corner fails")
+    assert datasheet.corner_of("tt sample 1", ["tt", "ss"]) == "tt"
+    assert datasheet.corner_of("ss_cold", ["tt", "ss_cold"]) == "ss_cold"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.corner_of("nokit sample 1", ["tt", "ss"])

@@ -298,11 +298,11 @@ bench and 1.660 V in the demux bench, against 1.6 V (`doc/notes/corners-crossed.
 ### Run time
 
 `.ci/run` of commit 828dc2a on a clean clone with an empty HOME started at 15:24 on 8 cores
-and reached `signoff run signoff/sawrex.toml` about 6 minutes later. The specification part
-took 3575 s (2072 s in the run of 159842e), so the run had taken 66 minutes when the three
-planted faults began, against 30 minutes aimed at and 60 at most, and the limit is missed.
-The faults were still running 20 minutes later (the boost2_open lane at ss_cold), so the
-run's total time and its verdict are not recorded here. Two things add up. Every bench whose code did not change
+and took 91 minutes 8 seconds (exit 0), against 30 minutes aimed at and 60 at most, so the
+limit is missed. The specification part of `signoff/sawrex.toml` took 3575 s (2072 s in the
+run of 159842e) and its three planted faults 1714 s (1056 s), all three caught;
+`signoff/sawrex.toml` and `signoff/supplies.toml` ended in SIGNOFF OPEN and
+`signoff/bank.toml` in SIGNOFF PASS. Two things add up. Every bench whose code did not change
 took 2.2 to 4 times the CPU time it took in the run of 159842e with the same figures (ctle
 283 against 115 CPU s at tt, rl 41 against 18, phase 315 against 132, sampler 896 against
 326, the slice instants at tt 1320 against 331), so the machine ran this run far slower.
@@ -466,7 +466,7 @@ on first use, with pyibis-ami for the AMI bench and pychopmarg for the channel's
 | `make ibis CORNER=tt` | the receiver pin's C_comp, termination and clamp currents at one corner |
 | `make flow` | the logic through the stock OpenROAD flow to detailed routing, timed at the slow and fast corners, outside CI (`flow/flow.toml`) |
 | `make netlist` | the logic bench on the synthesised netlist with the kit's cell models, outside CI |
-| `make datasheet` | `doc/datasheet.md` and `doc/eyes.png` from the last sign-off runs in `build/signoff` |
+| `make datasheet` | `doc/datasheet.md` and `doc/eyes.png` from the last sign-off runs in `build/signoff`; the committed datasheet was written from the CI run of 828dc2a, with the generator's fix for mismatch-sample corners applied after that run |
 | `make gds` | draws the sampler bank front into `build/gds/samp_bank_front.gds` |
 | `make extracted` | extracts the drawn block and merges its parallel devices |
 | `make layout CORNER=tt` | the above, the block's sign-off, the lane on the extracted block, and `doc/layout.png` |
