@@ -3,7 +3,7 @@
 BUILD ?= build
 CXX = g++
 CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
-# Never -march=native: the library must run on any x86-64 host.
+# No host-tuned -march flag: the library must run on any x86-64 host.
 SOURCES := sawrex_rx.cpp parameters.cpp ctle.cpp receiver.cpp
 HEADERS := parameters.h ctle.h receiver.h
 LIBRARY := $(BUILD)/libsawrex_rx.so

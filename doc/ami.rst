@@ -17,8 +17,8 @@ You build the library with g++ from ``ami/Makefile``::
     make -C ami                  # ami/build/libsawrex_rx.so
     make -C ami BUILD=/some/dir  # /some/dir/libsawrex_rx.so
 
-The flags are ``-O2 -std=c++17 -fPIC -shared``. The library is never built with
-``-march=native``, so it runs on any x86-64 host. ``tests/test_ami_lib.py`` builds it into
+The flags are ``-O2 -std=c++17 -fPIC -shared``. The library is built with no
+host-tuned ``-march`` flag, so it runs on any x86-64 host. ``tests/test_ami_lib.py`` builds it into
 a temporary folder and loads it through pyibis-ami's ``AMIModel``.
 
 Parameters
