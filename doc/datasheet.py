@@ -65,7 +65,9 @@ class DatasheetError(Exception):
 
 SLICE_PORTS = [
     ("RXP, RXN", "in", "pad", "line input, AC-coupled on the board"),
-    ("CKP[3:0], CKN[3:0]", "in", "CML", "four 4 GHz phases 31.25 ps apart, 50 Ω source"),
+    # the level of the clock sources in the lane, instants and offset benches (CLOCK_SWING)
+    ("CKP[3:0], CKN[3:0]", "in", "CML referenced to VCC, each line between VCC − 0.3 V and VCC, 50 Ω source",
+     "four 4 GHz phases 31.25 ps apart"),
     ("IREF", "in", "", "100 µA reference current"),
     ("BOOST[2:0], TRIM0..TRIM3[4:0], MUTE", "in", "1.2 V static", "from the logic"),
     ("DATA[63:0], VOTE[15:0], CLK250", "out", "1.2 V", "change after CLK250 rises"),

@@ -12,7 +12,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 IBIS_FILE = os.path.join(ROOT, "ibis", "sawrex.ibs")
 LIMITS = os.path.join(ROOT, "signoff", "sawrex.limits.toml")
 
-# IBIS columns: typ, min and max come from the typical, slow and fast corners.
+# IBIS columns: typ, min and max come from the typical, slow and fast corners, except C_comp,
+# whose min and max hold the smaller and the larger of the slow and fast values.
 COLUMNS = ("tt", "ss", "ff")
 
 COMPONENT = "sawrex_rx"
@@ -135,6 +136,7 @@ def ibis_text(corners, conditions=None):
     vdiff = max(pad_sensitivity(corners[name], name) for name in COLUMNS)
     vcm = pin_of(corners["tt"], "tt")["vcm_v"]
     c_typ, c_min, c_max = capacitance_columns(corners)
+    smaller, larger = sorted(COLUMNS[1:], key=lambda name: pin_of(corners[name], name)["c_comp_f"])
     ground_voltages, ground = table_rows(corners, "gnd_clamp")
     power_voltages, power = table_rows(corners, "power_clamp")
     termination = [f"                {name}: {pin_of(corners[name], name)['r_term_ohm']:.2f} ohm to "
@@ -157,10 +159,11 @@ def ibis_text(corners, conditions=None):
         *termination,
         "                The package values are zero because the channel model holds a",
         "                package at each end. C_comp is the odd-mode pin capacitance at",
-        "                8 GHz with MUTE released. Vdiff is the sampler sensitivity",
-        "                referred to the pads through the front end's low-frequency gain,",
-        "                at the worst corner. It leaves out the sampler offset left after",
-        "                trim and the noise.",
+        "                8 GHz with MUTE released. Its min and max columns hold the",
+        f"                smaller ({smaller}) and the larger ({larger}) value, as IBIS defines them.",
+        "                Vdiff is the sampler sensitivity referred to the pads through the",
+        "                front end's low-frequency gain, at the worst corner. It leaves out",
+        "                the sampler offset left after trim and the noise.",
         "|",
         f"[Component]     {COMPONENT}",
         "[Manufacturer]  Sawrex project",

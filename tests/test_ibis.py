@@ -196,6 +196,14 @@ def test_c_comp_columns_in_either_order():
         write_ibis.capacitance_columns(corners)
 
 
+def test_notes_name_the_corners_of_c_comp_min_and_max_in_either_order():
+    print("ibis test: the notes name the corner of C_comp's min and max columns")
+    corners = known_corners()
+    assert "smaller (ff) and the larger (ss) value" in write_ibis.ibis_text(corners, CONDITIONS)
+    corners["ss"]["pin"]["c_comp_f"], corners["ff"]["pin"]["c_comp_f"] = 170e-15, 194e-15
+    assert "smaller (ss) and the larger (ff) value" in write_ibis.ibis_text(corners, CONDITIONS)
+
+
 def test_check_passes_every_fresh_corner(written):
     print("ibis test: each corner matches its own column")
     corners, path = written

@@ -172,7 +172,8 @@ in commit 83e114a, on the schematic bank, and not redrawn on the extracted one.
 ### IBIS-AMI (ami bench, `make ami`)
 
 The IBIS file `ibis/sawrex.ibs` carries the receiver pins with C_comp and clamp curves from
-transistor runs of rx_term loaded by ctle1 (typ tt, min ss, max ff), and names the C++
+transistor runs of rx_term loaded by ctle1 (typ tt, min ss, max ff; C_comp's min and max hold
+the smaller value, from ff, and the larger, from ss, as IBIS defines them), and names the C++
 AMI library (`doc/ami.rst`), whose Init and GetWave apply the fitted CTLE response of the
 boost code, and whose GetWave also applies the samplers, the vote rule and the CDR filter of
 the RTL with the loop latency measured on the transistors. `make models` writes both files

@@ -37,7 +37,7 @@ You may set each supply anywhere in its range, whatever the other does. The figu
 | port | direction | level | meaning |
 |---|---|---|---|
 | RXP, RXN | in | pad | line input, AC-coupled on the board |
-| CKP[3:0], CKN[3:0] | in | CML | four 4 GHz phases 31.25 ps apart, 50 Ω source |
+| CKP[3:0], CKN[3:0] | in | CML referenced to VCC, each line between VCC − 0.3 V and VCC, 50 Ω source | four 4 GHz phases 31.25 ps apart |
 | IREF | in |  | 100 µA reference current |
 | BOOST[2:0], TRIM0..TRIM3[4:0], MUTE | in | 1.2 V static | from the logic |
 | DATA[63:0], VOTE[15:0], CLK250 | out | 1.2 V | change after CLK250 rises |
