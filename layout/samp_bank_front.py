@@ -544,7 +544,9 @@ def draw_trim(draw, pins):
         draw.box("Metal1", xd - 0.08, pmos["top"] - 0.1, xd + 0.08, 114.4)
         draw.via(xd, 114.4, "Metal1", "Metal2")
         y = B_TRACKS[bit]
-        draw.vwire("Metal2", xd, y - 0.2, 114.4, 0.4)
+        # 0.3 um: bit 4's output line runs 0.61 um from the 0.4 um true input line at centres,
+        # and keeps 0.26 um from it (M2.e: 0.24 um beside a line wider than 0.39 um)
+        draw.vwire("Metal2", xd, y - 0.2, 114.4, 0.3)
         draw.via(xd, y, "Metal2", "Metal3")
 
         # Run the true input from the top edge and the inverted output across

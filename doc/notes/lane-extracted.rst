@@ -192,7 +192,7 @@ w and l) becomes one line with ``m``, and its junction areas and perimeters are 
 of the set, each taken on its own net. Every npn13G2 stays a separate instance, because
 the kit draws one area mismatch per instance and only separate instances average it.
 Capacitors and resistors are kept as extracted. The 1648 sg13_lv devices become 264
-lines, and the 3652 capacitors (3997 fF) are all kept. The ``extracted`` key of
+lines, and the 3652 capacitors (3990 fF) are all kept. The ``extracted`` key of
 ``samp_bank_front`` in ``signoff/bank.toml`` and ``signoff/sawrex.toml`` points at this
 file, so ``signoff run signoff/bank.toml --only drc,lvs,pex`` matched it to the schematic
 (560 devices and 67 ports) and every bench that includes ``sampler_bank`` simulates it.

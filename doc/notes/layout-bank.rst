@@ -149,19 +149,16 @@ The only nets that no device reaches are these 200 bodies, and the layout was le
 was. They are not the diffusion rings of the npn13G2 cells.
 
 The runs were ``make gds extracted`` and ``signoff run signoff/bank.toml --only
-drc,lvs,pex`` on the unchanged layout.
+drc,lvs,pex`` on the layout as it stands, with nothing tied.
 
 =====================  ====================================================
 check                  result
 =====================  ====================================================
 drc                    no violation
 lvs                    560 devices and 67 ports match
-pex                    3997 fF and 200 resistors of wiring
-Rfloat lines           200 in ``samp_bank_front.merged.spice``, as before
+pex                    3990 fF and 200 resistors of wiring
+Rfloat lines           200 in ``samp_bank_front.merged.spice``
 =====================  ====================================================
-
-The lane, instants and offset benches were not run, since the layout and the netlist did
-not change.
 
 Failures met
 ------------
@@ -203,3 +200,16 @@ across the top, which made it 75.2 um wide. The bank pitch then followed the buf
 about 600 um long against the 48 um wide master. The buffer was redrawn in three rows of
 five sources with the loads up its sides, 39.2 um wide. The pitch now follows the master,
 and the block is 402 um wide.
+
+Inverter output line beside t4
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Rule M2.e asks 0.24 um of space beside a Metal2 line wider than 0.39 um, over a parallel
+run of more than 1.0 um. In every master, the output line of bit 4's inverter runs beside
+the 0.4 um t4 input line for 11.5 um, 0.61 um away at centres. Drawn 0.4 um wide, it left
+0.21 um (8 places, x = 38.515 + 49 k um, y = 189.85 um in the block), which the kit's
+KLayout deck does not flag, neither in ``signoff run signoff/bank.toml`` nor in its own
+``run_drc.py`` with the full rule set. The inverter output lines are drawn 0.3 um wide,
+which leaves 0.26 um. A scratch KLayout script of the rule, flat on
+``build/gds/samp_bank_front.gds`` and not kept in the project, finds no place on Metal1 to
+Metal4 of the block as drawn now, and the kit's deck reports no violation.
